@@ -1,0 +1,53 @@
+* bias_start: start-up of the bias from a 10 us VIN ramp with EN high
+* The started state's operating point is the reference: after VIN rises from 0 to {vdd} in
+* 10 us with EN already high, the beta multiplier's branch current 10 us after the ramp must
+* be back at that value (ibias_ratio, limit 0.95 to 1.05). The branch current is read as the
+* drop across the multiplier's resistor (node RS), so the ratio is that of the currents.
+* Outputs are loaded as the real blocks load them: IB_EA from an hv PMOS diode on VIN (the
+* ea's), IB_CMP and IB_POR from lv PMOS diodes on VOUT (comparator, por), IB_DAC into an lv
+* NMOS diode (the trimdac's reference).
+
+* --- force: VIN ramp, EN and VREF from outside, each through a source impedance
+VIN   vin_s 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})
+RVIN  vin_s vin 10
+VEN   en_s 0 dc {vlogic}
+REN   en_s en 1k
+VREF  vref_s 0 dc 0.6
+RREF  vref_s vref 1k
+* VOUT rail of the lv loads: 1.2 V, rising with VIN, through the regulator's output impedance
+VOUT  vout_s 0 dc 1.2 pwl(0 0 1u 0 11u 1.2)
+RVOUT vout_s vout 10
+
+* --- dut
+XDUT vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por bias
+
+* --- loads: kit devices standing for the blocks' input diodes
+XLEA  ib_ea  ib_ea  vin  vin  sg13_hv_pmos w=10u l=2u ng=2 m=1
+XLCMP ib_cmp ib_cmp vout vout sg13_lv_pmos w=4u  l=2u ng=1 m=1
+XLPOR ib_por ib_por vout vout sg13_lv_pmos w=1u  l=2u ng=1 m=1
+XLDAC ib_dac ib_dac 0    0    sg13_lv_nmos w=2u  l=4u ng=1 m=1
+
+.save v(xdut.rs) v(xdut.x) v(en_vin) v(vin)
+
+* --- measure
+.control
+* operating point of the started state, at VIN = {vdd} and EN high
+op
+let vrs_op = v(xdut.rs)
+let x_op = v(xdut.x)
+echo "op: V(RS) = $&vrs_op V, X = $&x_op V"
+set vrs_op = "$&vrs_op"
+if vrs_op < 0.02
+  echo "bias_start: the operating point is not the started state"
+  quit 1
+end
+* start-up: VIN 0 to {vdd} in 10 us from 1 us, EN high throughout
+tran 10n 21u
+meas tran vrs_end find v(xdut.rs) at=21u
+if vrs_end < 0
+  quit 1
+end
+let ibias_ratio = vrs_end / $vrs_op
+echo "ibias_ratio = $&ibias_ratio"
+.endc
+.end

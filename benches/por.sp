@@ -1,0 +1,83 @@
+* por: reset release and reset of the por, biased by the bias cell as in the circuit
+* Part A (VIN = {vdd}): VOUT ramps up 0 to 1.3 V (26 mV/us) through 100 Ohm, down to 0.3 V
+* and up again, then EN drops for 0.5 us and later for 5 us. Prints por_rise_v and
+* por_fall_v (VOUT where RST_N crosses VOUT/2), por_en_glitch_ok (1 when the 0.5 us EN low
+* pulse leaves RST_N high) and por_en_reset_us (EN low time before RST_N fell).
+* Part B (a second bias and por, same sizes): VOUT held at 1.2 V, EN high, VIN ramps 0 to
+* {vdd} in 200 us; prints por_vin_ok_v (VIN where RST_N rises).
+* RST_N is loaded by the RESET_B pins of two kit flip-flops, as the FSM's reset synchroniser.
+* abstol 1e-13: with ngspice's default 1e-12 the run stopped ('timestep too small', at the
+* VIN nodes) at the instant RST_N is released, at ff and ss, on some runs and not others.
+.option abstol=1e-13
+
+* --- part A: force, each through a source impedance
+VINA   vina_s 0 dc {vdd}
+RVINA  vina_s vina 10
+VENA   ena_s 0 pwl(0 {vlogic} 125u {vlogic} 125.005u 0 125.5u 0 125.505u {vlogic}
++                  135u {vlogic} 135.005u 0 140u 0 140.005u {vlogic})
+RENA   ena_s ena 1k
+VREFA  vrefa_s 0 dc 0.6
+RREFA  vrefa_s vrefa 1k
+* VREF net of the top level: wire and the ea's and comparator's gates, estimated
+XCREFA vrefa 0 cparasitic C=200f
+VOUTA  vouta_s 0 pwl(0 0 1u 0 51u 1.3 61u 1.3 111u 0.3 112u 0.3 115u 1.2)
+ROUTA  vouta_s vouta 100
+
+XBA vina 0 vrefa ena en_vina ib_eaa ib_daca ib_cmpa ib_pora bias
+XPA vouta 0 vina vrefa ena ib_pora rst_na por
+* loads of the other bias outputs: kit devices standing for the blocks' input diodes
+XLEAA  ib_eaa  ib_eaa  vina  vina  sg13_hv_pmos w=10u l=2u ng=2 m=1
+XLCMPA ib_cmpa ib_cmpa vouta vouta sg13_lv_pmos w=4u  l=2u ng=1 m=1
+XLDACA ib_daca ib_daca 0     0     sg13_lv_nmos w=2u  l=4u ng=1 m=1
+* RST_N into the reset synchroniser
+XFA1 qa1 qna1 0 0 rst_na vouta 0 sg13g2_dfrbp_1
+XFA2 qa2 qna2 0 0 rst_na vouta 0 sg13g2_dfrbp_1
+
+* --- part B: slow VIN ramp with VOUT and EN up
+VINB   vinb_s 0 pwl(0 0 5u 0 205u {vdd})
+RVINB  vinb_s vinb 10
+VENB   enb_s 0 dc {vlogic}
+RENB   enb_s enb 1k
+VREFB  vrefb_s 0 dc 0.6
+RREFB  vrefb_s vrefb 1k
+XCREFB vrefb 0 cparasitic C=200f
+VOUTB  voutb_s 0 dc 1.2
+ROUTB  voutb_s voutb 100
+
+XBB vinb 0 vrefb enb en_vinb ib_eab ib_dacb ib_cmpb ib_porb bias
+XPB voutb 0 vinb vrefb enb ib_porb rst_nb por
+XLEAB  ib_eab  ib_eab  vinb  vinb  sg13_hv_pmos w=10u l=2u ng=2 m=1
+XLCMPB ib_cmpb ib_cmpb voutb voutb sg13_lv_pmos w=4u  l=2u ng=1 m=1
+XLDACB ib_dacb ib_dacb 0     0     sg13_lv_nmos w=2u  l=4u ng=1 m=1
+XFB1 qb1 qnb1 0 0 rst_nb voutb 0 sg13g2_dfrbp_1
+XFB2 qb2 qnb2 0 0 rst_nb voutb 0 sg13g2_dfrbp_1
+
+.save v(vouta) v(rst_na) v(vinb) v(rst_nb) i(vouta) i(vina)
+
+* --- measure
+.control
+tran 20n 210u
+let hl = v(rst_na) - 0.5 * v(vouta)
+* rising release, after VOUT passes 0.5 V (20.3 us): below that no lv logic switches and
+* RST_N is a leakage divider of VOUT (at ss, -20 C about 0.45 VOUT at 0.3 V)
+meas tran por_rise_v find v(vouta) when hl=0 rise=1 td=20.3u
+* reset on the falling ramp (from 61 us)
+meas tran por_fall_v find v(vouta) when hl=0 fall=1 td=61u
+* released again before the EN pulses
+meas tran rst_before_en find v(rst_na) at=124u
+if rst_before_en < 0.6
+  echo "por: RST_N not released before the EN pulses"
+  quit 1
+end
+* 0.5 us EN low pulse at 125 us: RST_N must stay high
+meas tran rst_min_glitch min v(rst_na) from=125u to=134u
+let por_en_glitch_ok = rst_min_glitch gt 0.6
+echo "por_en_glitch_ok = $&por_en_glitch_ok"
+* 5 us EN low from 135 us (edge midpoint 135.0025 us): time until RST_N fell
+meas tran t_en_reset when v(rst_na)=0.6 fall=1 td=134u
+let por_en_reset_us = (t_en_reset - 135.0025e-6) * 1e6
+echo "por_en_reset_us = $&por_en_reset_us"
+* part B: VIN at which RST_N rises
+meas tran por_vin_ok_v find v(vinb) when v(rst_nb)=0.6 rise=1
+.endc
+.end

@@ -1,0 +1,54 @@
+* vtoi: phase margin of the V-to-I loop in bias (IB_DAC = VREF / R_u)
+* The loop is the amplifier M29..M33 driving the follower M35, whose source VR carries R_u
+* and returns to the amplifier's input M31. It is a unity-feedback loop from VREF:
+* VR = A (VREF - VR), so its loop gain is T = H / (1 - H) with H = VR / VREF, the closed-loop
+* response, read at the cell's inner node VR. The loop cannot be cut inside a listed cell from
+* a deck, so this derivation stands in for a break at M31's gate; it assumes the amplifier's
+* common-mode gain is small beside its differential gain. A Tian probe at M31's gate in a
+* scratch copy of the cell agreed with this derivation at tt, ss and ff: crossover within
+* 0.2%, phase at crossover within 0.1 deg, DC loop gain within 0.7 dB (tt: 884 kHz, -96.0 deg).
+* Prints vtoi_pm_deg = 180 + phase(T) at |T| = 1 (target at least 60), and the crossover.
+
+* --- force: supply, EN and VREF, each through a source impedance; AC on VREF
+VIN   vin_s 0 dc {vdd}
+RVIN  vin_s vin 10
+VEN   en_s 0 dc {vlogic}
+REN   en_s en 1k
+VREF  vref_s 0 dc 0.6 ac 1
+RREF  vref_s vref 1k
+VOUT  vout_s 0 dc 1.2
+RVOUT vout_s vout 10
+
+* --- dut
+XDUT vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por bias
+
+* --- loads: kit devices standing for the blocks' input diodes
+XLEA  ib_ea  ib_ea  vin  vin  sg13_hv_pmos w=10u l=2u ng=2 m=1
+XLCMP ib_cmp ib_cmp vout vout sg13_lv_pmos w=4u  l=2u ng=1 m=1
+XLPOR ib_por ib_por vout vout sg13_lv_pmos w=1u  l=2u ng=1 m=1
+XLDAC ib_dac ib_dac 0    0    sg13_lv_nmos w=2u  l=4u ng=1 m=1
+
+.save v(xdut.vr) v(vref) v(xdut.rs)
+
+* --- measure
+.control
+op
+let vr_op = v(xdut.vr)
+echo "op: VR = $&vr_op V"
+if vr_op < 0.5
+  echo "vtoi: the V-to-I is not running"
+  quit 1
+end
+ac dec 50 1k 1g
+let h = v(xdut.vr) / v(vref)
+let t = h / (1 - h)
+let tmag = mag(t)
+let tph = 180 / PI * cph(t)
+let tdb = db(t)
+meas ac vtoi_dc_gain_db find tdb at=1k
+meas ac vtoi_fu_hz when tmag=1 fall=1
+meas ac ph_fu find tph when tmag=1 fall=1
+let vtoi_pm_deg = 180 + ph_fu
+echo "vtoi_pm_deg = $&vtoi_pm_deg"
+.endc
+.end
