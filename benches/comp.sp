@@ -7,6 +7,10 @@
 * offset is the mean of the two toggle points, INP - INN at the source, so the ramp's lag of
 * half a step cancels: offset_mv > 0 means INP must sit above INN for OUT to rise.
 
+* --- solver: the kit's standard cells switch in 0.1 ns; with the default charge tolerance
+* ngspice stops on 'timestep too small' at clock edges (see the project's failure notes)
+.options chgtol=1e-16
+
 * --- force: supply, enable, clock, reference and input, each through a source impedance
 VVOUT vout_s 0 dc 1.2
 RVOUT vout_s vdd 20

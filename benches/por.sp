@@ -6,9 +6,9 @@
 * Part B (a second bias and por, same sizes): VOUT held at 1.2 V, EN high, VIN ramps 0 to
 * {vdd} in 200 us; prints por_vin_ok_v (VIN where RST_N rises).
 * RST_N is loaded by the RESET_B pins of two kit flip-flops, as the FSM's reset synchroniser.
-* abstol 1e-13: with ngspice's default 1e-12 the run stopped ('timestep too small', at the
-* VIN nodes) at the instant RST_N is released, at ff and ss, on some runs and not others.
-.option abstol=1e-13
+* chgtol 1e-16, as in the project's other decks that carry kit logic: with the default 1e-14
+* earlier versions of this deck stopped ('timestep too small') at the instants RST_N switched.
+.option chgtol=1e-16
 
 * --- part A: force, each through a source impedance
 VINA   vina_s 0 dc {vdd}

@@ -137,9 +137,9 @@ C {devices/lab_pin.sym} 1040 600 0 0 {name=l66 lab=VSS}
 T {latch inverter} 980 650 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1360 600 0 0 {name=C1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1360 570 0 0 {name=l67 lab=VIN}
-C {devices/lab_pin.sym} 1360 630 0 0 {name=l68 lab=X}
-T {0.1 pF from VIN: X rises with a VIN ramp, the latch powers up injecting} 1320 650 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1360 570 0 0 {name=l67 lab=X}
+C {devices/lab_pin.sym} 1360 630 0 0 {name=l68 lab=VIN}
+T {0.1 pF from VIN: X rises with a VIN ramp, the latch powers up injecting; bottom plate on VIN, so its substrate parasitic does not load X} 1320 650 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1700 600 0 0 {name=C2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 570 0 0 {name=l69 lab=Y}

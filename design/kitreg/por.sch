@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {por: VOUT-domain reset release. RST_N high only when VOUT > 1.0 V (rising), VIN > 2.5 V and EN high; low again when VOUT < about 0.55 V, EN low for over 1 us, or the bias is gone for over 1 us (R4, R5)} -400 -200 0 0 0.4 0.4 {}
-T {Rows: bias from IB (0.5 uA sunk by bias) | VOUT comparator with switched divider (hysteresis) | VIN comparator on an rhigh divider | EN filter with a Schmitt trigger, wired NOR Q, Schmitt trigger and output. Q is pulled up only by a mirror of IB and down by rhigh: no bias, no release. About 1.7 uA at tt.} -400 -150 0 0 0.25 0.25 {}
+T {Rows: bias from IB (0.5 uA sunk by bias) | VOUT comparator with switched divider (hysteresis) | VIN comparator on an rhigh divider | EN filter with a Schmitt trigger, wired NOR Q, Schmitt trigger and output. Q is pulled up only by a mirror of IB and down by rhigh: no bias, no release. About 1.8 uA at tt (1.3 uA from VDD, 0.5 uA in the VIN divider).} -400 -150 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=VIN}
@@ -49,12 +49,12 @@ C {devices/lab_pin.sym} 1380 30 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l20 lab=VSS}
 T {VIN comparator tail, 0.125 uA} 1320 50 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=M6 l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -30 0 0 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l22 lab=IB}
 C {devices/lab_pin.sym} 1720 30 0 0 {name=l23 lab=Q}
 C {devices/lab_pin.sym} 1720 0 0 0 {name=l24 lab=VDD}
-T {Q pull-up, 0.375 uA: the only source that can release reset, so no bias means reset} 1660 50 0 0 0.15 0.15 {}
+T {Q pull-up, 0.5 uA: the only source that can release reset, so no bias means reset} 1660 50 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/rhigh.sym} 2040 0 0 0 {name=R1 w=0.5e-6 l=1353e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2040 -30 0 0 {name=l25 lab=Q}
@@ -64,7 +64,7 @@ T {Q pull-down, 4 MOhm rhigh: resistor-defined reset when unbiased or unpowered}
 C {sg13g2_pr/cap_cmim.sym} 2380 0 0 0 {name=C1 model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2380 -30 0 0 {name=l27 lab=Q}
 C {devices/lab_pin.sym} 2380 30 0 0 {name=l28 lab=VSS}
-T {0.8 pF: with R1, tau 3.2 us: losing the bias for under 1 us (EN glitch) keeps RST_N high; 1.4 us at ff, 85 C} 2340 50 0 0 0.15 0.15 {}
+T {0.8 pF: with R1, tau 3.2 us: losing the bias for under 1 us (EN glitch) keeps RST_N high; EN low resets after 1.8 us (ff, 85 C) to 4.1 us (ss, -20 C)} 2340 50 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M7 l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l29 lab=A1}
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 360 270 0 0 {name=l33 lab=DB1}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l34 lab=TAPO}
 C {devices/lab_pin.sym} 360 330 0 0 {name=l35 lab=T1}
 C {devices/lab_pin.sym} 360 300 0 0 {name=l36 lab=VSS}
-T {VOUT side, twice M7: trips 25 mV below VREF, so RST_N falls near 0.55 V} 300 350 0 0 0.15 0.15 {}
+T {VOUT side, twice M7: trips about 50 mV below VREF, so RST_N falls near 0.55 V} 300 350 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 300 0 0 {name=M9 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 270 0 0 {name=l37 lab=VDD}
@@ -94,10 +94,10 @@ C {devices/lab_pin.sym} 1040 330 0 0 {name=l43 lab=A1}
 C {devices/lab_pin.sym} 1040 300 0 0 {name=l44 lab=VDD}
 T {mirror: A1 high (VOUT ok) only while the VOUT side carries more than the VREF side} 980 350 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/rhigh.sym} 1360 300 0 0 {name=R2 w=0.5e-6 l=293e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1360 300 0 0 {name=R2 w=0.5e-6 l=298e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1360 270 0 0 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 1360 330 0 0 {name=l46 lab=TAPO}
-T {divider top, 0.87 MOhm: TAPO = 0.565 VDD in reset, trips at VDD 1.0 V} 1320 350 0 0 0.15 0.15 {}
+T {divider top, 0.88 MOhm: TAPO = 0.56 VDD in reset, trips at VDD 1.0 V} 1320 350 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/rhigh.sym} 1700 300 0 0 {name=R3 w=0.5e-6 l=380e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1700 270 0 0 {name=l47 lab=TAPO}
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 360 570 0 0 {name=l67 lab=DB2}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l68 lab=TAPV}
 C {devices/lab_pin.sym} 360 630 0 0 {name=l69 lab=T2}
 C {devices/lab_pin.sym} 360 600 0 0 {name=l70 lab=VSS}
-T {VIN side, twice M14: trips at TAPV = VREF - 25 mV} 300 650 0 0 0.15 0.15 {}
+T {VIN side, twice M14: trips about 50 mV below VREF} 300 650 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 600 0 0 {name=M16 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 570 0 0 {name=l71 lab=VDD}
@@ -190,14 +190,14 @@ T {EN filter, 2.2 MOhm rhigh} -40 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 340 900 0 0 {name=C3 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 340 870 0 0 {name=l93 lab=ENF}
 C {devices/lab_pin.sym} 340 930 0 0 {name=l94 lab=VSS}
-T {1 pF: tau 2.2 us, ENF falls to mid-rail 1.5 us after EN, a 0.5 us EN low pulse does not reach it} 300 950 0 0 0.15 0.15 {}
+T {1 pF: tau 2.2 us; a 0.5 us EN low pulse leaves ENF at 0.8 of its level, far above the Schmitt threshold} 300 950 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 900 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 870 0 0 {name=l103 lab=Q}
 C {devices/lab_pin.sym} 1340 900 0 0 {name=l104 lab=NOK1}
 C {devices/lab_pin.sym} 1380 930 0 0 {name=l105 lab=VSS}
 C {devices/lab_pin.sym} 1380 900 0 0 {name=l106 lab=VSS}
-T {wired NOR on Q: VOUT low resets; sinks several times the 0.375 uA pull-up} 1320 950 0 0 0.15 0.15 {}
+T {wired NOR on Q: VOUT low resets; sinks several times the 0.5 uA pull-up} 1320 950 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 900 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 870 0 0 {name=l107 lab=Q}
@@ -274,7 +274,7 @@ C {devices/lab_pin.sym} 20 1470 0 0 {name=l224 lab=VDD}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l225 lab=Q}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l226 lab=QPM}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l227 lab=VDD}
-T {Q Schmitt trigger: Q moves at 0.5 V/us; the hysteresis snaps QB and RST_N} -40 1550 0 0 0.15 0.15 {}
+T {Q Schmitt trigger: Q moves at 0.6 V/us; the hysteresis snaps QB and RST_N} -40 1550 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 1500 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 360 1470 0 0 {name=l228 lab=QPM}

@@ -1,0 +1,240 @@
+#!/usr/bin/env python3
+"""cal: kitreg's offset calibration replayed on DC operating points, one mismatch sample.
+
+A command bench (signoff runs it once for each corner and sample, in $SIGNOFF_DIR, with the
+corner's models, temperature and mismatch seed in $SIGNOFF_HEADER and the cells in
+$SIGNOFF_NETLIST). For the sample it
+  1. takes the comparator's offset from the comparator's own deck (benches/comp.sp), run with
+     this sample's header: comparator mismatch drawn in the same run;
+  2. replays the FSM's search (rtl/sar_fsm.sv: start at 64, MSB first, clear a trial bit when
+     the comparator says FB is above VREF) on DC operating points of bias + core + divider +
+     comparator + por at 0.5 mA, the trim inputs tied to VOUT or VSS through 1 kOhm as the
+     registers' output stages would hold them, the comparator deciding
+     CMP = (V(FB) - V(VREF) > offset);
+  3. prints, from the same operating points:
+       vout_err_uncal_mv  VOUT - 1.2 V at the mid code 64, before calibration
+       vout_err_mv        VOUT - 1.2 V at the code found, 0.5 mA
+       code               the code found
+       vout_err_light_mv  the same code at 0.1 mA
+       vout_err_heavy_mv  the same code at 1 mA
+       vout_err_drift_mv  the same code at 0.5 mA, operated at the far end of -20 to 85 C
+                          from the corner's temperature (both ends from 27 C; the worse
+                          is printed): the drift after calibration (R7)
+       comp_offset_mv     the comparator offset used
+Every figure is from transistor-level simulations of this corner and sample. A failed
+simulation, a missing or garbled figure stops the bench with a non-zero exit.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+VOUT_NOMINAL = 1.2
+BITS = 7
+MID_CODE = 1 << (BITS - 1)
+TEMP_RANGE = (-20.0, 85.0)
+LOAD_CAL, LOAD_LIGHT, LOAD_HEAVY = 0.5e-3, 0.1e-3, 1e-3
+R_ON, R_OFF = "1k", "1e12"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(Exception):
+    """A simulation failed or printed something this bench can't read."""
+
+
+def parse_figures(text, names):
+    """The figures `names` from ngspice's 'name = number' lines; every one must be there once
+    and be a finite number."""
+    found = {}
+    for line in text.splitlines():
+        m = FIGURE.match(line)
+        if not m or m.group(1) not in names:
+            continue
+        name, value = m.groups()
+        if name in found:
+            raise BenchError(f"figure {name} printed twice")
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchError(f"figure {name} is not a number: {value!r}") from None
+        if number != number or number in (float("inf"), float("-inf")):
+            raise BenchError(f"figure {name} is not finite: {value!r}")
+        found[name] = number
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise BenchError(f"figures not printed: {' '.join(missing)}")
+    return found
+
+
+def sar_search(fb_above_vref, bits=BITS, fb_rises_with_code=True):
+    """The FSM's search: start at the mid code; for each bit, MSB first, the trial bit is set
+    and the comparator decides; with dFB/dcode > 0 the bit is cleared when FB is above VREF
+    (the reverse for the other sign). fb_above_vref(code) is the comparator's decision at that
+    code. Returns (code, [codes tried])."""
+    code = 1 << (bits - 1)
+    tried = []
+    for bit in range(bits - 1, -1, -1):
+        tried.append(code)
+        above = fb_above_vref(code)
+        if above == fb_rises_with_code:
+            code &= ~(1 << bit)
+        if bit > 0:
+            code |= 1 << (bit - 1)
+    return code, tried
+
+
+def worst(values):
+    """The value of largest magnitude (the worse error), keeping its sign."""
+    if not values:
+        raise BenchError("no value to take the worst of")
+    return max(values, key=abs)
+
+
+def drift_temperatures(corner_temp, temp_range=TEMP_RANGE):
+    """Operating temperatures for the drift figure: the other end of the range where the
+    calibration temperature is one end, else both ends."""
+    lo, hi = temp_range
+    ends = [t for t in (lo, hi) if abs(corner_temp - t) > 0.5]
+    if not ends:
+        raise BenchError(f"temperature range {temp_range} has no other end")
+    return ends
+
+
+def trim_params(code, bits=BITS):
+    """.param lines that tie TRIMk to VOUT (bit set) or VSS, and TRIM_Nk the other way."""
+    if not 0 <= code < (1 << bits):
+        raise BenchError(f"code {code} out of range")
+    words = []
+    for k in range(bits):
+        on = (code >> k) & 1
+        words.append(f"rth{k}={R_ON if on else R_OFF} rtl{k}={R_OFF if on else R_ON}")
+    return ".param " + " ".join(words)
+
+
+def dc_deck(header, netlist, code, iload, temp=None):
+    """The operating-point deck of the regulator at one code, load and temperature."""
+    trims = "\n".join(
+        f"RTH{k} t{k} vout {{rth{k}}}\nRTL{k} t{k} 0 {{rtl{k}}}\n"
+        f"RNH{k} n{k} vout {{rtl{k}}}\nRNL{k} n{k} 0 {{rth{k}}}" for k in range(BITS))
+    tnodes = " ".join(f"t{k}" for k in range(BITS - 1, -1, -1))
+    nnodes = " ".join(f"n{k}" for k in range(BITS - 1, -1, -1))
+    temp_line = f".options temp={temp}\n" if temp is not None else ""
+    return f"""* cal: one DC operating point of kitreg at code {code}, {iload * 1e3:g} mA
+.include {header}
+.include {netlist}
+{temp_line}{trim_params(code)}
+.param iload={iload}
+* --- force: supply, reference and enables through source impedances; CLK low (reset phase)
+VINS  vin_s 0 dc {{vdd}}
+RVIN  vin_s vin 0.5
+VREFS vref_s 0 dc 0.6
+RREF  vref_s vref 1k
+VENS  en_s 0 dc {{vlogic}}
+REN   en_s en 1k
+RCEN  en_s cen 1k
+RCLK  clk 0 1k
+* --- the regulator in calibration: bias, core, divider, comparator (enabled), por
+XBIAS vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por bias
+XCORE vin 0 vout fb vref en_vin ib_ea ib_dac {tnodes} {nnodes} core
+XDIV  vout fb 0 divider
+XCMP  vout 0 fb vref clk cen ib_cmp cmp comparator
+XPOR  vout 0 vin vref en ib_por rst_n por
+{trims}
+* --- load: drawing only once VOUT passes 1 V
+BLOAD vout 0 I = {{iload}}*0.5*(1+tanh((v(vout)-1)/0.02))
+.control
+op
+let dfb = v(fb) - v(vref)
+let vo = v(vout)
+echo "dfb = $&dfb"
+echo "vo = $&vo"
+.endc
+.end
+"""
+
+
+def run_ngspice(deck_text, path):
+    """Write the deck, run ngspice in batch mode, return its output; fail on any error."""
+    path.write_text(deck_text)
+    try:
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent,
+                              capture_output=True, text=True, timeout=1800)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{path.name}: ngspice timed out") from None
+    out = proc.stdout + proc.stderr
+    path.with_suffix(".log").write_text(out)
+    if proc.returncode != 0:
+        raise BenchError(f"{path.name}: ngspice exited {proc.returncode}")
+    check_log(out, path.name)
+    return out
+
+
+def check_log(out, name):
+    """Fail on what ngspice prints when an analysis or a measure did not complete; warnings of
+    a homotopy step that a later step recovered from are not failures."""
+    for line in out.splitlines():
+        low = line.strip().lower()
+        if low.startswith("error") or "timestep too small" in low or "aborted" in low \
+                or low.endswith("failed!"):
+            raise BenchError(f"{name}: {line.strip()}")
+
+
+def comparator_offset_mv(header, netlist, stdcells, root, work):
+    """The comparator's offset (mV) from its own deck, with this sample's header."""
+    body = (root / "benches" / "comp.sp").read_text().splitlines()
+    deck = "\n".join([body[0], f".include {header}", f".include {netlist}",
+                      f".include {stdcells}"] + body[1:]) + "\n"
+    out = run_ngspice(deck, work / "comp.sp")
+    return parse_figures(out, ["offset_mv"])["offset_mv"]
+
+
+def main():
+    env = os.environ
+    try:
+        header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+        work = Path(env["SIGNOFF_DIR"])
+        corner_temp = float(env["SIGNOFF_TEMP"])
+        pdk_root = env["PDK_ROOT"]
+    except (KeyError, ValueError) as e:
+        print(f"cal: environment not set by signoff: {e}", file=sys.stderr)
+        return 2
+    root = Path(__file__).resolve().parent.parent
+    stdcells = Path(pdk_root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    try:
+        offset_mv = comparator_offset_mv(header, netlist, stdcells, root, work)
+        points = {}
+
+        def op(code, iload=LOAD_CAL, temp=None):
+            key = (code, iload, temp)
+            if key not in points:
+                tag = f"op_c{code}_i{iload * 1e6:g}u" + ("" if temp is None else f"_t{temp:g}")
+                out = run_ngspice(dc_deck(header, netlist, code, iload, temp), work / f"{tag}.sp")
+                points[key] = parse_figures(out, ["dfb", "vo"])
+            return points[key]
+
+        code, _ = sar_search(lambda c: op(c)["dfb"] > offset_mv * 1e-3)
+        err = lambda p: 1e3 * (p["vo"] - VOUT_NOMINAL)
+        figures = {
+            "comp_offset_mv": offset_mv,
+            "vout_err_uncal_mv": err(op(MID_CODE)),
+            "vout_err_mv": err(op(code)),
+            "code": code,
+            "vout_err_light_mv": err(op(code, LOAD_LIGHT)),
+            "vout_err_heavy_mv": err(op(code, LOAD_HEAVY)),
+            "vout_err_drift_mv": worst([err(op(code, LOAD_CAL, t))
+                                        for t in drift_temperatures(corner_temp)]),
+        }
+    except BenchError as e:
+        print(f"cal: {e}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,90 @@
+* whole: kitreg from EN to a calibrated 1.2 V, every analog block and the FSM as transistors
+* From a DC start with EN low (VIN = {vdd}), EN rises at 3 us; CLK runs at 2 MHz until 30 us,
+* then stops. The 0.5 mA load draws only once VOUT passes 1 V (R10). After calibration the
+* load steps 0.5 -> 0.1 mA (31 us), 0.1 -> 1 mA (34 us) and back to 0.5 mA (37 us), with 1 us
+* edges, to show that the code is kept through the step with the clock stopped (R5).
+* Prints: vout_before_en_mv (at 2.9 us, R3), t_ready_us (EN to DONE with VOUT in band),
+* vout_err_mv (VOUT - 1.2 V, mean over 29 to 30.9 us at 0.5 mA), iq_ua (VIN current less the
+* load current, 29 to 30.9 us, comparator and FSM stopped), vout_peak_v (whole run), code,
+* code_kept (1 when the code and DONE at 40.9 us equal those at 30.9 us), ibcmp_peak_v
+* (highest IB_CMP node after DONE: it feeds lv devices and must stay below 1.32 V).
+
+* --- solver: the kit's standard cells switch in 0.1 ns; with the default charge tolerance
+* ngspice stops on 'timestep too small' at clock edges (see the project's failure notes)
+.options chgtol=1e-16
+
+* --- include: the top level; signoff supplies the leaf cells and the kit's models
+.include design/kitreg/kitreg.spice
+
+* --- force: supply, reference, enable and clock, each through a real source impedance
+VINS  vin_s 0 dc {vdd}
+RVIN  vin_s vin 0.5
+VREFS vref_s 0 dc 0.6
+RREF  vref_s vref 1k
+VENS  en_s 0 dc 0 pwl(0 0 3u 0 3.005u {vlogic})
+REN   en_s en 1k
+VCLKS clk_s 0 dc 0 pulse(0 {vlogic} 0.5u 5n 5n 245n 500n 59)
+RCLK  clk_s clk 1k
+
+* --- dut
+XDUT vin 0 vout vref en clk done kitreg
+
+* --- load: 100 pF of cmim (10 x 10 pF) and a current that draws only once VOUT passes 1 V
+XCL0 vout 0 cap_cmim w=81.6u l=81.6u m=1
+XCL1 vout 0 cap_cmim w=81.6u l=81.6u m=1
+XCL2 vout 0 cap_cmim w=81.6u l=81.6u m=1
+XCL3 vout 0 cap_cmim w=81.6u l=81.6u m=1
+XCL4 vout 0 cap_cmim w=81.6u l=81.6u m=1
+XCL5 vout 0 cap_cmim w=81.6u l=81.6u m=1
+XCL6 vout 0 cap_cmim w=81.6u l=81.6u m=1
+XCL7 vout 0 cap_cmim w=81.6u l=81.6u m=1
+XCL8 vout 0 cap_cmim w=81.6u l=81.6u m=1
+XCL9 vout 0 cap_cmim w=81.6u l=81.6u m=1
+VILP  iprof 0 pwl(0 0.5m 31u 0.5m 32u 0.1m 34u 0.1m 35u 1m 37u 1m 38u 0.5m)
+RILP  iprof 0 1meg
+VLM   vout vout_l dc 0
+BLOAD vout_l 0 I = v(iprof)*0.5*(1+tanh((v(vout_l)-1)/0.02))
+
+.save v(vout) v(done) v(en) i(vins) i(vlm) v(xdut.ib_cmp)
++ v(xdut.trim6) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
+
+* --- measure
+.control
+tran 5n 41u
+let code_v = (v(xdut.trim6) > 0.6)*64 + (v(xdut.trim5) > 0.6)*32 + (v(xdut.trim4) > 0.6)*16
+let code_v = code_v + (v(xdut.trim3) > 0.6)*8 + (v(xdut.trim2) > 0.6)*4
+let code_v = code_v + (v(xdut.trim1) > 0.6)*2 + (v(xdut.trim0) > 0.6)
+let err_v = abs(v(vout) - 1.2)
+meas tran vbefore find v(vout) at=2.9u
+meas tran tdone when v(done)=0.6 rise=1
+meas tran tout when err_v=0.012 cross=last from=3u to=30.9u
+meas tran vavg avg v(vout) from=29u to=30.9u
+meas tran ivin avg i(vins) from=29u to=30.9u
+meas tran iload avg i(vlm) from=29u to=30.9u
+meas tran vpeak max v(vout)
+meas tran code1 find code_v at=30.9u
+meas tran code2 find code_v at=40.9u
+meas tran done1 find v(done) at=30.9u
+meas tran done2 find v(done) at=40.9u
+meas tran ibcmp max v(xdut.ib_cmp) from=tdone to=41u
+let vout_before_en_mv = 1000*vbefore
+let vout_err_mv = 1000*(vavg - 1.2)
+let t_ready_us = 1e6*(tdone - 3u)
+if tout > tdone
+  let t_ready_us = 1e6*(tout - 3u)
+end
+let iq_ua = 1e6*(-ivin - iload)
+let vout_peak_v = vpeak
+let code = code1
+let code_kept = (code1 = code2) * (done1 > 0.6) * (done2 > 0.6)
+let ibcmp_peak_v = ibcmp
+echo "vout_before_en_mv = $&vout_before_en_mv"
+echo "t_ready_us = $&t_ready_us"
+echo "vout_err_mv = $&vout_err_mv"
+echo "iq_ua = $&iq_ua"
+echo "vout_peak_v = $&vout_peak_v"
+echo "code = $&code"
+echo "code_kept = $&code_kept"
+echo "ibcmp_peak_v = $&ibcmp_peak_v"
+.endc
+.end

@@ -1,0 +1,118 @@
+"""Tests of the calibration bench's own measurement code (benches/cal.py)."""
+from pathlib import Path
+
+import pytest
+
+import cal
+
+CASES = Path(__file__).parent / "cases"
+
+
+def linear_fb(target):
+    """A trim whose FB crosses VREF between target and target + 1 (FB rises with the code)."""
+    return lambda code: code > target
+
+
+@pytest.mark.parametrize("target", [0, 1, 37, 63, 64, 100, 126, 127])
+def test_search_finds_the_crossing(target):
+    code, tried = cal.sar_search(linear_fb(target))
+    assert code == target
+    assert tried[0] == 64 and len(tried) == 7
+
+
+def test_search_order_is_msb_first():
+    _, tried = cal.sar_search(linear_fb(37))
+    # 64 (above: clear), 32 (below: keep), 48, 40, 36, 38, 37
+    assert tried == [64, 32, 48, 40, 36, 38, 37]
+
+
+def test_swapped_sign_does_not_converge():
+    # the rule for dFB/dcode > 0 applied to a trim of the other sign runs to an end code
+    falling = lambda code: code < 37          # FB above VREF at low codes
+    code, _ = cal.sar_search(falling, fb_rises_with_code=True)
+    assert code in (0, 127)
+    code, _ = cal.sar_search(falling, fb_rises_with_code=False)
+    assert code in (36, 37)
+
+
+def test_parse_figures_known_answer():
+    text = (CASES / "ngspice_ok.txt").read_text()
+    got = cal.parse_figures(text, ["dfb", "vo"])
+    assert got == {"dfb": pytest.approx(-0.000412), "vo": pytest.approx(1.19913)}
+
+
+def test_parse_figures_garbled_fails():
+    with pytest.raises(cal.BenchError, match="not a number"):
+        cal.parse_figures((CASES / "ngspice_garbled.txt").read_text(), ["dfb", "vo"])
+
+
+def test_parse_figures_missing_fails():
+    with pytest.raises(cal.BenchError, match="not printed: vo"):
+        cal.parse_figures((CASES / "ngspice_missing.txt").read_text(), ["dfb", "vo"])
+
+
+def test_parse_figures_twice_fails():
+    with pytest.raises(cal.BenchError, match="twice"):
+        cal.parse_figures("vo = 1.2\nvo = 1.3\n", ["vo"])
+
+
+def test_parse_figures_nan_fails():
+    with pytest.raises(cal.BenchError, match="finite"):
+        cal.parse_figures("vo = nan\n", ["vo"])
+
+
+@pytest.mark.parametrize("values", [[-3.0, 2.0], [2.0, -3.0]])
+def test_worst_keeps_sign_in_both_orders(values):
+    assert cal.worst(values) == -3.0
+
+
+@pytest.mark.parametrize("values", [[1.5, -0.5], [-0.5, 1.5]])
+def test_worst_positive_in_both_orders(values):
+    assert cal.worst(values) == 1.5
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(cal.BenchError):
+        cal.worst([])
+
+
+@pytest.mark.parametrize("temp, expected", [(-20, [85.0]), (85, [-20.0]), (27, [-20.0, 85.0])])
+def test_drift_temperatures(temp, expected):
+    assert cal.drift_temperatures(temp) == expected
+
+
+def test_trim_params_mid_code():
+    line = cal.trim_params(64)
+    assert "rth6=1k rtl6=1e12" in line
+    for k in range(6):
+        assert f"rth{k}=1e12 rtl{k}=1k" in line
+
+
+def test_trim_params_lsb_and_range():
+    assert "rth0=1k" in cal.trim_params(1) and "rth1=1e12" in cal.trim_params(1)
+    with pytest.raises(cal.BenchError):
+        cal.trim_params(128)
+    with pytest.raises(cal.BenchError):
+        cal.trim_params(-1)
+
+
+def test_dc_deck_ties_each_bit_and_its_complement():
+    deck = cal.dc_deck("h.spice", "n.spice", 64, 0.5e-3)
+    assert "RTH6 t6 vout {rth6}" in deck and "RNH6 n6 vout {rtl6}" in deck
+    assert "XCORE vin 0 vout fb vref en_vin ib_ea ib_dac t6 t5 t4 t3 t2 t1 t0 n6 n5" in deck
+    assert ".options temp" not in deck
+    assert ".options temp=85" in cal.dc_deck("h.spice", "n.spice", 64, 0.5e-3, 85)
+
+
+def test_check_log_accepts_recovered_homotopy():
+    cal.check_log((CASES / "ngspice_gmin_warning.txt").read_text(), "op.sp")
+
+
+def test_check_log_fails_on_failed_op():
+    with pytest.raises(cal.BenchError, match="Transient op failed"):
+        cal.check_log((CASES / "ngspice_op_failed.txt").read_text(), "op.sp")
+
+
+def test_check_log_fails_on_failed_measure():
+    with pytest.raises(cal.BenchError, match="failed!"):
+        cal.check_log(" meas tran tdone when v(done)=0.6 rise=1 failed!\n", "w.sp")

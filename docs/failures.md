@@ -12,7 +12,9 @@ to the end with VDD from the source directly, without the StrongARM, or with the
 through 1 kOhm with 5 ns edges straight into the comparator. Not cured by gear or trap,
 reltol 1e-3, abstol/vntol, gmin, rshunt, itl4, pivtol/pivrel, KLU, bypass=0, a weaker
 internal clock driver, or dropping the SR latch or the internal-node reset devices.
-Fix: open. Run: signoff sim signoff/kitreg.toml comp --corner tt.
+Fix: a charge tolerance of 1e-16 (`.options chgtol=1e-16` in the deck, see the FSM note below);
+the deck then runs to the end (offset_mv = 0 without mismatch, 2 minutes a run).
+Run: signoff sim signoff/kitreg.toml comp --corner tt --samples 0.
 
 ## 2026-12-25 ea: gm1 of 200 uS at 7 uA is beyond the hv PMOS
 Symptom: DC sweeps of one sg13_hv_pmos at tt give gm/Id of at most 25 (30 nA, weak inversion;
@@ -33,3 +35,90 @@ current buffer; a low cascode gm gives its pole pair a Q of 3 to 4. Fix: sinks 2
 tail 16 uA: cascodes at 14.4 uA, gm_c 380 uS = 2.2 gm1; now gm_db 15.1, -180 degrees at
 33.5 MHz, pm_deg 92.1 (tt, 1 mA). Run: signoff sim signoff/kitreg.toml loop --corner tt, and
 its generated deck rerun with the plan's sizes (MPT m=14, MN3 and MN4 m=5).
+
+## 2026-12-25 whole (FSM part): 'Timestep too small' at the clock input of the kit cells
+Symptom: the synthesised FSM alone as kit-cell transistors (2 MHz clock through 1 kOhm, reset
+released at 1 us) stops at a clock edge between 0.75 and 7 us, 'trouble with node "clk"' (or
+rst_n, cmp, t0); with reltol 1e-3 it runs but registers change at falling clock edges and
+DONE rises after 3.75 us with a wrong code. Holding reset, or one flip-flop alone, runs
+cleanly. Not cured by gear alone, abstol 1e-13, rshunt, trtol, gmin, 1 Ohm in place of 1 kOhm,
+20 ns clock edges, or 2 fF on every net of the FSM. Cause: the timestep control with the default
+charge tolerance (chgtol 1e-14) accepts steps across the cells' 0.1 ns internal edges that
+Newton then cannot follow. Fix: chgtol 1e-16 (1e-15 also passed) with reltol 1e-4 and gear:
+the FSM then finds the stand-in comparator's code (37 of 37) with DONE 11.5 us after reset
+release; 620 s for 18 us. Set in the decks that carry kit logic (whole, comp), not in the
+configuration, because the same option stopped the calibration bench's DC operating points
+(next note). Run: scratch copies of the generated deck of `signoff sim ... whole` with an
+ideal stand-in comparator, at tt.
+
+## 2026-12-25 cal: DC operating point fails with chgtol 1e-16 in the options
+Symptom: the first operating point of the calibration bench (code 64, 0.5 mA) stopped: gmin
+and source stepping failed, then 'Transient op failed, timestep too small'. Cause: the charge
+tolerance set for the logic transients also governs ngspice's transient operating point.
+Fix: the option left out of the configuration's [spice] options and set only in the decks with
+kit logic; the same operating point then converges (VOUT 1.2003 V). Run: signoff sim
+signoff/kitreg.toml cal --corner tt --samples 0, and its op deck rerun by hand with and
+without the option.
+
+## 2026-12-25 bias: 16.8 uA from VIN with EN low
+Symptom: first cut of bias, EN low: 16.8 uA from VIN (limit 0.1 uA). Cause: the V-to-I was
+disabled by pulling its PMOS output device's gate node to VIN; that node is the drain of one
+input PMOS, which then conducted backwards into the tail and the other input's mirror diode.
+Fix: V-to-I rebuilt as an amplifier driving an NMOS follower, disabled by pulling the amplifier
+output to VSS with the tail off; 14 pA at tt. Run: scratch ngspice operating point of the first
+cut at tt, EN low (deck not kept).
+
+## 2026-12-25 bias: V-to-I held VR at 0.78 V, not VREF
+Symptom: VR 0.785 V against VREF 0.6 V. Cause: with a PMOS output device the amplifier output
+sits at VIN - Vsg (about 2.1 V), but the PMOS input pair (gates at 0.6 V) stays saturated only
+while its drain is below about 1.4 V: the output-side input device was in triode (Vds 0.14 V).
+Fix: follower topology, amplifier output at VR + Vgs (1.36 V); VR 0.5977 V. Run: scratch
+operating point at tt.
+
+## 2026-12-25 bias: start-up leg kept injecting
+Symptom: IB_EA 28 uA instead of 5 uA, the start-up sense node X at 1.5 V after start. Cause:
+the sense node's pull-up (hv PMOS 0.5u/20u, about 2.3 uA) was stronger than the sense mirror
+(0.5 uA), so the injector never turned off. Fix: start-up as a latch, preset by EN low and by
+a cmim from VIN on power-up, reset by a 2.5 uA sense; no current after start. Run: scratch
+transient at tt, EN rising at 1 us.
+
+## 2026-12-25 bias: output currents 36% high at the ea's drain voltage
+Symptom: IB_EA 7.3 uA with its drain at 2.5 V, 5.2 uA at 0.7 V. Cause: hv NMOS mirrors at
+L = 1 um (the beta multiplier's length) have strong drain-induced threshold shift. Fix: a
+separate 1.25 uA output branch into 1u/8u units; within 5% from 0.7 to 2.7 V. Run: scratch
+mirror sweep at tt.
+
+## 2026-12-25 por: a 0.5 us EN low pulse reset RST_N within 0.2 us
+Symptom: RST_N fell 0.2 us after EN fell. Cause: EN low turns the bias off, so IB_POR and with
+it Q's pull-up vanish at once, and Q (4 MOhm to VSS, only parasitic capacitance) fell in about
+0.1 us. Fix: cmim on Q (now 0.8 pF, tau 3.2 us); a bias loss shorter than 1 us leaves RST_N
+high. Run: scratch transient at tt.
+
+## 2026-12-25 por: released at VOUT 0.6 V
+Symptom: RST_N followed VOUT up from 0.6 V. Cause: the divider switch that sets the hysteresis
+was driven by the VOUT comparator's output, which powers up in the released state, so the
+comparator saw VOUT itself, not 0.56 VOUT; the comparators were also starved at low VDD by a
+narrow IB diode. Fix: the switch driven by QB (reset by default through the rhigh on Q), the
+release ("ok") side of each comparator driven only by its tail current, a wider IB diode.
+Run: scratch transient at tt.
+
+## 2026-12-25 por: 'timestep too small' at the instants RST_N switched
+Symptom: the por deck stopped with 'timestep too small' (trouble at node vref, vina or vinb)
+at RST_N release or reset, at one corner or another; any small change moved the failure.
+Cause: not found; stiff nodes are suspected (VREF with only gates behind 1 kOhm; the cmim
+model's 55 mOhm series resistor on VIN; slow edges through plain inverters). Fix: 0.2 pF
+estimated wire load on VREF in the deck, the start-up cmim's bottom plate on VIN, Schmitt
+triggers on Q and on the EN filter, chgtol 1e-16 in the deck; tt, ss and ff then ran.
+Run: signoff sim signoff/kitreg.toml por --corner ss (and ff).
+
+## 2026-12-25 por: por_rise_v read 0.30 V at ss
+Symptom: por_rise_v 0.302 at ss. Cause: below about 0.4 V no lv logic switches; RST_N was a
+leakage divider (about 0.45 VOUT) and crossed VOUT/2 once near 0.3 V. Fix: the release is
+measured after VOUT passes 0.5 V; 1.040 V at ss. Run: signoff sim signoff/kitreg.toml por
+--corner ss.
+
+## 2026-12-25 por: release at 1.054 V at ss after the Schmitt trigger
+Symptom: por_rise_v 1.054 V at ss (limit 1.05). Cause: the Schmitt trigger on Q waits for a
+higher Q, which the 0.375 uA pull-up charges slowly at -20 C. Fix: pull-up 0.5 uA and the
+divider tap from 0.565 to 0.56 VDD: 1.040 (ss), 1.013 (tt), 0.978 (ff). Run: signoff sim
+signoff/kitreg.toml por --corner ss.
