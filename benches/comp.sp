@@ -3,13 +3,13 @@
 * impedance (20 Ohm, 100 pF cap_cmim), IB from `bias` on VIN = {vdd}, CLK through a kit
 * inverter as the FSM drives CMP_CLK, OUT into a kit flip-flop's D pin as the FSM's input.
 * INN is VREF (0.6 V through 1 kOhm); INP comes through 30 kOhm (the divider's Thevenin) and
-* ramps from -5 mV to +5 mV and back over 56 decisions each way (0.18 mV a decision). The
+* ramps from -4 mV to +4 mV and back over 32 decisions each way (0.25 mV a decision). The
 * offset is the mean of the two toggle points, INP - INN at the source, so the ramp's lag of
 * half a step cancels: offset_mv > 0 means INP must sit above INN for OUT to rise.
 
 * --- solver: the kit's standard cells switch in 0.1 ns; with the default charge tolerance
-* ngspice stops on 'timestep too small' at clock edges (see the project's failure notes)
-.options chgtol=1e-16
+* ngspice stops on "timestep too small" at clock edges (see the project's failure notes)
+.options chgtol=1e-17
 
 * --- force: supply, enable, clock, reference and input, each through a source impedance
 VVOUT vout_s 0 dc 1.2
@@ -24,7 +24,7 @@ VCLK  clk_s 0 dc {vlogic} pulse({vlogic} 0 0.25u 5n 5n 245n 500n)
 RCLK  clk_s clk_r 1k
 VREF  vref_s 0 dc 0.6
 RREF  vref_s vref 1k
-VINP  inp_s 0 dc 0.595 pwl(0 0.595 2u 0.595 30u 0.605 58u 0.595)
+VINP  inp_s 0 dc 0.596 pwl(0 0.596 2u 0.596 18u 0.604 34u 0.596)
 RINP  inp_s fb 30k
 
 * --- bias on VIN, its other outputs loaded as the real blocks load them
@@ -44,16 +44,16 @@ XDUT vdd 0 fb vref cmp_clk cmp_en ib_cmp cmp comparator
 
 * --- measure
 .control
-tran 10n 58u
+tran 10n 34u
 let tup = -1
 let tdn = -1
 meas tran tup when v(cmp)=0.6 rise=1 from=1u
-meas tran tdn when v(cmp)=0.6 fall=1 from=30u
+meas tran tdn when v(cmp)=0.6 fall=1 from=18u
 if tup < 2u
   echo "comp: OUT never rose on the up ramp (or rose before it)"
   quit 1
 end
-if tdn < 30u
+if tdn < 18u
   echo "comp: OUT never fell on the down ramp"
   quit 1
 end
