@@ -120,11 +120,13 @@ def dc_deck(header, netlist, code, iload, temp=None):
         f"RNH{k} n{k} vout {{rtl{k}}}\nRNL{k} n{k} 0 {{rth{k}}}" for k in range(BITS))
     tnodes = " ".join(f"t{k}" for k in range(BITS - 1, -1, -1))
     nnodes = " ".join(f"n{k}" for k in range(BITS - 1, -1, -1))
-    temp_line = f".options temp={temp}\n" if temp is not None else ""
+    # the operating temperature: in the control section, after the header's .temp (a second
+    # .options temp line in the netlist is not taken)
+    temp_line = f"option temp={temp:g}\n" if temp is not None else ""
     return f"""* cal: one DC operating point of kitreg at code {code}, {iload * 1e3:g} mA
 .include {header}
 .include {netlist}
-{temp_line}{trim_params(code)}
+{trim_params(code)}
 .param iload={iload}
 * --- force: supply, reference and enables through source impedances; CLK low (reset phase)
 VINS  vin_s 0 dc {{vdd}}
@@ -145,7 +147,7 @@ XPOR  vout 0 vin vref en ib_por rst_n por
 * --- load: drawing only once VOUT passes 1 V
 BLOAD vout 0 I = {{iload}}*0.5*(1+tanh((v(vout)-1)/0.02))
 .control
-op
+{temp_line}op
 let dfb = v(fb) - v(vref)
 let vo = v(vout)
 echo "dfb = $&dfb"

@@ -100,8 +100,9 @@ def test_dc_deck_ties_each_bit_and_its_complement():
     deck = cal.dc_deck("h.spice", "n.spice", 64, 0.5e-3)
     assert "RTH6 t6 vout {rth6}" in deck and "RNH6 n6 vout {rtl6}" in deck
     assert "XCORE vin 0 vout fb vref en_vin ib_ea ib_dac t6 t5 t4 t3 t2 t1 t0 n6 n5" in deck
-    assert ".options temp" not in deck
-    assert ".options temp=85" in cal.dc_deck("h.spice", "n.spice", 64, 0.5e-3, 85)
+    assert "option temp" not in deck
+    hot = cal.dc_deck("h.spice", "n.spice", 64, 0.5e-3, 85.0)
+    assert "\noption temp=85\nop\n" in hot
 
 
 def test_check_log_accepts_recovered_homotopy():
