@@ -6,12 +6,14 @@ corner's models, temperature and mismatch seed in $SIGNOFF_HEADER and the cells 
 $SIGNOFF_NETLIST). For the sample it
   1. takes the comparator's offset from the comparator's own deck (benches/comp.sp), run with
      this sample's header: comparator mismatch drawn in the same run;
-  2. replays the FSM's search (rtl/sar_fsm.sv: start at 64, MSB first, clear a trial bit when
+  2. finds the operating point of the same corner without mismatch (the reference, whose node
+     voltages start every later operating point: .nodeset);
+  3. replays the FSM's search (rtl/sar_fsm.sv: start at 64, MSB first, clear a trial bit when
      the comparator says FB is above VREF) on DC operating points of bias + core + divider +
      comparator + por at 0.5 mA, the trim inputs tied to VOUT or VSS through 1 kOhm as the
      registers' output stages would hold them, the comparator deciding
      CMP = (V(FB) - V(VREF) > offset);
-  3. prints, from the same operating points:
+  4. prints, from the same operating points:
        vout_err_uncal_mv  VOUT - 1.2 V at the mid code 64, before calibration
        vout_err_mv        VOUT - 1.2 V at the code found, 0.5 mA
        code               the code found
@@ -113,8 +115,41 @@ def trim_params(code, bits=BITS):
     return ".param " + " ".join(words)
 
 
-def dc_deck(header, netlist, code, iload, temp=None):
-    """The operating-point deck of the regulator at one code, load and temperature."""
+def nominal_header(text):
+    """The sample's header with the kit's mismatch sections exchanged for the plain ones: the
+    same corner without mismatch, for the reference operating point."""
+    return re.sub(r"^(\.lib\s+\S+\s+\w+?)_mismatch\b", r"\1", text, flags=re.M)
+
+
+def parse_node_voltages(text):
+    """{node: volts} from ngspice's 'print all' of an operating point, leaving out the
+    devices' internal nodes (names with '#') and the vectors this bench computes."""
+    volts = {}
+    for line in text.splitlines():
+        m = re.match(r"^\s*([\w.\[\]]+)\s*=\s*(\S+)\s*$", line)
+        if not m or "#" in line:
+            continue
+        try:
+            volts[m.group(1)] = float(m.group(2))
+        except ValueError:
+            raise BenchError(f"node voltage not a number: {line.strip()!r}") from None
+    for name in ("dfb", "vo"):
+        volts.pop(name, None)
+    if not volts:
+        raise BenchError("no node voltages in the reference operating point")
+    return volts
+
+
+def nodeset_lines(volts):
+    """.nodeset lines that start Newton at the reference solution: the bias has a second,
+    dead operating point, and without a start near the live one the DC solution can fail."""
+    return "\n".join(f".nodeset v({n})={v:.6g}" for n, v in sorted(volts.items())
+                     if not n.endswith("_s"))
+
+
+def dc_deck(header, netlist, code, iload, temp=None, nodesets="", dump=None):
+    """The operating-point deck of the regulator at one code, load and temperature; `nodesets`
+    are .nodeset lines, `dump` a file that gets every node voltage."""
     trims = "\n".join(
         f"RTH{k} t{k} vout {{rth{k}}}\nRTL{k} t{k} 0 {{rtl{k}}}\n"
         f"RNH{k} n{k} vout {{rtl{k}}}\nRNL{k} n{k} 0 {{rth{k}}}" for k in range(BITS))
@@ -123,6 +158,7 @@ def dc_deck(header, netlist, code, iload, temp=None):
     # the operating temperature: in the control section, after the header's .temp (a second
     # .options temp line in the netlist is not taken)
     temp_line = f"option temp={temp:g}\n" if temp is not None else ""
+    dump_line = f"print all > {dump}\n" if dump else ""
     return f"""* cal: one DC operating point of kitreg at code {code}, {iload * 1e3:g} mA
 .include {header}
 .include {netlist}
@@ -146,13 +182,14 @@ XPOR  vout 0 vin vref en ib_por rst_n por
 {trims}
 * --- load: drawing only once VOUT passes 1 V
 BLOAD vout 0 I = {{iload}}*0.5*(1+tanh((v(vout)-1)/0.02))
+{nodesets}
 .control
 {temp_line}op
 let dfb = v(fb) - v(vref)
 let vo = v(vout)
 echo "dfb = $&dfb"
 echo "vo = $&vo"
-.endc
+{dump_line}.endc
 .end
 """
 
@@ -208,13 +245,19 @@ def main():
     stdcells = Path(pdk_root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     try:
         offset_mv = comparator_offset_mv(header, netlist, stdcells, root, work)
+        ref_header = work / "header_nominal.spice"
+        ref_header.write_text(nominal_header(Path(header).read_text()))
+        run_ngspice(dc_deck(ref_header, netlist, MID_CODE, LOAD_CAL, dump="ref_nodes.txt"),
+                    work / "op_reference.sp")
+        nodesets = nodeset_lines(parse_node_voltages((work / "ref_nodes.txt").read_text()))
         points = {}
 
         def op(code, iload=LOAD_CAL, temp=None):
             key = (code, iload, temp)
             if key not in points:
                 tag = f"op_c{code}_i{iload * 1e6:g}u" + ("" if temp is None else f"_t{temp:g}")
-                out = run_ngspice(dc_deck(header, netlist, code, iload, temp), work / f"{tag}.sp")
+                out = run_ngspice(dc_deck(header, netlist, code, iload, temp, nodesets),
+                                  work / f"{tag}.sp")
                 points[key] = parse_figures(out, ["dfb", "vo"])
             return points[key]
 

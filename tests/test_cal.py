@@ -117,3 +117,31 @@ def test_check_log_fails_on_failed_op():
 def test_check_log_fails_on_failed_measure():
     with pytest.raises(cal.BenchError, match="failed!"):
         cal.check_log(" meas tran tdone when v(done)=0.6 rise=1 failed!\n", "w.sp")
+
+
+def test_nominal_header_drops_mismatch_sections_only():
+    text = (CASES / "header_mismatch.spice").read_text()
+    nominal = cal.nominal_header(text)
+    assert "_mismatch" not in nominal
+    assert ".lib /kit/models/cornerMOSlv.lib mos_tt\n" in nominal
+    assert ".lib /kit/models/cornerRES.lib res_typ\n" in nominal
+    assert ".option seed=3" in nominal and ".temp 27" in nominal
+    assert cal.nominal_header(nominal) == nominal
+
+
+def test_parse_node_voltages_keeps_nodes_only():
+    volts = cal.parse_node_voltages((CASES / "print_all.txt").read_text())
+    assert volts == {"cen": pytest.approx(1.2), "en_s": 1.2, "fb": pytest.approx(0.60014895),
+                     "vout": pytest.approx(1.2003012), "xbias.x": 2.5}
+
+
+def test_parse_node_voltages_empty_or_garbled_fails():
+    with pytest.raises(cal.BenchError, match="no node voltages"):
+        cal.parse_node_voltages("dfb = 1e-4\nvo = 1.2\n")
+    with pytest.raises(cal.BenchError, match="not a number"):
+        cal.parse_node_voltages("vout = 1.2.0\n")
+
+
+def test_nodeset_lines_leave_out_sources():
+    lines = cal.nodeset_lines({"vout": 1.2003, "en_s": 1.2, "fb": 0.6})
+    assert lines == ".nodeset v(fb)=0.6\n.nodeset v(vout)=1.2003"

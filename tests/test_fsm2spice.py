@@ -15,6 +15,15 @@ def convert(tmp_path, ports, netlist=None):
     return rc, out
 
 
+def damaged(tmp_path, old, new):
+    """A copy of the small netlist case with one piece of text replaced."""
+    bad = tmp_path / "bad.v"
+    text = (CASES / "fsm_small.v").read_text()
+    assert old in text
+    bad.write_text(text.replace(old, new))
+    return bad
+
+
 def test_known_netlist(tmp_path):
     rc, out = convert(tmp_path, "VDD VSS CLK D Q")
     assert rc == 0
@@ -33,17 +42,13 @@ def test_port_order_follows_the_option(tmp_path):
 
 
 def test_unknown_cell_fails(tmp_path, capsys):
-    bad = tmp_path / "bad.v"
-    bad.write_text((CASES / "fsm_small.v").read_text().replace("sg13g2_inv_1", "sg13g2_inv_9"))
-    rc, out = convert(tmp_path, "VDD VSS CLK D Q", bad)
+    rc, out = convert(tmp_path, "VDD VSS CLK D Q", damaged(tmp_path, "sg13g2_inv_1", "sg13g2_inv_9"))
     assert rc == 1 and not out.exists()
     assert "sg13g2_inv_9" in capsys.readouterr().err
 
 
 def test_unknown_pin_fails(tmp_path, capsys):
-    bad = tmp_path / "bad.v"
-    bad.write_text((CASES / "fsm_small.v").read_text().replace(".A(D[0])", ".B(D[0])"))
-    rc, _ = convert(tmp_path, "VDD VSS CLK D Q", bad)
+    rc, _ = convert(tmp_path, "VDD VSS CLK D Q", damaged(tmp_path, ".A(D[0])", ".B(D[0])"))
     assert rc == 1 and "no pin B" in capsys.readouterr().err
 
 
@@ -53,17 +58,13 @@ def test_missing_port_fails(tmp_path, capsys):
 
 
 def test_assign_fails(tmp_path, capsys):
-    bad = tmp_path / "bad.v"
-    bad.write_text((CASES / "fsm_small.v").read_text().replace("endmodule",
-                                                               "assign Q[0] = D[0];\nendmodule"))
+    bad = damaged(tmp_path, "endmodule", "assign Q[0] = D[0];\nendmodule")
     rc, _ = convert(tmp_path, "VDD VSS CLK D Q", bad)
     assert rc == 1 and "assign" in capsys.readouterr().err
 
 
 def test_constant_on_pin_fails(tmp_path, capsys):
-    bad = tmp_path / "bad.v"
-    bad.write_text((CASES / "fsm_small.v").read_text().replace(".RESET_B(D[1])", ".RESET_B(1'b1)"))
-    rc, _ = convert(tmp_path, "VDD VSS CLK D Q", bad)
+    rc, _ = convert(tmp_path, "VDD VSS CLK D Q", damaged(tmp_path, ".RESET_B(D[1])", ".RESET_B(1'b1)"))
     assert rc == 1 and "constant" in capsys.readouterr().err
 
 

@@ -122,3 +122,13 @@ Symptom: por_rise_v 1.054 V at ss (limit 1.05). Cause: the Schmitt trigger on Q 
 higher Q, which the 0.375 uA pull-up charges slowly at -20 C. Fix: pull-up 0.5 uA and the
 divider tap from 0.565 to 0.56 VDD: 1.040 (ss), 1.013 (tt), 0.978 (ff). Run: signoff sim
 signoff/kitreg.toml por --corner ss.
+
+## 2026-12-25 cal: DC operating points fail with mismatch
+Symptom: with mismatch (4 samples at tt) every first operating point (code 64, 0.5 mA) failed:
+'singular matrix' at the divider's rppd internal nodes, gmin and source stepping failed, 'DC
+solution failed'; without mismatch the same deck converged. Cause: the bias has a second, dead
+operating point, and the homotopy from ngspice's initial guess does not find the live one
+reliably. Fix: the bench first finds the operating point of the same corner without mismatch
+(the sample's header with the kit's plain model sections) and starts every later operating
+point there with .nodeset on all nodes; the failed sample 1 deck then converged directly
+(VOUT 1.2020 V). Run: signoff sim signoff/kitreg.toml cal --corner tt --samples 4.
