@@ -6,11 +6,12 @@ corner's models, temperature and mismatch seed in $SIGNOFF_HEADER and the cells 
 $SIGNOFF_NETLIST). For the sample it
   1. takes the comparator's offset from the comparator's own deck (benches/comp.sp), run with
      this sample's header: comparator mismatch drawn in the same run;
-  2. finds the operating point of the same corner without mismatch (the reference, whose node
-     voltages start every later operating point: .nodeset);
+  2. starts the regulator up in a short transient (EN rising, code 64, 0.5 mA) and takes the
+     node voltages at its end as the start (.nodeset) of every operating point at that
+     temperature (one start-up for each temperature);
   3. replays the FSM's search (rtl/sar_fsm.sv: start at 64, MSB first, clear a trial bit when
      the comparator says FB is above VREF) on DC operating points of bias + core + divider +
-     comparator + por at 0.5 mA, the trim inputs tied to VOUT or VSS through 1 kOhm as the
+     comparator (the por's input diode in place of the por) at 0.5 mA, the trim inputs tied to VOUT or VSS through 1 kOhm as the
      registers' output stages would hold them, the comparator deciding
      CMP = (V(FB) - V(VREF) > offset);
   4. prints, from the same operating points:
@@ -115,51 +116,45 @@ def trim_params(code, bits=BITS):
     return ".param " + " ".join(words)
 
 
-def nominal_header(text):
-    """The sample's header with the kit's mismatch sections exchanged for the plain ones: the
-    same corner without mismatch, for the reference operating point."""
-    return re.sub(r"^(\.lib\s+\S+\s+\w+?)_mismatch\b", r"\1", text, flags=re.M)
-
-
-def parse_node_voltages(text):
-    """{node: volts} from ngspice's 'print all' of an operating point, leaving out the
-    devices' internal nodes (names with '#') and the vectors this bench computes."""
-    volts = {}
-    for line in text.splitlines():
-        m = re.match(r"^\s*([\w.\[\]]+)\s*=\s*(\S+)\s*$", line)
-        if not m or "#" in line:
+def parse_final_state(text):
+    """{node: volts} at the last time point of a 'wrdata ... all' table written with
+    wr_vecnames and wr_singlescale, leaving out the devices' internal nodes ('#') and time."""
+    rows = [r.split() for r in text.splitlines() if r.strip()]
+    if len(rows) < 2:
+        raise BenchError("the start-up table has no rows")
+    names, last = rows[0], rows[-1]
+    if len(last) != len(names):
+        raise BenchError(f"the start-up table's last row has {len(last)} of {len(names)} columns")
+    state = {}
+    for name, value in zip(names, last):
+        if "#" in name or name == "time":
             continue
         try:
-            volts[m.group(1)] = float(m.group(2))
+            state[name] = float(value)
         except ValueError:
-            raise BenchError(f"node voltage not a number: {line.strip()!r}") from None
-    for name in ("dfb", "vo"):
-        volts.pop(name, None)
-    if not volts:
-        raise BenchError("no node voltages in the reference operating point")
-    return volts
+            raise BenchError(f"start-up value of {name} is not a number: {value!r}") from None
+    if "vout" not in state:
+        raise BenchError("the start-up table has no vout")
+    return state
 
 
 def nodeset_lines(volts):
-    """.nodeset lines that start Newton at the reference solution: the bias has a second,
-    dead operating point, and without a start near the live one the DC solution can fail."""
+    """.nodeset lines that start Newton at the started state: the bias has a second, dead
+    operating point, and from ngspice's own initial guess the DC solution can fail or land
+    there."""
     return "\n".join(f".nodeset v({n})={v:.6g}" for n, v in sorted(volts.items())
                      if not n.endswith("_s"))
 
 
-def dc_deck(header, netlist, code, iload, temp=None, nodesets="", dump=None):
-    """The operating-point deck of the regulator at one code, load and temperature; `nodesets`
-    are .nodeset lines, `dump` a file that gets every node voltage."""
+def regulator_deck(header, netlist, code, iload, title, analysis, en_source, nodesets=""):
+    """The regulator in calibration (bias, core, divider, the comparator enabled with its
+    clock low, the por's input diode on IB_POR) at one code and load, with the analysis given."""
     trims = "\n".join(
         f"RTH{k} t{k} vout {{rth{k}}}\nRTL{k} t{k} 0 {{rtl{k}}}\n"
         f"RNH{k} n{k} vout {{rtl{k}}}\nRNL{k} n{k} 0 {{rth{k}}}" for k in range(BITS))
     tnodes = " ".join(f"t{k}" for k in range(BITS - 1, -1, -1))
     nnodes = " ".join(f"n{k}" for k in range(BITS - 1, -1, -1))
-    # the operating temperature: in the control section, after the header's .temp (a second
-    # .options temp line in the netlist is not taken)
-    temp_line = f"option temp={temp:g}\n" if temp is not None else ""
-    dump_line = f"print all > {dump}\n" if dump else ""
-    return f"""* cal: one DC operating point of kitreg at code {code}, {iload * 1e3:g} mA
+    return f"""* cal: {title}
 .include {header}
 .include {netlist}
 {trim_params(code)}
@@ -169,29 +164,59 @@ VINS  vin_s 0 dc {{vdd}}
 RVIN  vin_s vin 0.5
 VREFS vref_s 0 dc 0.6
 RREF  vref_s vref 1k
-VENS  en_s 0 dc {{vlogic}}
+VENS  en_s 0 {en_source}
 REN   en_s en 1k
 RCEN  en_s cen 1k
 RCLK  clk 0 1k
-* --- the regulator in calibration: bias, core, divider, comparator (enabled), por
+* --- the regulator in calibration: bias, core, divider, comparator (enabled)
 XBIAS vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por bias
 XCORE vin 0 vout fb vref en_vin ib_ea ib_dac {tnodes} {nnodes} core
 XDIV  vout fb 0 divider
 XCMP  vout 0 fb vref clk cen ib_cmp cmp comparator
-XPOR  vout 0 vin vref en ib_por rst_n por
+* the por's input diode on VOUT, the next stage of IB_POR
+XLPOR ib_por ib_por vout vout sg13_lv_pmos w=1u l=2u ng=1 m=1
 {trims}
 * --- load: drawing only once VOUT passes 1 V
 BLOAD vout 0 I = {{iload}}*0.5*(1+tanh((v(vout)-1)/0.02))
 {nodesets}
+{analysis}
+.end
+"""
+
+
+def startup_deck(header, netlist, table, temp=None):
+    """Start-up at code 64 and 0.5 mA, at the corner's temperature or `temp`: EN rises at
+    0.2 us; every node at the end (10 us) is written to `table`, the state that starts the
+    operating points at that temperature."""
+    temp_line = f"option temp={temp:g}\n" if temp is not None else ""
+    analysis = f""".options interp
 .control
+{temp_line}tran 0.25u 10u
+set wr_vecnames
+set wr_singlescale
+wrdata {table} all
+.endc"""
+    return regulator_deck(header, netlist, MID_CODE, LOAD_CAL,
+                          "start-up of kitreg at code 64, 0.5 mA", analysis,
+                          "dc 0 pwl(0 0 0.2u 0 0.205u {vlogic})")
+
+
+def dc_deck(header, netlist, code, iload, temp=None, nodesets=""):
+    """One DC operating point of the regulator at one code, load and temperature; `nodesets`
+    are .nodeset lines from the started state."""
+    # the operating temperature: in the control section, after the header's .temp (a second
+    # .options temp line in the netlist is not taken)
+    temp_line = f"option temp={temp:g}\n" if temp is not None else ""
+    analysis = f""".control
 {temp_line}op
 let dfb = v(fb) - v(vref)
 let vo = v(vout)
 echo "dfb = $&dfb"
 echo "vo = $&vo"
-{dump_line}.endc
-.end
-"""
+.endc"""
+    return regulator_deck(header, netlist, code, iload,
+                          f"one DC operating point of kitreg at code {code}, {iload * 1e3:g} mA",
+                          analysis, "dc {vlogic}", nodesets)
 
 
 def run_ngspice(deck_text, path):
@@ -245,18 +270,23 @@ def main():
     stdcells = Path(pdk_root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     try:
         offset_mv = comparator_offset_mv(header, netlist, stdcells, root, work)
-        ref_header = work / "header_nominal.spice"
-        ref_header.write_text(nominal_header(Path(header).read_text()))
-        run_ngspice(dc_deck(ref_header, netlist, MID_CODE, LOAD_CAL, dump="ref_nodes.txt"),
-                    work / "op_reference.sp")
-        nodesets = nodeset_lines(parse_node_voltages((work / "ref_nodes.txt").read_text()))
+        starts = {}
+
+        def nodesets(temp):
+            """.nodeset lines from a start-up at this temperature (None: the corner's)."""
+            if temp not in starts:
+                tag = "startup" + ("" if temp is None else f"_t{temp:g}")
+                run_ngspice(startup_deck(header, netlist, f"{tag}.txt", temp), work / f"{tag}.sp")
+                starts[temp] = nodeset_lines(parse_final_state((work / f"{tag}.txt").read_text()))
+            return starts[temp]
+
         points = {}
 
         def op(code, iload=LOAD_CAL, temp=None):
             key = (code, iload, temp)
             if key not in points:
                 tag = f"op_c{code}_i{iload * 1e6:g}u" + ("" if temp is None else f"_t{temp:g}")
-                out = run_ngspice(dc_deck(header, netlist, code, iload, temp, nodesets),
+                out = run_ngspice(dc_deck(header, netlist, code, iload, temp, nodesets(temp)),
                                   work / f"{tag}.sp")
                 points[key] = parse_figures(out, ["dfb", "vo"])
             return points[key]

@@ -52,9 +52,9 @@ BLOAD vout_l 0 I = v(iprof)*0.5*(1+tanh((v(vout_l)-1)/0.02))
 * --- measure
 .control
 tran 20n 36u
-let code_v = (v(xdut.trim6) > 0.6)*64 + (v(xdut.trim5) > 0.6)*32 + (v(xdut.trim4) > 0.6)*16
-let code_v = code_v + (v(xdut.trim3) > 0.6)*8 + (v(xdut.trim2) > 0.6)*4
-let code_v = code_v + (v(xdut.trim1) > 0.6)*2 + (v(xdut.trim0) > 0.6)
+let code_v = (v(xdut.trim6) gt 0.6)*64 + (v(xdut.trim5) gt 0.6)*32 + (v(xdut.trim4) gt 0.6)*16
+let code_v = code_v + (v(xdut.trim3) gt 0.6)*8 + (v(xdut.trim2) gt 0.6)*4
+let code_v = code_v + (v(xdut.trim1) gt 0.6)*2 + (v(xdut.trim0) gt 0.6)
 let err_v = abs(v(vout) - 1.2)
 meas tran vbefore find v(vout) at=0.9u
 meas tran tdone when v(done)=0.6 rise=1
@@ -77,7 +77,7 @@ end
 let iq_ua = 1e6*(-ivin - iload)
 let vout_peak_v = vpeak
 let code = code1
-let code_kept = (code1 = code2) * (done1 > 0.6) * (done2 > 0.6)
+let code_kept = (code1 eq code2) * (done1 gt 0.6) * (done2 gt 0.6)
 let ibcmp_peak_v = ibcmp
 echo "vout_before_en_mv = $&vout_before_en_mv"
 echo "t_ready_us = $&t_ready_us"

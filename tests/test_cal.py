@@ -119,29 +119,37 @@ def test_check_log_fails_on_failed_measure():
         cal.check_log(" meas tran tdone when v(done)=0.6 rise=1 failed!\n", "w.sp")
 
 
-def test_nominal_header_drops_mismatch_sections_only():
-    text = (CASES / "header_mismatch.spice").read_text()
-    nominal = cal.nominal_header(text)
-    assert "_mismatch" not in nominal
-    assert ".lib /kit/models/cornerMOSlv.lib mos_tt\n" in nominal
-    assert ".lib /kit/models/cornerRES.lib res_typ\n" in nominal
-    assert ".option seed=3" in nominal and ".temp 27" in nominal
-    assert cal.nominal_header(nominal) == nominal
+def test_parse_final_state_takes_the_last_row():
+    state = cal.parse_final_state((CASES / "startup_table.txt").read_text())
+    assert state == {"cen": 1.2, "fb": pytest.approx(0.6004), "vout": pytest.approx(1.2008),
+                     "xbias.x": pytest.approx(3.59), "vin_s": 3.6}
 
 
-def test_parse_node_voltages_keeps_nodes_only():
-    volts = cal.parse_node_voltages((CASES / "print_all.txt").read_text())
-    assert volts == {"cen": pytest.approx(1.2), "en_s": 1.2, "fb": pytest.approx(0.60014895),
-                     "vout": pytest.approx(1.2003012), "xbias.x": 2.5}
+def test_parse_final_state_short_row_fails():
+    text = (CASES / "startup_table.txt").read_text().rstrip("\n")
+    text = text.rsplit(" ", 1)[0] + "\n"
+    with pytest.raises(cal.BenchError, match="columns"):
+        cal.parse_final_state(text)
 
 
-def test_parse_node_voltages_empty_or_garbled_fails():
-    with pytest.raises(cal.BenchError, match="no node voltages"):
-        cal.parse_node_voltages("dfb = 1e-4\nvo = 1.2\n")
+def test_parse_final_state_garbled_or_empty_fails():
+    with pytest.raises(cal.BenchError, match="no rows"):
+        cal.parse_final_state("time vout\n")
     with pytest.raises(cal.BenchError, match="not a number"):
-        cal.parse_node_voltages("vout = 1.2.0\n")
+        cal.parse_final_state("time vout\n0 1.2\n1e-5 1.2x\n")
+    with pytest.raises(cal.BenchError, match="no vout"):
+        cal.parse_final_state("time fb\n0 0.6\n")
 
 
 def test_nodeset_lines_leave_out_sources():
     lines = cal.nodeset_lines({"vout": 1.2003, "en_s": 1.2, "fb": 0.6})
     assert lines == ".nodeset v(fb)=0.6\n.nodeset v(vout)=1.2003"
+
+
+def test_startup_deck_raises_en_and_writes_the_table():
+    deck = cal.startup_deck("h.spice", "n.spice", "startup.txt")
+    assert "VENS  en_s 0 dc 0 pwl(0 0 0.2u 0 0.205u {vlogic})" in deck
+    assert "wrdata startup.txt all" in deck and "\nop\n" not in deck
+    assert "rth6=1k rtl6=1e12" in deck and "option temp" not in deck
+    cold = cal.startup_deck("h.spice", "n.spice", "startup_t-20.txt", -20.0)
+    assert "\noption temp=-20\ntran 0.25u 10u\n" in cold
