@@ -1,17 +1,19 @@
 * whole: kitreg from EN to a calibrated 1.2 V, every analog block and the FSM as transistors
-* From a DC start with EN low (VIN = {vdd}), EN rises at 1 us; CLK runs at 2 MHz until 25 us,
-* then stops. The 0.5 mA load draws only once VOUT passes 1 V (R10). After calibration the
-* load steps 0.5 -> 0.1 mA (28 us), 0.1 -> 1 mA (31 us) and back to 0.5 mA (34 us), with 1 us
-* edges, to show that the code is kept through the step with the clock stopped (R5).
-* Prints: vout_before_en_mv (at 0.9 us, R3), t_ready_us (EN to DONE with VOUT in band),
-* vout_err_mv (VOUT - 1.2 V, mean over 26 to 27.9 us at 0.5 mA), iq_ua (VIN current less the
-* load current, 26 to 27.9 us, comparator and FSM stopped), vout_peak_v (whole run), code,
-* code_kept (1 when the code and DONE at 35.9 us equal those at 27.9 us), ibcmp_peak_v
-* (highest IB_CMP node from 25 us, after DONE: it feeds lv devices and must stay below 1.32 V).
+* From a DC start with EN low (VIN = {vdd}), EN rises at 0.5 us; CLK runs at 2 MHz until
+* 23 us, then stops. The 0.5 mA load draws only once VOUT passes 1 V (R10). After calibration
+* the load steps 0.5 -> 0.1 mA (24 us), 0.1 -> 1 mA (26 us) and back to 0.5 mA (28 us), with
+* 1 us edges, to show that the code is kept through the step with the clock stopped (R5).
+* Prints: vout_before_en_mv (at 0.45 us, R3), t_ready_us (EN to DONE with VOUT in band),
+* vout_err_mv (VOUT - 1.2 V, mean over 23.1 to 23.9 us at 0.5 mA), iq_ua (VIN current less
+* the load current over the same window, comparator and FSM stopped), vout_peak_v (whole
+* run), code, code_kept (1 when the code and DONE at 30.4 us equal those at 23.9 us),
+* ibcmp_peak_v (highest IB_CMP node from 23 us, after DONE: it feeds lv devices and must stay
+* below 1.32 V).
 * The run is long (the kit cells' edges need a tight charge tolerance): see the README.
 
 * --- solver: the kit's standard cells switch in 0.1 ns; with the default charge tolerance
-* ngspice stops on 'timestep too small' at clock edges (see the project's failure notes)
+* ngspice stops on 'timestep too small' at clock edges, and with time steps up to 20 ns it
+* stopped at the POR's release (see the project's failure notes): chgtol 1e-17, steps <= 1 ns
 .options chgtol=1e-17
 
 * --- include: the top level; signoff supplies the leaf cells and the kit's models
@@ -22,9 +24,9 @@ VINS  vin_s 0 dc {vdd}
 RVIN  vin_s vin 0.5
 VREFS vref_s 0 dc 0.6
 RREF  vref_s vref 1k
-VENS  en_s 0 dc 0 pwl(0 0 1u 0 1.005u {vlogic})
+VENS  en_s 0 dc 0 pwl(0 0 0.5u 0 0.505u {vlogic})
 REN   en_s en 1k
-VCLKS clk_s 0 dc 0 pulse(0 {vlogic} 0.5u 5n 5n 245n 500n 49)
+VCLKS clk_s 0 dc 0 pulse(0 {vlogic} 0.5u 5n 5n 245n 500n 45)
 RCLK  clk_s clk 1k
 
 * --- dut
@@ -41,7 +43,7 @@ XCL6 vout 0 cap_cmim w=81.6u l=81.6u m=1
 XCL7 vout 0 cap_cmim w=81.6u l=81.6u m=1
 XCL8 vout 0 cap_cmim w=81.6u l=81.6u m=1
 XCL9 vout 0 cap_cmim w=81.6u l=81.6u m=1
-VILP  iprof 0 pwl(0 0.5m 28u 0.5m 29u 0.1m 31u 0.1m 32u 1m 34u 1m 35u 0.5m)
+VILP  iprof 0 pwl(0 0.5m 24u 0.5m 25u 0.1m 26u 0.1m 27u 1m 28u 1m 29u 0.5m)
 RILP  iprof 0 1meg
 VLM   vout vout_l dc 0
 BLOAD vout_l 0 I = v(iprof)*0.5*(1+tanh((v(vout_l)-1)/0.02))
@@ -51,28 +53,28 @@ BLOAD vout_l 0 I = v(iprof)*0.5*(1+tanh((v(vout_l)-1)/0.02))
 
 * --- measure
 .control
-tran 20n 36u
+tran 20n 30.5u 0 1n
 let code_v = (v(xdut.trim6) gt 0.6)*64 + (v(xdut.trim5) gt 0.6)*32 + (v(xdut.trim4) gt 0.6)*16
 let code_v = code_v + (v(xdut.trim3) gt 0.6)*8 + (v(xdut.trim2) gt 0.6)*4
 let code_v = code_v + (v(xdut.trim1) gt 0.6)*2 + (v(xdut.trim0) gt 0.6)
 let err_v = abs(v(vout) - 1.2)
-meas tran vbefore find v(vout) at=0.9u
+meas tran vbefore find v(vout) at=0.45u
 meas tran tdone when v(done)=0.6 rise=1
-meas tran tout when err_v=0.012 cross=last from=1u to=27.9u
-meas tran vavg avg v(vout) from=26u to=27.9u
-meas tran ivin avg i(vins) from=26u to=27.9u
-meas tran iload avg i(vlm) from=26u to=27.9u
+meas tran tout when err_v=0.012 cross=last from=0.5u to=23.9u
+meas tran vavg avg v(vout) from=23.1u to=23.9u
+meas tran ivin avg i(vins) from=23.1u to=23.9u
+meas tran iload avg i(vlm) from=23.1u to=23.9u
 meas tran vpeak max v(vout)
-meas tran code1 find code_v at=27.9u
-meas tran code2 find code_v at=35.9u
-meas tran done1 find v(done) at=27.9u
-meas tran done2 find v(done) at=35.9u
-meas tran ibcmp max v(xdut.ib_cmp) from=25u to=36u
+meas tran code1 find code_v at=23.9u
+meas tran code2 find code_v at=30.4u
+meas tran done1 find v(done) at=23.9u
+meas tran done2 find v(done) at=30.4u
+meas tran ibcmp max v(xdut.ib_cmp) from=23u to=30.5u
 let vout_before_en_mv = 1000*vbefore
 let vout_err_mv = 1000*(vavg - 1.2)
-let t_ready_us = 1e6*(tdone - 1u)
+let t_ready_us = 1e6*(tdone - 0.5u)
 if tout > tdone
-  let t_ready_us = 1e6*(tout - 1u)
+  let t_ready_us = 1e6*(tout - 0.5u)
 end
 let iq_ua = 1e6*(-ivin - iload)
 let vout_peak_v = vpeak

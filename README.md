@@ -84,4 +84,19 @@ SystemVerilog through Yosys to a SPICE subcircuit of kit cells), `psrr CORNER=tt
 
 ## What is open
 
-OPEN_ITEMS
+Everything not met or not built yet stands in `signoff/pending`, one line each with its
+reason, and CI prints it after the sign-off runs. In short:
+
+- Nothing is drawn yet: the core's layout, its extraction put back into the rows that the
+  specification marks extracted, its configuration of kind analog and the `rules` bench. Every
+  figure above is from the schematic (xschem netlists with estimated wire loads).
+- The model (error budget over 2000 draws, PSRR fit, noise spectrum) and its rows `yield` and
+  `model_psrr`; the FSM's self-checking bench, its reset test in Icarus and its run through the
+  kit's stock OpenROAD flow (rows `fsm_*`); faults 2 to 4, which come with those parts.
+- The VIN-ramp run with EN high (`whole_ramp`, R4), each block's shortest bench at the
+  crossings of the ranges, and the datasheet.
+- Any row of the table above that is not met, with its measured figure.
+
+The whole-circuit bench is slow: the kit's standard cells switch in about 0.1 ns, and ngspice
+only passes their clock edges with a tight charge tolerance and a short largest time step (see
+`docs/failures.md`).

@@ -132,3 +132,15 @@ reliably. Fix: the bench first finds the operating point of the same corner with
 (the sample's header with the kit's plain model sections) and starts every later operating
 point there with .nodeset on all nodes; the failed sample 1 deck then converged directly
 (VOUT 1.2020 V). Run: signoff sim signoff/kitreg.toml cal --corner tt --samples 4.
+
+## 2026-12-25 whole: 'Timestep too small' at the POR's release
+Symptom: the whole-circuit transient with chgtol 1e-17 and the default largest step (20 ns)
+stopped at 4.56 us at tt and 7.24 us at ss, 'trouble with node "vin"', about when RST_N rises;
+chgtol 1e-15 stopped at 4.25 us the same way. The same deck with a largest step of 12 ns passed
+the point. Cause: as in the FSM note, steps that cross the kit cells' fast edges with Newton
+then failing to follow; here the POR's output and the FSM's reset release. Fix: largest time
+step 1 ns in the whole-circuit bench (with chgtol 1e-17). Cost: about 2 minutes of simulation
+for each microsecond of circuit time with the machine loaded; the timeline was shortened
+(EN at 0.5 us, clock stopped at 23 us, load steps by 29 us) without dropping any part of the
+function (R11). Run: signoff sim signoff/kitreg.toml whole --corner tt (and ss), and scratch
+copies of its deck with other options.
