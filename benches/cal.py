@@ -160,8 +160,9 @@ def regulator_deck(header, netlist, code, iload, title, analysis, en_source, nod
 {trim_params(code)}
 .param iload={iload}
 * --- force: supply, reference and enables through source impedances; CLK low (reset phase)
+* VIN through 10 mOhm: with 0.1 Ohm or more ngspice stopped at node vin (failure notes)
 VINS  vin_s 0 dc {{vdd}}
-RVIN  vin_s vin 0.5
+RVIN  vin_s vin 10m
 VREFS vref_s 0 dc 0.6
 RREF  vref_s vref 1k
 VENS  en_s 0 {en_source}
@@ -191,7 +192,7 @@ def startup_deck(header, netlist, table, temp=None):
     temp_line = f"option temp={temp:g}\n" if temp is not None else ""
     analysis = f""".options interp
 .control
-{temp_line}tran 0.25u 10u
+{temp_line}tran 0.25u 10u 0 10n
 set wr_vecnames
 set wr_singlescale
 wrdata {table} all

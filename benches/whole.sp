@@ -20,8 +20,10 @@
 .include design/kitreg/kitreg.spice
 
 * --- force: supply, reference, enable and clock, each through a real source impedance
+* VIN through 10 mOhm: with 0.1 Ohm or more, ngspice stopped ('timestep too small', node vin)
+* where Newton's steps on VIN carry the kit resistors on VIN past their vmax clamp (failure notes)
 VINS  vin_s 0 dc {vdd}
-RVIN  vin_s vin 0.5
+RVIN  vin_s vin 10m
 VREFS vref_s 0 dc 0.6
 RREF  vref_s vref 1k
 VENS  en_s 0 dc 0 pwl(0 0 0.5u 0 0.505u {vlogic})

@@ -144,3 +144,16 @@ for each microsecond of circuit time with the machine loaded; the timeline was s
 (EN at 0.5 us, clock stopped at 23 us, load steps by 29 us) without dropping any part of the
 function (R11). Run: signoff sim signoff/kitreg.toml whole --corner tt (and ss), and scratch
 copies of its deck with other options.
+
+## 2026-12-25 cal, comp: 'Timestep too small' at node vin in mismatch runs
+Symptom: in the first clean-clone CI run, 27 of 44 calibration samples stopped: the start-up
+transient at 'trouble with node "vin"', the comparator deck at 'trouble with node "vdd"'. The
+OSDI resistor model logged 'V(i1,c) voltage is greater than specified by vmax' on the kit
+resistors tied to VIN (the bias's EN pull-up, the POR's VIN divider). Cause: with VIN fed
+through 0.5 Ohm (1 Ohm in the comparator deck), Newton's steps move VIN and carry those
+resistors into their vmax clamp, where the model's derivative breaks. Fix: VIN through
+10 mOhm in the whole-circuit, comparator and calibration benches (0.1 Ohm still stopped,
+10 mOhm and 1 mOhm passed on the failed sample), the comparator's supply through 2 Ohm, and a
+10 ns largest step in the calibration's start-up. The benches that already passed at every
+corner (loop, psrr, trim, load_step, noise) keep 0.5 Ohm. Run: .ci/run on a clean clone
+(spec/cal/tt_sample_3 and ss_sample_4), then the failed decks rerun by hand.
