@@ -1,6 +1,6 @@
 * comp: input offset of the comparator (preamplifier + StrongARM + SR latch) at 2 MHz
 * The comparator runs as in calibration: VDD from a 1.2 V source through the regulator's output
-* impedance (2 Ohm, 100 pF cap_cmim), IB from `bias` on VIN = {vdd}, CLK through a kit
+* impedance (2 Ohm; the 100 pF cmim left out, see below), IB from `bias` on VIN = {vdd}, CLK through a kit
 * inverter as the FSM drives CMP_CLK, OUT into a kit flip-flop's D pin as the FSM's input.
 * INN is VREF (0.6 V through 1 kOhm); INP comes through 30 kOhm (the divider's Thevenin) and
 * ramps from -4 mV to +4 mV and back over 32 decisions each way (0.25 mV a decision). The
@@ -14,7 +14,8 @@
 * --- force: supply, enable, clock, reference and input, each through a source impedance
 VVOUT vout_s 0 dc 1.2
 RVOUT vout_s vdd 2
-XCVOUT vdd 0 cap_cmim w=258e-6 l=258e-6 m=1
+* the load's 100 pF cmim is left off VDD: with it (or an ideal 100 pF) ngspice stopped at
+* node vdd in most mismatch runs; without it the supply kick of the latch is larger, not smaller
 VIN   vin_s 0 dc {vdd}
 RVIN  vin_s vin 10m
 VEN   en_s 0 dc 0 pulse(0 {vlogic} 0.2u 5n 5n 1 2)
