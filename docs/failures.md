@@ -157,3 +157,14 @@ resistors into their vmax clamp, where the model's derivative breaks. Fix: VIN t
 10 ns largest step in the calibration's start-up. The benches that already passed at every
 corner (loop, psrr, trim, load_step, noise) keep 0.5 Ohm. Run: .ci/run on a clean clone
 (spec/cal/tt_sample_3 and ss_sample_4), then the failed decks rerun by hand.
+
+## 2026-12-25 comp: still 'Timestep too small' at node vdd with VIN through 10 mOhm
+Symptom: with the comparator's supply through 2 Ohm and its 100 pF cmim, 6 of 9 mismatch runs
+at ss stopped at node vdd (the first at 1.0 us, just after a clock edge); through 20 Ohm, 9 of
+20 of the calibration bench's comparator runs at ss had stopped. On the failed ss sample 2:
+an ideal 100 pF in place of the cmim still stopped (17.5 us), no capacitor with 20 Ohm stopped
+(3.0 us), no capacitor with 2 Ohm ran to the end. Cause: not found; the stops move with the
+source impedance, the capacitor and the seed, as with the kit cells' edges in the FSM note.
+Fix, for now: the comparator's supply through 2 Ohm without the cmim. Open: how many runs
+still stop is in the pending list. Run: signoff sim signoff/kitreg.toml comp --corner ss
+--samples 9, and its sample 2 rerun by hand.
