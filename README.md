@@ -31,7 +31,37 @@ the trial bit.
 
 ## Results
 
-RESULTS_TABLE
+The rows below are from `signoff sim signoff/kitreg.toml loop psrr trim load_step noise bias_start por vtoi --corner tt,ss,ff` (2026-12-25, the benches and cells of this commit's loop, psrr, trim, load_step, noise, bias_start, por and vtoi). Every figure is from the schematic: xschem netlists with estimated wire loads; none is from an extracted layout.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| input-referred trim from the mid code to the nearer end code (each side at least 15 mV) | at least 15 | 19.864 | mV | tt | 19.864 | 20.736 | met on the schematic |
+| largest input-referred change between adjacent trim codes | at most 0.5 | 0.34111 | mV | ss | 0.32303 | 0.34111 | met on the schematic |
+| PSRR at DC, 1 mA load (transistors, extracted core) | at least 45 | 68.206 | dB | ff | 68.206 | 98.802 | met on the schematic |
+| PSRR at 100 kHz, 1 mA load (transistors, extracted core) | at least 20 | 48.353 | dB | ss | 48.353 | 50.579 | met on the schematic |
+| PSRR at 100 kHz, 1 mA load: the stretch goal | at least 26 | 48.353 | dB | ss | 48.353 | 50.579 | met on the schematic (stretch) |
+| VOUT dip for a 0.1 to 1 mA load step with a 1 us edge, 100 pF cap_cmim load (transistors, extracted core) | at most 300 | 5.353 | mV | ff | 4.535 | 5.353 | met on the schematic |
+| loop phase margin at 0.1 and 1 mA, 100 pF cap_cmim load (transistors) | at least 45 | 80.581 | deg | ff iload=0.0001 | 80.581 | 93.411 | met on the schematic |
+| bias branch current 10 us after a 10 us supply ramp, over its operating-point value (transistors) | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
+| output noise 10 Hz to 1 MHz at 1 mA, an estimate from .noise (ngspice has no periodic noise analysis) | at most 150 | 83.562 | uV | ss | 81.588 | 83.562 | met on the schematic (stretch) |
+| highest VOUT through the 0.1 to 1 mA load steps (R6) | at most 1.45 | 1.2065 | V | ff | 1.205 | 1.2065 | met on the schematic |
+| VOUT - 1.2 V at DC, mid code, at 0.1 and 1 mA: the ea's output reaches what the pass device needs at both ends (R6) | at least -12, at most 12 | 1.4645 | mV | ff iload=0.0001 | 0.32306 | 1.4645 | met on the schematic |
+| loop gain margin, worst over every -180 degree crossing above the first unity crossing (second plan review, case 2) | at least 10 | 14.728 | dB | ss iload=0.001 | 14.728 | 23.257 | met on the schematic |
+| phase margin of the bias's V-to-I loop that sets IB_DAC = VREF / R_u (R7) | at least 60 | 83.57 | deg | ff | 83.57 | 84.497 | met on the schematic |
+| VOUT at which the power-on reset releases (R4) | at least 0.95, at most 1.05 | 1.0403 | V | ss | 0.97848 | 1.0403 | met on the schematic |
+| VOUT at which the power-on reset asserts again: below the undershoot limit's dip (R5) | at least 0.45, at most 0.65 | 0.47636 | V | ff | 0.47636 | 0.56797 | met on the schematic |
+| VIN above which the power-on reset may release (R4) | at least 2.35, at most 2.6 | 2.512 | V | ss | 2.4481 | 2.512 | met on the schematic |
+| 1 when a 0.5 us EN low pulse leaves the reset released (R5: reset only on EN low for 1 us) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| EN-low time after which the power-on reset asserts: at least 1 us (R5) | at least 1 | 1.7579 | us | ff | 1.7579 | 4.1077 | met on the schematic |
+
+The rows of the whole-circuit, calibration and comparator benches come from the clean-clone `.ci/run` (`signoff run signoff/kitreg.toml`) of 2026-12-25, schematic:
+
+| bench, corner | figures |
+|---|---|
+| whole, ss | t_ready_us 18.15, vout_err_mv +0.33, iq_ua 64.5, vout_peak_v 1.288, vout_before_en_mv 5.4, code 64, code_kept 1, ibcmp_peak_v 0.0000056 |
+| whole, tt and ff | not yet measured: in the clean-clone run both were still running after 83 minutes of CPU each (14:08); the figures at tt are the locked row `vout_tt`, which CI must show met |
+| comp, 30 samples a corner | sigma 0.44 mV at tt (30 runs), 0.40 mV at ss (19 of 30 runs; 11 stopped in ngspice), 0.50 mV at ff (30 runs); limit 1.0 |
+| cal, 20 samples a corner | calibrated VOUT error -2.6 to +1.9 mV in the 37 of 60 runs that finished (tt 16, ss 14, ff 7); uncalibrated -7.0 to +6.1 mV; at 0.1 mA -2.4 to +2.0, at 1 mA -2.8 to +1.9, after drift -4.0 to +1.7 mV; 23 runs stopped in ngspice |
 
 ## Signals
 
@@ -52,6 +82,9 @@ RESULTS_TABLE
 - `make -C work check` runs the tests (what CI runs through `.ci/run`): pytest on the
   project's own measurement code, `signoff run` on each configuration in `signoff/`, then the
   list of open items, `signoff/pending`.
+
+A clean-clone run of `.ci/run` on an 8-core machine spends most of its time in the
+whole-circuit bench, about an hour of CPU at each corner (the three run side by side): the run started at 12:44 had not finished at 14:08, so its wall time is over 84 minutes (the configuration gives each whole-circuit run 110 minutes; CI's limit is 120).
 
 Other targets, run from `work/`: `xsch` (netlists from the schematics), `fsm` (the FSM from
 SystemVerilog through Yosys to a SPICE subcircuit of kit cells), `psrr CORNER=tt|ss|ff`,
