@@ -84,7 +84,7 @@ The rows of the whole-circuit, calibration and comparator benches come from the 
   list of open items, `signoff/pending`.
 
 A clean-clone run of `.ci/run` on an 8-core machine spends most of its time in the
-whole-circuit bench, about an hour of CPU at each corner (the three run side by side): the run started at 12:44 had not finished at 14:08, so its wall time is over 84 minutes (the configuration gives each whole-circuit run 110 minutes; CI's limit is 120).
+whole-circuit bench, about an hour of CPU at each corner (the three run side by side): the run started at 12:44 had not finished at 14:08, so its wall time is over 84 minutes (the configuration gives each whole-circuit run 118 minutes; CI's limit is 120).
 
 Other targets, run from `work/`: `xsch` (netlists from the schematics), `fsm` (the FSM from
 SystemVerilog through Yosys to a SPICE subcircuit of kit cells), `psrr CORNER=tt|ss|ff`,
