@@ -6,9 +6,11 @@ corner's models, temperature and mismatch seed in $SIGNOFF_HEADER and the cells 
 $SIGNOFF_NETLIST). For the sample it
   1. takes the comparator's offset from the comparator's own deck (benches/comp.sp), run with
      this sample's header: comparator mismatch drawn in the same run;
-  2. starts the regulator up in a short transient (EN rising, code 64, 0.5 mA) and takes the
-     node voltages at its end as the start (.nodeset) of every operating point at that
-     temperature (one start-up for each temperature);
+  2. starts the regulator up in a short transient at the corner's temperature (EN rising,
+     code 64, 0.5 mA) and takes the node voltages at its end as the start (.nodeset) of every
+     operating point, those at the far ends of the temperature range too (the live state
+     moves by tens of mV over temperature; a start-up from EN low at -20 C failed to find
+     its first point in some samples, see the failure notes);
   3. replays the FSM's search (rtl/sar_fsm.sv: start at 64, MSB first, clear a trial bit when
      the comparator says FB is above VREF) on DC operating points of bias + core + divider +
      comparator (the por's input diode in place of the por) at 0.5 mA, the trim inputs tied to VOUT or VSS through 1 kOhm as the
@@ -185,14 +187,15 @@ BLOAD vout 0 I = {{iload}}*0.5*(1+tanh((v(vout)-1)/0.02))
 """
 
 
-def startup_deck(header, netlist, table, temp=None):
-    """Start-up at code 64 and 0.5 mA, at the corner's temperature or `temp`: EN rises at
-    0.2 us; every node at the end (10 us) is written to `table`, the state that starts the
-    operating points at that temperature."""
-    temp_line = f"option temp={temp:g}\n" if temp is not None else ""
-    analysis = f""".options interp
+def startup_deck(header, netlist, table):
+    """Start-up at code 64 and 0.5 mA at the corner's temperature: EN rises at 0.2 us; every
+    node at the end (10 us) is written to `table`, the state that starts the operating
+    points."""
+    # KLU in place of Sparse 1.3: with it a start-up from EN low at -20 C found its first
+    # point where Sparse had stopped (failure notes)
+    analysis = f""".options interp klu
 .control
-{temp_line}tran 0.25u 10u 0 10n
+tran 0.25u 10u 0 10n
 set wr_vecnames
 set wr_singlescale
 wrdata {table} all
@@ -271,15 +274,14 @@ def main():
     stdcells = Path(pdk_root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     try:
         offset_mv = comparator_offset_mv(header, netlist, stdcells, root, work)
-        starts = {}
+        starts = []
 
-        def nodesets(temp):
-            """.nodeset lines from a start-up at this temperature (None: the corner's)."""
-            if temp not in starts:
-                tag = "startup" + ("" if temp is None else f"_t{temp:g}")
-                run_ngspice(startup_deck(header, netlist, f"{tag}.txt", temp), work / f"{tag}.sp")
-                starts[temp] = nodeset_lines(parse_final_state((work / f"{tag}.txt").read_text()))
-            return starts[temp]
+        def nodesets():
+            """.nodeset lines from the start-up at the corner's temperature."""
+            if not starts:
+                run_ngspice(startup_deck(header, netlist, "startup.txt"), work / "startup.sp")
+                starts.append(nodeset_lines(parse_final_state((work / "startup.txt").read_text())))
+            return starts[0]
 
         points = {}
 
@@ -287,7 +289,7 @@ def main():
             key = (code, iload, temp)
             if key not in points:
                 tag = f"op_c{code}_i{iload * 1e6:g}u" + ("" if temp is None else f"_t{temp:g}")
-                out = run_ngspice(dc_deck(header, netlist, code, iload, temp, nodesets(temp)),
+                out = run_ngspice(dc_deck(header, netlist, code, iload, temp, nodesets()),
                                   work / f"{tag}.sp")
                 points[key] = parse_figures(out, ["dfb", "vo"])
             return points[key]

@@ -9,12 +9,13 @@
 * run), code, code_kept (1 when the code and DONE at 30.4 us equal those at 23.9 us),
 * ibcmp_peak_v (highest IB_CMP node from 23 us, after DONE: it feeds lv devices and must stay
 * below 1.32 V).
-* The run is long (the kit cells' edges need a tight charge tolerance): see the README.
+* The run takes about 20 minutes of one core (the kit cells' edges need small steps).
 
 * --- solver: the kit's standard cells switch in 0.1 ns; with the default charge tolerance
 * ngspice stops on 'timestep too small' at clock edges, and with time steps up to 20 ns it
-* stopped at the POR's release (see the project's failure notes): chgtol 1e-17, steps <= 1 ns
-.options chgtol=1e-17
+* stopped at the POR's release (see the project's failure notes): chgtol 1e-17, steps <= 2 ns.
+* KLU: Sparse 1.3 spent 78% of the run factoring this matrix; KLU runs it about 6x faster.
+.options chgtol=1e-17 klu
 
 * --- include: the top level; signoff supplies the leaf cells and the kit's models
 .include design/kitreg/kitreg.spice
@@ -55,7 +56,12 @@ BLOAD vout_l 0 I = v(iprof)*0.5*(1+tanh((v(vout_l)-1)/0.02))
 
 * --- measure
 .control
-tran 20n 30.5u 0 1n
+* the DC start with EN low: with EN low most of the FSM and comparator sit unpowered and the
+* matrix is near singular, so gmin and source stepping fail under KLU; a 100 us transient
+* from the sources switched on at once settles it instead (VOUT 80 uV at tt against 39.6 mV
+* after ngspice's default 10 us fallback: the 100 pF load still held charge)
+optran 0 0 0 100n 100u 0
+tran 20n 30.5u 0 2n
 let code_v = (v(xdut.trim6) gt 0.6)*64 + (v(xdut.trim5) gt 0.6)*32 + (v(xdut.trim4) gt 0.6)*16
 let code_v = code_v + (v(xdut.trim3) gt 0.6)*8 + (v(xdut.trim2) gt 0.6)*4
 let code_v = code_v + (v(xdut.trim1) gt 0.6)*2 + (v(xdut.trim0) gt 0.6)

@@ -151,5 +151,4 @@ def test_startup_deck_raises_en_and_writes_the_table():
     assert "VENS  en_s 0 dc 0 pwl(0 0 0.2u 0 0.205u {vlogic})" in deck
     assert "wrdata startup.txt all" in deck and "\nop\n" not in deck
     assert "rth6=1k rtl6=1e12" in deck and "option temp" not in deck
-    cold = cal.startup_deck("h.spice", "n.spice", "startup_t-20.txt", -20.0)
-    assert "\noption temp=-20\ntran 0.25u 10u 0 10n\n" in cold
+    assert "\ntran 0.25u 10u 0 10n\n" in deck
