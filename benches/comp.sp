@@ -9,7 +9,7 @@
 
 * --- solver: the kit's standard cells switch in 0.1 ns; with the default charge tolerance
 * ngspice stops on "timestep too small" at clock edges (see the project's failure notes)
-.options chgtol=1e-17 klu
+.options chgtol=1e-17
 
 * --- force: supply, enable, clock, reference and input, each through a source impedance
 VVOUT vout_s 0 dc 1.2

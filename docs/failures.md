@@ -168,3 +168,43 @@ source impedance, the capacitor and the seed, as with the kit cells' edges in th
 Fix, for now: the comparator's supply through 2 Ohm without the cmim. Open: how many runs
 still stop is in the pending list. Run: signoff sim signoff/kitreg.toml comp --corner ss
 --samples 9, and its sample 2 rerun by hand.
+
+## 2026-12-25 whole: the first clean-clone CI ran out of time
+Symptom: in CI the whole-circuit runs at tt and ff took the whole 118 minutes allowed and CI
+failed after 7094 s. Cause: ngspice's default solver, Sparse 1.3. In a scratch copy of the tt
+deck cut to 3 us, with `rusage all`, matrix factoring took 755 of 968 s (78%), loading the
+devices 174 s. Fix: `.options klu` in the deck: the same 3 us took 155 s (factoring 6.5 s);
+the full 30.5 us ran in 21 minutes with 1 ns steps and 16 minutes with 5 ns steps, the
+figures equal to four digits (vout_err_mv 0.345, t_ready_us 15.65, iq_ua 83.2), on a loaded
+machine; the bench now takes steps of at most 2 ns. Run: scratch copies of the deck that
+`signoff sim signoff/kitreg.toml whole --corner tt` wrote, then that command at ss (all eight
+rows met, 16 minutes).
+
+## 2026-12-25 whole: the DC start with EN low depends on the solver's path
+Symptom: vout_before_en_mv read 0.02 mV with Sparse 1.3 (source stepping converged) and 39.6
+mV with KLU (gmin and source stepping failed; ngspice's 10 us transient fallback). Cause:
+with EN low the comparator, POR and FSM sit on a VOUT near 0 V and the matrix is near
+singular (ngspice named the PSP models' internal noise node of an off device and the
+comparator's clock node); the fallback's 10 us leaves the 100 pF load charged. Fix: `optran
+0 0 0 100n 100u 0` before the transient: the DC start is a 100 us settling run from the
+start, VOUT 0.08 mV at tt. Run: scratch copies of the whole deck at tt with `op` only.
+
+## 2026-12-25 cal: the start-up at -20 C found no first point
+Symptom: 16 of 60 calibration runs in CI stopped in the start-up at -20 C that the drift
+figure used ('Transient op failed', node vin). Cause: the same EN-low operating point as in
+the whole-circuit note, at -20 C. Fix: the drift points start from the state that the start-up
+at the corner's own temperature reached (.nodeset), with no start-up of their own; the failed
+sample's point at -20 C then converged (VOUT 1.20014 V). The start-up deck also uses KLU.
+Run: signoff sim signoff/kitreg.toml cal --corner tt --samples 4 (sample 4), and its decks
+rerun by hand.
+
+## 2026-12-25 comp: the stops at node vdd, more runs
+Symptom: at ss, 30 mismatch runs of the comparator deck, the number that stop ('Timestep too
+small', node vdd, 1.6 to 2 ns after a rising edge of the clock source, when the kit inverter
+that drives CMP_CLK starts to switch): 14 with KLU, 12 with KLU and rshunt 1e12, 12 with
+chgtol 1e-19, 18 with trap, 22 with reltol 1e-3, 26 with abstol 1e-10, 29 with the default
+charge tolerance. Looser tolerances stop more often. The DC point reports the PSP models'
+internal noise node of an off device as singular. Cause: not found. Fix: none yet; the deck
+keeps Sparse 1.3 and chgtol 1e-17 and the rows that need it stay in the pending list. Run:
+the 30 decks of signoff sim signoff/kitreg.toml comp --corner ss --samples 30, rerun by hand
+with each option set.
