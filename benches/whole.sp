@@ -6,9 +6,10 @@
 * Prints: vout_before_en_mv (at 0.45 us, R3), t_ready_us (EN to DONE with VOUT in band),
 * vout_err_mv (VOUT - 1.2 V, mean over 23.1 to 23.9 us at 0.5 mA), iq_ua (VIN current less
 * the load current over the same window, comparator and FSM stopped), vout_peak_v (whole
-* run), code, code_kept (1 when the code and DONE at 30.4 us equal those at 23.9 us),
-* ibcmp_peak_v (highest IB_CMP node from 23 us, after DONE: it feeds lv devices and must stay
-* below 1.32 V).
+* run), code, code_second_trial (the code 5.5 us before DONE, while bit 5 is tried: 96 or
+* 32 once the search has left 64), code_kept (1 when the code and DONE at 30.4 us equal
+* those at 23.9 us), ibcmp_peak_v (highest IB_CMP node from 23 us, after DONE: it feeds lv
+* devices and must stay below 1.32 V).
 * The run takes about 20 minutes of one core (the kit cells' edges need small steps).
 
 * --- solver: the kit's standard cells switch in 0.1 ns; with the default charge tolerance
@@ -87,6 +88,11 @@ end
 let iq_ua = 1e6*(-ivin - iload)
 let vout_peak_v = vpeak
 let code = code1
+* the FSM decides one bit every 2 clocks (1 us) and raises DONE with the last: the second
+* trial code stands from 6 us to 5 us before DONE
+let t_second = tdone - 5.5u
+meas tran code_t2 find code_v at=$&t_second
+let code_second_trial = code_t2
 let code_kept = (code1 eq code2) * (done1 gt 0.6) * (done2 gt 0.6)
 let ibcmp_peak_v = ibcmp
 echo "vout_before_en_mv = $&vout_before_en_mv"
@@ -95,6 +101,7 @@ echo "vout_err_mv = $&vout_err_mv"
 echo "iq_ua = $&iq_ua"
 echo "vout_peak_v = $&vout_peak_v"
 echo "code = $&code"
+echo "code_second_trial = $&code_second_trial"
 echo "code_kept = $&code_kept"
 echo "ibcmp_peak_v = $&ibcmp_peak_v"
 .endc
