@@ -8,9 +8,9 @@ $SIGNOFF_NETLIST). For the sample it
      this sample's header: comparator mismatch drawn in the same run;
   2. starts the regulator up in a short transient at the corner's temperature (EN rising,
      code 64, 0.5 mA) and takes the node voltages at its end as the start (.nodeset) of every
-     operating point, those at the far ends of the temperature range too (the live state
-     moves by tens of mV over temperature; a start-up from EN low at -20 C failed to find
-     its first point in some samples, see the failure notes);
+     operating point and of each temperature sweep (a start-up from EN low at -20 C, and
+     a single point at -20 C started from the state at 85 C, each failed in some samples:
+     see the failure notes);
   3. replays the FSM's search (rtl/sar_fsm.sv: start at 64, MSB first, clear a trial bit when
      the comparator says FB is above VREF) on DC operating points of bias + core + divider +
      comparator (the por's input diode in place of the por) at 0.5 mA, the trim inputs tied to VOUT or VSS through 1 kOhm as the
@@ -24,11 +24,14 @@ $SIGNOFF_NETLIST). For the sample it
        vout_err_heavy_mv  the same code at 1 mA
        vout_err_drift_mv  the same code at 0.5 mA, operated at the far end of -20 to 85 C
                           from the corner's temperature (both ends from 27 C; the worse
-                          is printed): the drift after calibration (R7)
+                          is printed): the drift after calibration (R7). Reached by a DC
+                          sweep of temperature from the corner's in steps of at most 5 C,
+                          each point starting from the one before.
        comp_offset_mv     the comparator offset used
 Every figure is from transistor-level simulations of this corner and sample. A failed
 simulation, a missing or garbled figure stops the bench with a non-zero exit.
 """
+import math
 import os
 import re
 import subprocess
@@ -41,6 +44,7 @@ MID_CODE = 1 << (BITS - 1)
 TEMP_RANGE = (-20.0, 85.0)
 LOAD_CAL, LOAD_LIGHT, LOAD_HEAVY = 0.5e-3, 0.1e-3, 1e-3
 R_ON, R_OFF = "1k", "1e12"
+TEMP_STEP_MAX = 5.0
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -205,14 +209,11 @@ wrdata {table} all
                           "dc 0 pwl(0 0 0.2u 0 0.205u {vlogic})")
 
 
-def dc_deck(header, netlist, code, iload, temp=None, nodesets=""):
-    """One DC operating point of the regulator at one code, load and temperature; `nodesets`
-    are .nodeset lines from the started state."""
-    # the operating temperature: in the control section, after the header's .temp (a second
-    # .options temp line in the netlist is not taken)
-    temp_line = f"option temp={temp:g}\n" if temp is not None else ""
+def dc_deck(header, netlist, code, iload, nodesets=""):
+    """One DC operating point of the regulator at one code and load, at the corner's
+    temperature; `nodesets` are .nodeset lines from the started state."""
     analysis = f""".control
-{temp_line}op
+op
 let dfb = v(fb) - v(vref)
 let vo = v(vout)
 echo "dfb = $&dfb"
@@ -221,6 +222,51 @@ echo "vo = $&vo"
     return regulator_deck(header, netlist, code, iload,
                           f"one DC operating point of kitreg at code {code}, {iload * 1e3:g} mA",
                           analysis, "dc {vlogic}", nodesets)
+
+
+def temp_sweep(t_from, t_to, step_max=TEMP_STEP_MAX):
+    """(step, points) of a DC temperature sweep from t_from to t_to in equal steps of at most
+    step_max, the end included."""
+    if step_max <= 0:
+        raise BenchError(f"temperature step {step_max} is not positive")
+    span = t_to - t_from
+    if abs(span) < 1e-9:
+        raise BenchError(f"temperature sweep from {t_from} to itself")
+    n = math.ceil(abs(span) / step_max - 1e-9)
+    return span / n, n + 1
+
+
+def sweep_deck(header, netlist, code, iload, t_from, t_to, table, nodesets=""):
+    """The regulator at one code and load, swept in temperature from t_from (the corner's,
+    where `nodesets` start it) to t_to; VOUT, FB and VREF at every point go to `table`."""
+    step, _ = temp_sweep(t_from, t_to)
+    analysis = f""".control
+dc temp {t_from:g} {t_to:g} {step:.10g}
+wrdata {table} v(vout) v(fb) v(vref)
+.endc"""
+    return regulator_deck(header, netlist, code, iload,
+                          f"kitreg at code {code}, {iload * 1e3:g} mA, from {t_from:g} to "
+                          f"{t_to:g} C", analysis, "dc {vlogic}", nodesets)
+
+
+def parse_sweep_end(text, t_to, points):
+    """{'vo', 'dfb'} at the last point of a temperature sweep's table (wrdata of v(vout),
+    v(fb), v(vref): scale and value for each); the table must hold `points` rows and end at
+    t_to."""
+    rows = [r.split() for r in text.splitlines() if r.strip()]
+    if len(rows) != points:
+        raise BenchError(f"the temperature sweep has {len(rows)} of {points} points")
+    try:
+        last = [float(x) for x in rows[-1]]
+    except ValueError:
+        raise BenchError(f"the temperature sweep's last row is not numbers: {rows[-1]}") from None
+    if len(last) != 6:
+        raise BenchError(f"the temperature sweep's last row has {len(last)} of 6 columns")
+    if not all(math.isfinite(x) for x in last):
+        raise BenchError(f"the temperature sweep's last row is not finite: {rows[-1]}")
+    if abs(last[0] - t_to) > 1e-3:
+        raise BenchError(f"the temperature sweep ends at {last[0]:g} C, not {t_to:g} C")
+    return {"vo": last[1], "dfb": last[3] - last[5]}
 
 
 def run_ngspice(deck_text, path):
@@ -285,14 +331,21 @@ def main():
 
         points = {}
 
-        def op(code, iload=LOAD_CAL, temp=None):
-            key = (code, iload, temp)
+        def op(code, iload=LOAD_CAL):
+            key = (code, iload)
             if key not in points:
-                tag = f"op_c{code}_i{iload * 1e6:g}u" + ("" if temp is None else f"_t{temp:g}")
-                out = run_ngspice(dc_deck(header, netlist, code, iload, temp, nodesets()),
+                tag = f"op_c{code}_i{iload * 1e6:g}u"
+                out = run_ngspice(dc_deck(header, netlist, code, iload, nodesets()),
                                   work / f"{tag}.sp")
                 points[key] = parse_figures(out, ["dfb", "vo"])
             return points[key]
+
+        def swept(code, temp, iload=LOAD_CAL):
+            tag = f"sweep_c{code}_i{iload * 1e6:g}u_t{temp:g}"
+            run_ngspice(sweep_deck(header, netlist, code, iload, corner_temp, temp,
+                                   f"{tag}.txt", nodesets()), work / f"{tag}.sp")
+            _, n = temp_sweep(corner_temp, temp)
+            return parse_sweep_end((work / f"{tag}.txt").read_text(), temp, n)
 
         code, _ = sar_search(lambda c: op(c)["dfb"] > offset_mv * 1e-3)
         err = lambda p: 1e3 * (p["vo"] - VOUT_NOMINAL)
@@ -303,7 +356,7 @@ def main():
             "code": code,
             "vout_err_light_mv": err(op(code, LOAD_LIGHT)),
             "vout_err_heavy_mv": err(op(code, LOAD_HEAVY)),
-            "vout_err_drift_mv": worst([err(op(code, LOAD_CAL, t))
+            "vout_err_drift_mv": worst([err(swept(code, t))
                                         for t in drift_temperatures(corner_temp)]),
         }
     except BenchError as e:

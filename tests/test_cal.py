@@ -100,9 +100,57 @@ def test_dc_deck_ties_each_bit_and_its_complement():
     deck = cal.dc_deck("h.spice", "n.spice", 64, 0.5e-3)
     assert "RTH6 t6 vout {rth6}" in deck and "RNH6 n6 vout {rtl6}" in deck
     assert "XCORE vin 0 vout fb vref en_vin ib_ea ib_dac t6 t5 t4 t3 t2 t1 t0 n6 n5" in deck
-    assert "option temp" not in deck
-    hot = cal.dc_deck("h.spice", "n.spice", 64, 0.5e-3, 85.0)
-    assert "\noption temp=85\nop\n" in hot
+    assert "option temp" not in deck and "\nop\n" in deck
+
+
+@pytest.mark.parametrize("t_from, t_to, step, points", [
+    (27.0, 85.0, 58.0 / 12, 13),      # 12 steps of 4.83 C, not 11 of 5 and one short
+    (27.0, -20.0, -47.0 / 10, 11),
+    (85.0, -20.0, -5.0, 22),          # a whole number of 5 C steps: no extra point
+    (-20.0, 85.0, 5.0, 22),
+])
+def test_temp_sweep_steps(t_from, t_to, step, points):
+    got_step, got_points = cal.temp_sweep(t_from, t_to)
+    assert got_step == pytest.approx(step, rel=1e-12) and got_points == points
+
+
+def test_temp_sweep_refuses_an_empty_span_or_step():
+    with pytest.raises(cal.BenchError):
+        cal.temp_sweep(27.0, 27.0)
+    with pytest.raises(cal.BenchError):
+        cal.temp_sweep(27.0, 85.0, 0.0)
+
+
+def test_sweep_deck_sweeps_from_the_corner():
+    deck = cal.sweep_deck("h.spice", "n.spice", 62, 0.5e-3, 85.0, -20.0, "s.txt",
+                          ".nodeset v(vout)=1.2")
+    assert "\ndc temp 85 -20 -5\nwrdata s.txt v(vout) v(fb) v(vref)\n" in deck
+    assert ".nodeset v(vout)=1.2" in deck and "rth1=1k" in deck and "rth0=1e12" in deck
+
+
+SWEEP = """85 1.2011 85 0.60030 85 0.6
+32.5 1.2007 32.5 0.60020 32.5 0.6
+-20 1.2005 -20 0.60029 -20 0.59999
+"""
+
+
+def test_parse_sweep_end_takes_the_last_point():
+    end = cal.parse_sweep_end(SWEEP, -20.0, 3)
+    assert end["vo"] == pytest.approx(1.2005)
+    assert end["dfb"] == pytest.approx(0.60029 - 0.59999)   # FB - VREF, not VREF - FB
+
+
+@pytest.mark.parametrize("text, t_to, points, match", [
+    (SWEEP, 85.0, 3, "ends at -20"),                       # swept the wrong way
+    (SWEEP, -20.0, 4, "3 of 4 points"),                    # cut short
+    (SWEEP.replace("-20 1.2005", "-20 nan?"), -20.0, 3, "not numbers"),
+    (SWEEP.replace("-20 1.2005", "-20 nan"), -20.0, 3, "not finite"),
+    ("\n".join(r.rsplit(" ", 2)[0] for r in SWEEP.splitlines()) + "\n", -20.0, 3, "4 of 6"),
+    ("", -20.0, 3, "0 of 3"),
+])
+def test_parse_sweep_end_fails_on_a_bad_table(text, t_to, points, match):
+    with pytest.raises(cal.BenchError, match=match):
+        cal.parse_sweep_end(text, t_to, points)
 
 
 def test_check_log_accepts_recovered_homotopy():
