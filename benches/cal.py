@@ -195,10 +195,11 @@ def startup_deck(header, netlist, table):
     """Start-up at code 64 and 0.5 mA at the corner's temperature: EN rises at 0.2 us; every
     node at the end (10 us) is written to `table`, the state that starts the operating
     points."""
-    # KLU in place of Sparse 1.3: with it a start-up from EN low at -20 C found its first
-    # point where Sparse had stopped (failure notes)
+    # KLU in place of Sparse 1.3, and the EN-low start by a 100 us settling run: gmin and
+    # source stepping under KLU gave NaN at this point in some samples (failure notes)
     analysis = f""".options interp klu
 .control
+optran 0 0 0 100n 100u 0
 tran 0.25u 10u 0 10n
 set wr_vecnames
 set wr_singlescale
