@@ -196,11 +196,13 @@ def startup_deck(header, netlist, table):
     node at the end (10 us) is written to `table`, the state that starts the operating
     points."""
     # KLU in place of Sparse 1.3, and the EN-low start by a 100 us settling run: gmin and
-    # source stepping under KLU gave NaN at this point in some samples (failure notes)
+    # source stepping under KLU gave NaN at this point in some samples; steps of at most
+    # 2 ns, as in the whole-circuit bench: with 10 ns one sample stopped at 0.7 us at ss
+    # (failure notes)
     analysis = f""".options interp klu
 .control
 optran 0 0 0 100n 100u 0
-tran 0.25u 10u 0 10n
+tran 0.25u 10u 0 2n
 set wr_vecnames
 set wr_singlescale
 wrdata {table} all

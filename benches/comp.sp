@@ -8,7 +8,9 @@
 * half a step cancels: offset_mv > 0 means INP must sit above INN for OUT to rise.
 
 * --- solver: the kit's standard cells switch in 0.1 ns; with the default charge tolerance
-* ngspice stops on "timestep too small" at clock edges (see the project's failure notes)
+* ngspice stops on "timestep too small" at clock edges, and with steps up to 10 ns it still
+* stopped in a third of the mismatch runs at ss, as the kit inverter that drives CMP_CLK
+* starts to switch (see the project's failure notes): chgtol 1e-17, steps <= 1 ns
 .options chgtol=1e-17
 
 * --- force: supply, enable, clock, reference and input, each through a source impedance
@@ -45,7 +47,7 @@ XDUT vdd 0 fb vref cmp_clk cmp_en ib_cmp cmp comparator
 
 * --- measure
 .control
-tran 10n 34u
+tran 10n 34u 0 1n
 let tup = -1
 let tdn = -1
 meas tran tup when v(cmp)=0.6 rise=1 from=1u

@@ -199,4 +199,4 @@ def test_startup_deck_raises_en_and_writes_the_table():
     assert "VENS  en_s 0 dc 0 pwl(0 0 0.2u 0 0.205u {vlogic})" in deck
     assert "wrdata startup.txt all" in deck and "\nop\n" not in deck
     assert "rth6=1k rtl6=1e12" in deck and "option temp" not in deck
-    assert "\noptran 0 0 0 100n 100u 0\ntran 0.25u 10u 0 10n\n" in deck
+    assert "\noptran 0 0 0 100n 100u 0\ntran 0.25u 10u 0 2n\n" in deck

@@ -208,3 +208,29 @@ internal noise node of an off device as singular. Cause: not found. Fix: none ye
 keeps Sparse 1.3 and chgtol 1e-17 and the rows that need it stay in the pending list. Run:
 the 30 decks of signoff sim signoff/kitreg.toml comp --corner ss --samples 30, rerun by hand
 with each option set.
+
+## 2026-12-25 cal: one point at -20 C from the state at 85 C did not converge
+Symptom: in the second clean-clone CI, 9 of 20 calibration runs at ff and 1 at tt stopped on
+the drift point at -20 C ('DC solution failed', gmin and source stepping failed), now that it
+started from the state at the corner's temperature. Cause: 105 C is too far for Newton from
+that start. Fix: the drift figure comes from a DC sweep of temperature from the corner's to
+the far end in steps of at most 5 C, each point started from the one before; the six failed
+ff samples then gave -3.95 to +0.63 mV. Run: .ci/run on a clean clone of commit 8e2c043, then
+signoff sim signoff/kitreg.toml cal --corner ff --samples 6.
+
+## 2026-12-25 cal: the start-up stopped in three samples
+Symptom: in the same CI the start-up of tt sample 14 and ss sample 14 stopped at its first
+point ('Transient solution failed', every node NaN under KLU); after the next fix ss sample
+13 stopped at 0.7 us ('timestep too small', node vin). Cause: KLU's gmin stepping at the
+EN-low point (as in the whole-circuit note), and 10 ns steps through the POR's release. Fix:
+the start-up's first point by a 100 us settling run (optran) and steps of at most 2 ns, as
+in the whole-circuit bench: 16 of 16 at tt and 20 of 20 at ss then finished. Run: signoff sim
+signoff/kitreg.toml cal --corner tt --samples 16, and --corner ss --samples 20.
+
+## 2026-12-25 comp: the stops at node vdd, cured by 1 ns steps
+Symptom: see the note before the last two: 11 of 30 comparator runs at ss stopped in CI.
+Cause: time steps of up to 10 ns (the deck's default) carried the solver across the start of
+the CMP_CLK inverter's switching. Fix: steps of at most 1 ns (0.5 ns also ran); the 11 failed
+decks then ran to the end, and 30 of 30 runs at ss gave sigma 0.45 mV. Each run takes about
+twice as long. Run: the 11 failed decks of the CI above rerun by hand, then signoff sim
+signoff/kitreg.toml comp --corner ss --samples 30.
