@@ -191,18 +191,26 @@ BLOAD vout 0 I = {{iload}}*0.5*(1+tanh((v(vout)-1)/0.02))
 """
 
 
-def startup_deck(header, netlist, table):
+# How the start-up finds its EN-low first point, tried in this order. The start-up only
+# gives the operating points their start (.nodeset); the figures come from those points.
+# Under KLU, ngspice's own gmin stepping gave NaN in some samples, and a settling run with
+# 100 ns steps failed in 18 of 20 samples at ff; a 10 ns settling run passed every failed
+# case met (failure notes). Sparse 1.3 with ngspice's own homotopy is the second try.
+STARTUP_SOLVERS = (
+    ("KLU, 100 us settling run in 10 ns steps", "klu", "optran 0 0 0 10n 100u 0\n"),
+    ("Sparse 1.3, ngspice's homotopy", "", ""),
+)
+
+
+def startup_deck(header, netlist, table, solver=STARTUP_SOLVERS[0]):
     """Start-up at code 64 and 0.5 mA at the corner's temperature: EN rises at 0.2 us; every
     node at the end (10 us) is written to `table`, the state that starts the operating
-    points."""
-    # KLU in place of Sparse 1.3, and the EN-low start by a 100 us settling run: gmin and
-    # source stepping under KLU gave NaN at this point in some samples; steps of at most
-    # 2 ns, as in the whole-circuit bench: with 10 ns one sample stopped at 0.7 us at ss
-    # (failure notes)
-    analysis = f""".options interp klu
+    points. Steps of at most 2 ns, as in the whole-circuit bench: with 10 ns one sample
+    stopped at 0.7 us at ss (failure notes)."""
+    _, option, first_point = solver
+    analysis = f""".options interp {option}
 .control
-optran 0 0 0 100n 100u 0
-tran 0.25u 10u 0 2n
+{first_point}tran 0.25u 10u 0 2n
 set wr_vecnames
 set wr_singlescale
 wrdata {table} all
@@ -328,8 +336,20 @@ def main():
         def nodesets():
             """.nodeset lines from the start-up at the corner's temperature."""
             if not starts:
-                run_ngspice(startup_deck(header, netlist, "startup.txt"), work / "startup.sp")
-                starts.append(nodeset_lines(parse_final_state((work / "startup.txt").read_text())))
+                for k, solver in enumerate(STARTUP_SOLVERS):
+                    tag = f"startup{k}"
+                    try:
+                        run_ngspice(startup_deck(header, netlist, f"{tag}.txt", solver),
+                                    work / f"{tag}.sp")
+                    except BenchError as e:
+                        if k == len(STARTUP_SOLVERS) - 1:
+                            raise
+                        print(f"cal: note: start-up with {solver[0]} failed ({e}); "
+                              f"trying {STARTUP_SOLVERS[k + 1][0]}", file=sys.stderr)
+                        continue
+                    state = parse_final_state((work / f"{tag}.txt").read_text())
+                    starts.append(nodeset_lines(state))
+                    break
             return starts[0]
 
         points = {}

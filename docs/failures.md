@@ -234,3 +234,15 @@ the CMP_CLK inverter's switching. Fix: steps of at most 1 ns (0.5 ns also ran); 
 decks then ran to the end, and 30 of 30 runs at ss gave sigma 0.45 mV. Each run takes about
 twice as long. Run: the 11 failed decks of the CI above rerun by hand, then signoff sim
 signoff/kitreg.toml comp --corner ss --samples 30.
+
+## 2026-12-25 cal: the 100 ns settling run failed at ff
+Symptom: in the third clean-clone CI, 18 of 20 calibration runs at ff (and 2 at tt) stopped
+in the start-up's first point: 'Transient op failed, timestep too small', node vin, with
+the 100 us settling run in 100 ns steps. Cause: the same near-singular EN-low point; at ff
+the settling run's steps were too coarse. Fix: the settling run in 10 ns steps, and Sparse
+1.3 with ngspice's own homotopy as a second try, with a note in the run's log when it is
+used: 20 of 20 runs at ff then finished (one through the second try). The start-up only
+gives the operating points their start; the figures come from those points. Run: the
+failed start-up decks of ff samples 1 and 2, tt sample 14 and ss sample 13 with four solver
+settings by hand, then signoff sim signoff/kitreg.toml cal --corner ff --samples 20. That CI
+was stopped once these failures showed.
