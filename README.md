@@ -111,9 +111,10 @@ below one step):
   project's own measurement code, `signoff run` on each configuration in `signoff/`, then the
   list of open items, `signoff/pending`.
 
-A clean-clone run of `.ci/run` on an 8-core machine took 41 minutes in `make -C work check`
+A clean-clone run of `.ci/run` on an 8-core machine took 42 minutes (2516 s) in `make -C work check`
 (commit 70e9f62); most of it goes to the 90 comparator runs, the 60 calibration runs and
-the whole-circuit run at each corner (about 20 minutes of one core each).
+the whole-circuit run at each corner (about 20 minutes of one core each). That is over the
+specification's aim of 30 minutes.
 
 Other targets, run from `work/`: `xsch` (netlists from the schematics), `fsm` (the FSM from
 SystemVerilog through Yosys to a SPICE subcircuit of kit cells), `psrr CORNER=tt|ss|ff`,
