@@ -79,8 +79,8 @@ from an extracted layout, though some rows' texts say extracted (the core is not
 | EN-low time after which the power-on reset asserts: at least 1 us (R5) | at least 1 | 1.7579 | us | ff | 1.7579 | 4.1077 | met on the schematic |
 
 The whole-circuit bench in the same run, one transient a corner from EN to a calibrated
-output (schematic, nominal devices: the code found is the amplifier's systematic offset,
-below one step):
+output (schematic, nominal devices, no mismatch: the search ends at the mid code 64 at each
+corner, after trying 96 for bit 5):
 
 | corner | t_ready_us | vout_err_mv | iq_ua | vout_peak_v | vout_before_en_mv | code | code_second_trial | code_kept | ibcmp_peak_v |
 |---|---|---|---|---|---|---|---|---|---|

@@ -184,8 +184,8 @@ rows met, 16 minutes).
 Symptom: vout_before_en_mv read 0.02 mV with Sparse 1.3 (source stepping converged) and 39.6
 mV with KLU (gmin and source stepping failed; ngspice's 10 us transient fallback). Cause:
 with EN low the comparator, POR and FSM sit on a VOUT near 0 V and the matrix is near
-singular (ngspice named the PSP models' internal noise node of an off device and the
-comparator's clock node); the fallback's 10 us leaves the 100 pF load charged. Fix: `optran
+singular (ngspice named the comparator's internal clock and tail nodes and an internal node
+of a divider resistor); the fallback's 10 us leaves the 100 pF load charged. Fix: `optran
 0 0 0 100n 100u 0` before the transient: the DC start is a 100 us settling run from the
 start, VOUT 0.08 mV at tt. Run: scratch copies of the whole deck at tt with `op` only.
 
@@ -204,8 +204,9 @@ small', node vdd, 1.6 to 2 ns after a rising edge of the clock source, when the 
 that drives CMP_CLK starts to switch): 14 with KLU, 12 with KLU and rshunt 1e12, 12 with
 chgtol 1e-19, 18 with trap, 22 with reltol 1e-3, 26 with abstol 1e-10, 29 with the default
 charge tolerance. Looser tolerances stop more often. The DC point reports the PSP models'
-internal noise node of an off device as singular. Cause: not found. Fix: none yet; the deck
-keeps Sparse 1.3 and chgtol 1e-17 and the rows that need it stay in the pending list. Run:
+internal noise node of an off device as singular. Cause: not found. Fix: none from these
+options; the deck keeps Sparse 1.3 and chgtol 1e-17 (the note 'cured by 1 ns steps' below
+gives the fix that was then found). Run:
 the 30 decks of signoff sim signoff/kitreg.toml comp --corner ss --samples 30, rerun by hand
 with each option set.
 
