@@ -200,14 +200,14 @@ C {devices/lab_pin.sym} 20 1170 0 0 {name=l99 lab=VIN}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l100 lab=VP}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l101 lab=NO}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l102 lab=VIN}
-T {output branch: half of M6, 1.25 uA into M24} -40 1250 0 0 0.15 0.15 {}
+T {ea branch: half of M6, 1.25 uA into M24} -40 1250 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 1200 0 0 {name=M24 l=8u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 360 1170 0 0 {name=l103 lab=NO}
 C {devices/lab_pin.sym} 320 1200 0 0 {name=l104 lab=NO}
 C {devices/lab_pin.sym} 360 1230 0 0 {name=l105 lab=VSS}
 C {devices/lab_pin.sym} 360 1200 0 0 {name=l106 lab=VSS}
-T {output mirror diode, five 1u/8u units: long L holds the outputs within 5% from 0.7 to 2.7 V} 300 1250 0 0 0.15 0.15 {}
+T {ea mirror diode, five 1u/8u units: long L holds IB_EA within 5% from 0.7 to 2.7 V; drives M26 alone} 300 1250 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 1200 0 0 {name=M25 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 1170 0 0 {name=l107 lab=NO}
@@ -225,17 +225,38 @@ T {IB_EA 5 uA sunk from the ea's PMOS diode: 20 units} 980 1250 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1200 0 0 {name=M27 l=8u w=10u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 1170 0 0 {name=l115 lab=IB_CMP}
-C {devices/lab_pin.sym} 1340 1200 0 0 {name=l116 lab=NO}
+C {devices/lab_pin.sym} 1340 1200 0 0 {name=l116 lab=NOC}
 C {devices/lab_pin.sym} 1380 1230 0 0 {name=l117 lab=VSS}
 C {devices/lab_pin.sym} 1380 1200 0 0 {name=l118 lab=VSS}
 T {IB_CMP 2.5 uA sunk from the comparator's lv PMOS diode: 10 units} 1320 1250 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1200 0 0 {name=M28 l=8u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1170 0 0 {name=l119 lab=IB_POR}
-C {devices/lab_pin.sym} 1680 1200 0 0 {name=l120 lab=NO}
+C {devices/lab_pin.sym} 1680 1200 0 0 {name=l120 lab=NOC}
 C {devices/lab_pin.sym} 1720 1230 0 0 {name=l121 lab=VSS}
 C {devices/lab_pin.sym} 1720 1200 0 0 {name=l122 lab=VSS}
 T {IB_POR 0.5 uA sunk from the por's lv PMOS diode: 2 units} 1660 1250 0 0 0.15 0.15 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1350 0 0 {name=M23B l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1320 0 0 {name=l201 lab=VIN}
+C {devices/lab_pin.sym} -20 1350 0 0 {name=l202 lab=VP}
+C {devices/lab_pin.sym} 20 1380 0 0 {name=l203 lab=NOC}
+C {devices/lab_pin.sym} 20 1350 0 0 {name=l204 lab=VIN}
+T {comparator and por branch, as M23: their enable steps stay off the ea's gate line NO} -40 1400 0 0 0.15 0.15 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 1350 0 0 {name=M24B l=8u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 360 1320 0 0 {name=l205 lab=NOC}
+C {devices/lab_pin.sym} 320 1350 0 0 {name=l206 lab=NOC}
+C {devices/lab_pin.sym} 360 1380 0 0 {name=l207 lab=VSS}
+C {devices/lab_pin.sym} 360 1350 0 0 {name=l208 lab=VSS}
+T {diode of M27 and M28, as M24} 300 1400 0 0 0.15 0.15 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 1350 0 0 {name=M25B l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 700 1320 0 0 {name=l209 lab=NOC}
+C {devices/lab_pin.sym} 660 1350 0 0 {name=l210 lab=ENB}
+C {devices/lab_pin.sym} 700 1380 0 0 {name=l211 lab=VSS}
+C {devices/lab_pin.sym} 700 1350 0 0 {name=l212 lab=VSS}
+T {disable, as M25} 640 1400 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=M29 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l123 lab=VIN}

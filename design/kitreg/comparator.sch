@@ -52,25 +52,25 @@ C {devices/lab_pin.sym} 920 200 0 0 {name=lMND_3 lab=VSS}
 T {EN low pulls NB to VSS: tail off, no static current} 960 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MNT1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 170 0 0 {name=lMNT1_0 lab=TP}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=lMNT1_1 lab=NB}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=lMNT1_1 lab=NT}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=lMNT1_2 lab=VSS}
 C {devices/lab_pin.sym} 1820 200 0 0 {name=lMNT1_3 lab=VSS}
-T {tail, four units of the NMOS diode: 10 uA (one of four)} 1860 180 0 0 0.15 0.15 {}
+T {tail, four units of the NMOS diode, gate NT behind RT: 10 uA (one of four)} 1860 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 200 0 0 {name=MNT2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 170 0 0 {name=lMNT2_0 lab=TP}
-C {devices/lab_pin.sym} 2680 200 0 0 {name=lMNT2_1 lab=NB}
+C {devices/lab_pin.sym} 2680 200 0 0 {name=lMNT2_1 lab=NT}
 C {devices/lab_pin.sym} 2720 230 0 0 {name=lMNT2_2 lab=VSS}
 C {devices/lab_pin.sym} 2720 200 0 0 {name=lMNT2_3 lab=VSS}
 T {tail unit 2 of 4} 2760 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNT3 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=lMNT3_0 lab=TP}
-C {devices/lab_pin.sym} -20 400 0 0 {name=lMNT3_1 lab=NB}
+C {devices/lab_pin.sym} -20 400 0 0 {name=lMNT3_1 lab=NT}
 C {devices/lab_pin.sym} 20 430 0 0 {name=lMNT3_2 lab=VSS}
 C {devices/lab_pin.sym} 20 400 0 0 {name=lMNT3_3 lab=VSS}
 T {tail unit 3 of 4} 60 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MNT4 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 370 0 0 {name=lMNT4_0 lab=TP}
-C {devices/lab_pin.sym} 880 400 0 0 {name=lMNT4_1 lab=NB}
+C {devices/lab_pin.sym} 880 400 0 0 {name=lMNT4_1 lab=NT}
 C {devices/lab_pin.sym} 920 430 0 0 {name=lMNT4_2 lab=VSS}
 C {devices/lab_pin.sym} 920 400 0 0 {name=lMNT4_3 lab=VSS}
 T {tail unit 4 of 4} 960 380 0 0 0.15 0.15 {}
@@ -106,6 +106,14 @@ C {sg13g2_pr/rhigh.sym} 2700 600 0 0 {name=RC2 w=0.5e-6 l=203e-6 model=rhigh bod
 C {devices/lab_pin.sym} 2700 570 0 0 {name=lRC2_0 lab=PP}
 C {devices/lab_pin.sym} 2700 630 0 0 {name=lRC2_1 lab=CM}
 T {rhigh 600 kOhm, the other half of the load} 2760 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 3600 200 0 0 {name=RT w=0.5e-6 l=203e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3600 170 0 0 {name=lRT_0 lab=NB}
+C {devices/lab_pin.sym} 3600 230 0 0 {name=lRT_1 lab=NT}
+T {rhigh 600 kOhm with CT: the tail turns on and off over about 2 us, so the pair's gate charge reaches FB (30 kOhm) slowly and VOUT stays still when EN switches} 3660 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 400 0 0 {name=CT model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3600 370 0 0 {name=lCT_0 lab=NT}
+C {devices/lab_pin.sym} 3600 430 0 0 {name=lCT_1 lab=VSS}
+T {0.94 pF cmim: NT about 1.1 pF with the tail gates, time constant about 0.6 us} 3660 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 830 0 0 {name=lMEP_0 lab=ENB}
 C {devices/lab_pin.sym} -20 800 0 0 {name=lMEP_1 lab=EN}
@@ -222,10 +230,10 @@ C {devices/lab_pin.sym} 1820 1600 0 0 {name=lM10_3 lab=VDD}
 T {reset of D2} 1860 1580 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1600 0 0 {name=MSP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 1630 0 0 {name=lMSP1_0 lab=Q}
-C {devices/lab_pin.sym} 2680 1600 0 0 {name=lMSP1_1 lab=LN}
+C {devices/lab_pin.sym} 2680 1600 0 0 {name=lMSP1_1 lab=LN2}
 C {devices/lab_pin.sym} 2720 1570 0 0 {name=lMSP1_2 lab=VDD}
 C {devices/lab_pin.sym} 2720 1600 0 0 {name=lMSP1_3 lab=VDD}
-T {SR latch Q = NAND(LN, QB): holds OUT through reset} 2760 1580 0 0 0.15 0.15 {}
+T {SR latch Q = NAND(LN2, QB): holds OUT through reset} 2760 1580 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MSP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=lMSP2_0 lab=Q}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=lMSP2_1 lab=QB}
@@ -234,7 +242,7 @@ C {devices/lab_pin.sym} 20 1800 0 0 {name=lMSP2_3 lab=VDD}
 T {SR latch} 60 1780 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1800 0 0 {name=MSN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 1770 0 0 {name=lMSN1_0 lab=Q}
-C {devices/lab_pin.sym} 880 1800 0 0 {name=lMSN1_1 lab=LN}
+C {devices/lab_pin.sym} 880 1800 0 0 {name=lMSN1_1 lab=LN2}
 C {devices/lab_pin.sym} 920 1830 0 0 {name=lMSN1_2 lab=Y1}
 C {devices/lab_pin.sym} 920 1800 0 0 {name=lMSN1_3 lab=VSS}
 T {SR latch} 960 1780 0 0 0.15 0.15 {}
@@ -246,10 +254,10 @@ C {devices/lab_pin.sym} 1820 1800 0 0 {name=lMSN2_3 lab=VSS}
 T {SR latch} 1860 1780 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1800 0 0 {name=MRP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 1830 0 0 {name=lMRP1_0 lab=QB}
-C {devices/lab_pin.sym} 2680 1800 0 0 {name=lMRP1_1 lab=LP}
+C {devices/lab_pin.sym} 2680 1800 0 0 {name=lMRP1_1 lab=LP2}
 C {devices/lab_pin.sym} 2720 1770 0 0 {name=lMRP1_2 lab=VDD}
 C {devices/lab_pin.sym} 2720 1800 0 0 {name=lMRP1_3 lab=VDD}
-T {SR latch QB = NAND(LP, Q, EN): EN low forces QB high, OUT low} 2760 1780 0 0 0.15 0.15 {}
+T {SR latch QB = NAND(LP2, Q, EN): EN low forces QB high, OUT low} 2760 1780 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=MRP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2030 0 0 {name=lMRP2_0 lab=QB}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=lMRP2_1 lab=Q}
@@ -264,7 +272,7 @@ C {devices/lab_pin.sym} 920 2000 0 0 {name=lMRP3_3 lab=VDD}
 T {SR latch} 960 1980 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=MRN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1970 0 0 {name=lMRN1_0 lab=QB}
-C {devices/lab_pin.sym} 1780 2000 0 0 {name=lMRN1_1 lab=LP}
+C {devices/lab_pin.sym} 1780 2000 0 0 {name=lMRN1_1 lab=LP2}
 C {devices/lab_pin.sym} 1820 2030 0 0 {name=lMRN1_2 lab=Z1}
 C {devices/lab_pin.sym} 1820 2000 0 0 {name=lMRN1_3 lab=VSS}
 T {SR latch} 1860 1980 0 0 0.15 0.15 {}
@@ -292,3 +300,51 @@ C {devices/lab_pin.sym} 1780 2200 0 0 {name=lMON_1 lab=QB}
 C {devices/lab_pin.sym} 1820 2230 0 0 {name=lMON_2 lab=VSS}
 C {devices/lab_pin.sym} 1820 2200 0 0 {name=lMON_3 lab=VSS}
 T {OUT inverter} 1860 2180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MBN1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2430 0 0 {name=lMBN1P_0 lab=LNB}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=lMBN1P_1 lab=LN}
+C {devices/lab_pin.sym} 20 2370 0 0 {name=lMBN1P_2 lab=VDD}
+C {devices/lab_pin.sym} 20 2400 0 0 {name=lMBN1P_3 lab=VDD}
+T {buffer LN: the SR latch loads LN by its state; two inverters make the load the same after either decision (no memory)} 60 2380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2400 0 0 {name=MBN1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 2370 0 0 {name=lMBN1N_0 lab=LNB}
+C {devices/lab_pin.sym} 880 2400 0 0 {name=lMBN1N_1 lab=LN}
+C {devices/lab_pin.sym} 920 2430 0 0 {name=lMBN1N_2 lab=VSS}
+C {devices/lab_pin.sym} 920 2400 0 0 {name=lMBN1N_3 lab=VSS}
+T {buffer LN} 960 2380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2400 0 0 {name=MBN2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2430 0 0 {name=lMBN2P_0 lab=LN2}
+C {devices/lab_pin.sym} 1780 2400 0 0 {name=lMBN2P_1 lab=LNB}
+C {devices/lab_pin.sym} 1820 2370 0 0 {name=lMBN2P_2 lab=VDD}
+C {devices/lab_pin.sym} 1820 2400 0 0 {name=lMBN2P_3 lab=VDD}
+T {buffer LN, second stage} 1860 2380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 2400 0 0 {name=MBN2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 2370 0 0 {name=lMBN2N_0 lab=LN2}
+C {devices/lab_pin.sym} 2680 2400 0 0 {name=lMBN2N_1 lab=LNB}
+C {devices/lab_pin.sym} 2720 2430 0 0 {name=lMBN2N_2 lab=VSS}
+C {devices/lab_pin.sym} 2720 2400 0 0 {name=lMBN2N_3 lab=VSS}
+T {buffer LN, second stage} 2760 2380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=MBP1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2630 0 0 {name=lMBP1P_0 lab=LPB}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=lMBP1P_1 lab=LP}
+C {devices/lab_pin.sym} 20 2570 0 0 {name=lMBP1P_2 lab=VDD}
+C {devices/lab_pin.sym} 20 2600 0 0 {name=lMBP1P_3 lab=VDD}
+T {buffer LP, matched to LN} 60 2580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2600 0 0 {name=MBP1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 2570 0 0 {name=lMBP1N_0 lab=LPB}
+C {devices/lab_pin.sym} 880 2600 0 0 {name=lMBP1N_1 lab=LP}
+C {devices/lab_pin.sym} 920 2630 0 0 {name=lMBP1N_2 lab=VSS}
+C {devices/lab_pin.sym} 920 2600 0 0 {name=lMBP1N_3 lab=VSS}
+T {buffer LP} 960 2580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2600 0 0 {name=MBP2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2630 0 0 {name=lMBP2P_0 lab=LP2}
+C {devices/lab_pin.sym} 1780 2600 0 0 {name=lMBP2P_1 lab=LPB}
+C {devices/lab_pin.sym} 1820 2570 0 0 {name=lMBP2P_2 lab=VDD}
+C {devices/lab_pin.sym} 1820 2600 0 0 {name=lMBP2P_3 lab=VDD}
+T {buffer LP, second stage} 1860 2580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 2600 0 0 {name=MBP2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 2570 0 0 {name=lMBP2N_0 lab=LP2}
+C {devices/lab_pin.sym} 2680 2600 0 0 {name=lMBP2N_1 lab=LPB}
+C {devices/lab_pin.sym} 2720 2630 0 0 {name=lMBP2N_2 lab=VSS}
+C {devices/lab_pin.sym} 2720 2600 0 0 {name=lMBP2N_3 lab=VSS}
+T {buffer LP, second stage} 2760 2580 0 0 0.15 0.15 {}
