@@ -1,13 +1,6 @@
-* por: reset release and reset of the por, biased by the bias cell as in the circuit
-* Part A (VIN = {vdd}): VOUT ramps up 0 to 1.3 V (26 mV/us) through 100 Ohm, down to 0.3 V
-* and up again, then EN drops for 0.5 us and later for 5 us. Prints por_rise_v and
-* por_fall_v (VOUT where RST_N crosses VOUT/2), por_en_glitch_ok (1 when the 0.5 us EN low
-* pulse leaves RST_N high) and por_en_reset_us (EN low time before RST_N fell).
-* Part B (a second bias and por, same sizes): VOUT held at 1.2 V, EN high, VIN ramps 0 to
-* {vdd} in 200 us; prints por_vin_ok_v (VIN where RST_N rises).
-* RST_N is loaded by the RESET_B pins of two kit flip-flops, as the FSM's reset synchroniser.
-* chgtol 1e-16, as in the project's other decks that carry kit logic: with the default 1e-14
-* earlier versions of this deck stopped ('timestep too small') at the instants RST_N switched.
+* por: reset release and reset of the por
+
+* --- solver: kit-cell edges at RST_N need tight charge control
 .option chgtol=1e-16
 
 * --- part A: force, each through a source impedance
@@ -56,10 +49,11 @@ XFB2 qb2 qnb2 0 0 rst_nb voutb 0 sg13g2_dfrbp_1
 
 * --- measure
 .control
+* start: everything on VOUT unpowered, settled by a 20 us run from the sources switched on
+optran 0 0 0 50n 20u 0
 tran 20n 210u
 let hl = v(rst_na) - 0.5 * v(vouta)
-* rising release, after VOUT passes 0.5 V (20.3 us): below that no lv logic switches and
-* RST_N is a leakage divider of VOUT (at ss, -20 C about 0.45 VOUT at 0.3 V)
+* rising release, once VOUT passes 0.5 V (20.3 us): no lv logic switches below it
 meas tran por_rise_v find v(vouta) when hl=0 rise=1 td=20.3u
 * reset on the falling ramp (from 61 us)
 meas tran por_fall_v find v(vouta) when hl=0 fall=1 td=61u
