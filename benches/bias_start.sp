@@ -1,11 +1,4 @@
-* bias_start: start-up of the bias from a 10 us VIN ramp with EN high
-* The started state's operating point is the reference: after VIN rises from 0 to {vdd} in
-* 10 us with EN already high, the beta multiplier's branch current 10 us after the ramp must
-* be back at that value (ibias_ratio, limit 0.95 to 1.05). The branch current is read as the
-* drop across the multiplier's resistor (node RS), so the ratio is that of the currents.
-* Outputs are loaded as the real blocks load them: IB_EA from an hv PMOS diode on VIN (the
-* ea's), IB_CMP and IB_POR from lv PMOS diodes on VOUT (comparator, por), IB_DAC into an lv
-* NMOS diode (the trimdac's reference).
+* bias_start: bias start-up from a VIN ramp
 
 * --- force: VIN ramp, EN and VREF from outside, each through a source impedance
 VIN   vin_s 0 dc {vdd} pwl(0 0 1u 0 11u {vdd})

@@ -1,8 +1,4 @@
-* load_step: VOUT for a 0.1 to 1 mA load step and back, 1 us edges, 100 pF cmim load
-* The load current follows a PWL control node (0.1 mA, up to 1 mA at 20 us, back at 60 us)
-* and draws only once VOUT passes 1 V (R10). From the operating point at 0.1 mA. Prints the
-* dip after the rising edge and the rise after the falling edge, each in mV from the value
-* settled just before that edge, and the highest VOUT of the run (R6).
+* load_step: VOUT through a 0.1 to 1 mA step and back
 
 * --- force: the outside world, each through a source impedance
 VINS  vin_s 0 dc {vdd}
@@ -29,7 +25,7 @@ XDIV  vout fb 0 divider
 XCMP  vout 0 fb vref clk cen ib_cmp cmp comparator
 * the por's input diode on VOUT, the next stage of IB_POR
 XLPOR ib_por ib_por vout vout sg13_lv_pmos w=1u l=2u ng=1 m=1
-* --- load: 100 pF of cmim (10 x 10 pF) and a current that draws once VOUT passes 1 V (R10)
+* --- load: 100 pF of cmim (10 x 10 pF) and a current that draws once VOUT passes 1 V
 XCL0 vout 0 cap_cmim w=81.6u l=81.6u m=1
 XCL1 vout 0 cap_cmim w=81.6u l=81.6u m=1
 XCL2 vout 0 cap_cmim w=81.6u l=81.6u m=1

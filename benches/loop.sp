@@ -1,12 +1,4 @@
-* loop: loop gain of kitreg at {iload}, 100 pF cmim load, mid trim code
-* The loop is opened at FB with a probe (a series 0 V source and a parallel current source,
-* Middlebrook's double injection as Tian et al. use it): the divider and the comparator stay on
-* the divider side, the ea input on the core side, so FB keeps every load (R12). Two AC runs:
-* voltage injection gives Tv = -v(fb)/v(fbx), current injection Ti = i(probe)/(1 - i(probe)),
-* and T = (Tv Ti - 1)/(Tv + Ti + 2). T is positive at DC for negative feedback, so its phase
-* near DC must be about 0 (R1). Prints the worst phase margin over all unity-gain crossings,
-* the gain margin (-|T| at every -180 degree crossing above the first unity crossing, worst),
-* the first unity crossing, the DC loop gain and VOUT - 1.2 V at this load.
+* loop: loop gain at {iload}
 
 * --- force: the outside world, each through a source impedance
 VINS  vin_s 0 dc {vdd}
@@ -33,7 +25,7 @@ XDIV  vout fb 0 divider
 XCMP  vout 0 fb vref clk cen ib_cmp cmp comparator
 * the por's input diode on VOUT, the next stage of IB_POR
 XLPOR ib_por ib_por vout vout sg13_lv_pmos w=1u l=2u ng=1 m=1
-* --- load: 100 pF of cmim (10 x 10 pF) and a current that draws once VOUT passes 1 V (R10)
+* --- load: 100 pF of cmim (10 x 10 pF) and a current that draws once VOUT passes 1 V
 XCL0 vout 0 cap_cmim w=81.6u l=81.6u m=1
 XCL1 vout 0 cap_cmim w=81.6u l=81.6u m=1
 XCL2 vout 0 cap_cmim w=81.6u l=81.6u m=1

@@ -1,8 +1,4 @@
-* noise: output noise of kitreg at 1 mA, mid trim code, 100 pF cmim load, 10 Hz to 1 MHz
-* An estimate from .noise at the operating point (ngspice has no periodic noise analysis; the
-* comparator and clock are stopped, as after calibration). Prints the integrated noise and,
-* to show that the spectrum is sane, its density at 100 Hz, 10 kHz and 100 kHz and its
-* smallest value (a fully-on switch can give negative thermal noise).
+* noise: output noise at 1 mA
 
 * --- force: the outside world, each through a source impedance
 VINS  vin_s 0 dc {vdd} ac 1
@@ -29,7 +25,7 @@ XDIV  vout fb 0 divider
 XCMP  vout 0 fb vref clk cen ib_cmp cmp comparator
 * the por's input diode on VOUT, the next stage of IB_POR
 XLPOR ib_por ib_por vout vout sg13_lv_pmos w=1u l=2u ng=1 m=1
-* --- load: 100 pF of cmim (10 x 10 pF) and a current that draws once VOUT passes 1 V (R10)
+* --- load: 100 pF of cmim (10 x 10 pF) and a current that draws once VOUT passes 1 V
 XCL0 vout 0 cap_cmim w=81.6u l=81.6u m=1
 XCL1 vout 0 cap_cmim w=81.6u l=81.6u m=1
 XCL2 vout 0 cap_cmim w=81.6u l=81.6u m=1

@@ -1,11 +1,11 @@
 * por: reset release and reset of the por
 
-* --- solver: kit-cell edges at RST_N need tight charge control
-.option chgtol=1e-16
+* --- solver: kit-cell edges at RST_N need tight charge control; VIN through 10 mOhm
+.option chgtol=1e-17
 
 * --- part A: force, each through a source impedance
 VINA   vina_s 0 dc {vdd}
-RVINA  vina_s vina 10
+RVINA  vina_s vina 10m
 VENA   ena_s 0 pwl(0 {vlogic} 125u {vlogic} 125.005u 0 125.5u 0 125.505u {vlogic}
 +                  135u {vlogic} 135.005u 0 140u 0 140.005u {vlogic})
 RENA   ena_s ena 1k
@@ -28,7 +28,7 @@ XFA2 qa2 qna2 0 0 rst_na vouta 0 sg13g2_dfrbp_1
 
 * --- part B: slow VIN ramp with VOUT and EN up
 VINB   vinb_s 0 pwl(0 0 5u 0 205u {vdd})
-RVINB  vinb_s vinb 10
+RVINB  vinb_s vinb 10m
 VENB   enb_s 0 dc {vlogic}
 RENB   enb_s enb 1k
 VREFB  vrefb_s 0 dc 0.6
@@ -49,9 +49,9 @@ XFB2 qb2 qnb2 0 0 rst_nb voutb 0 sg13g2_dfrbp_1
 
 * --- measure
 .control
-* start: everything on VOUT unpowered, settled by a 20 us run from the sources switched on
-optran 0 0 0 50n 20u 0
-tran 20n 210u
+* start: a 40 us settling run, the sources ramped over its first 20 us; VOUT unpowered
+optran 0 0 0 10n 40u 20u
+tran 20n 210u 0 20n
 let hl = v(rst_na) - 0.5 * v(vouta)
 * rising release, once VOUT passes 0.5 V (20.3 us): no lv logic switches below it
 meas tran por_rise_v find v(vouta) when hl=0 rise=1 td=20.3u

@@ -1,6 +1,4 @@
-* psrr: supply rejection of kitreg at 1 mA, mid trim code, 100 pF cmim load
-* AC 1 V on the VIN source (through its 0.5 Ohm); rejection is -20 log |v(vout)/v(vin)|,
-* positive dB = rejection. DC from a transfer-function analysis (.tf), 100 kHz from .ac.
+* psrr: supply rejection at 1 mA
 
 * --- force: the outside world, each through a source impedance
 VINS  vin_s 0 dc {vdd} ac 1
@@ -27,7 +25,7 @@ XDIV  vout fb 0 divider
 XCMP  vout 0 fb vref clk cen ib_cmp cmp comparator
 * the por's input diode on VOUT, the next stage of IB_POR
 XLPOR ib_por ib_por vout vout sg13_lv_pmos w=1u l=2u ng=1 m=1
-* --- load: 100 pF of cmim (10 x 10 pF) and a current that draws once VOUT passes 1 V (R10)
+* --- load: 100 pF of cmim (10 x 10 pF) and a current that draws once VOUT passes 1 V
 XCL0 vout 0 cap_cmim w=81.6u l=81.6u m=1
 XCL1 vout 0 cap_cmim w=81.6u l=81.6u m=1
 XCL2 vout 0 cap_cmim w=81.6u l=81.6u m=1

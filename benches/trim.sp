@@ -1,7 +1,4 @@
-* trim: input-referred trim of kitreg over codes 0 to 127, closed loop at 0.5 mA
-* One DC operating point a code, a DC sweep of the code from 0 to 127. Input-referred trim is
-* the change of V(FB) - V(VREF) from the mid code 64. Prints the range from 64 to the nearer
-* end code, the largest step between adjacent codes and the sign of dFB/dcode (designed +1).
+* trim: input-referred trim over the codes
 
 * --- force: the outside world, each through a source impedance
 VINS  vin_s 0 dc {vdd}
@@ -55,7 +52,7 @@ XDIV  vout fb 0 divider
 XCMP  vout 0 fb vref clk cen ib_cmp cmp comparator
 * the por's input diode on VOUT, the next stage of IB_POR
 XLPOR ib_por ib_por vout vout sg13_lv_pmos w=1u l=2u ng=1 m=1
-* --- load: 0.5 mA once VOUT passes 1 V (R10); the load capacitance plays no part at DC
+* --- load: 0.5 mA once VOUT passes 1 V; the load capacitance plays no part at DC
 .param iload=0.5e-3
 BLOAD vout 0 I = {iload}*0.5*(1+tanh((v(vout)-1)/0.02))
 

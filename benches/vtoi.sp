@@ -1,13 +1,4 @@
-* vtoi: phase margin of the V-to-I loop in bias (IB_DAC = VREF / R_u)
-* The loop is the amplifier M29..M33 driving the follower M35, whose source VR carries R_u
-* and returns to the amplifier's input M31. It is a unity-feedback loop from VREF:
-* VR = A (VREF - VR), so its loop gain is T = H / (1 - H) with H = VR / VREF, the closed-loop
-* response, read at the cell's inner node VR. The loop cannot be cut inside a listed cell from
-* a deck, so this derivation stands in for a break at M31's gate; it assumes the amplifier's
-* common-mode gain is small beside its differential gain. A Tian probe at M31's gate in a
-* scratch copy of the cell agreed with this derivation at tt, ss and ff: crossover within
-* 0.2%, phase at crossover within 0.1 deg, DC loop gain within 0.7 dB (tt: 884 kHz, -96.0 deg).
-* Prints vtoi_pm_deg = 180 + phase(T) at |T| = 1 (target at least 60), and the crossover.
+* vtoi: V-to-I loop margin in bias
 
 * --- force: supply, EN and VREF, each through a source impedance; AC on VREF
 VIN   vin_s 0 dc {vdd}

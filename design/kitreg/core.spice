@@ -11,6 +11,11 @@ XEA   VIN VSS FB VREF G FOLDA FOLDB EN_VIN IB_EA ea
 XDAC  FOLDA FOLDB VSS IB_DAC TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 +     TRIM_N6 TRIM_N5 TRIM_N4 TRIM_N3 TRIM_N2 TRIM_N1 TRIM_N0 trimdac
 XPASS VIN G VOUT passfet
-* Cc: 63 x 63 um of cmim, 6.0 pF; top plate on FOLDB, bottom plate (substrate side) on VOUT
-XCC   FOLDB VOUT cap_cmim w=63u l=63u m=1
+* Cc: five cmim units of 28.2 x 28.2 um, 6.0 pF (the Magic generator cuts sides above 30 um);
+* top plates on FOLDB, bottom plates (substrate side) on VOUT
+XCC0  FOLDB VOUT cap_cmim w=28.2u l=28.2u m=1
+XCC1  FOLDB VOUT cap_cmim w=28.2u l=28.2u m=1
+XCC2  FOLDB VOUT cap_cmim w=28.2u l=28.2u m=1
+XCC3  FOLDB VOUT cap_cmim w=28.2u l=28.2u m=1
+XCC4  FOLDB VOUT cap_cmim w=28.2u l=28.2u m=1
 .ends core

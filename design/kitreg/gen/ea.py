@@ -48,8 +48,4 @@ s.dev(N, 'MNB', X[2], 1000, dict(D='NB', G='NB', S='VSS', B='VSS'),
       'sink diode: one sink unit at 2 uA (1:10)', w='2u', l='12u')
 s.dev(N, 'MNPC', X[3], 1000, dict(D='PC', G='NB', S='VSS', B='VSS'),
       '2 uA for the PC diode, one sink unit', w='2u', l='12u')
-# estimated wire loads
-s.dev('cpara', 'CW1', X[0], 1300, dict(P='OUT', M='VSS'), 'wire: OUT to the pass gate, about 150 um', C='40f')
-s.dev('cpara', 'CW2', X[1], 1300, dict(P='FOLDB', M='VSS'), 'wire: FOLDB to Cc and the DAC cascode', C='25f')
-s.dev('cpara', 'CW3', X[2], 1300, dict(P='FOLDA', M='VSS'), 'wire: FOLDA to the DAC cascode', C='20f')
 s.write('ea')

@@ -13,7 +13,6 @@ s.dev(H, 'MCA', 700, 0, dict(D='FOLDA', G='IB', S='CA', B='VSS'),
       'hv cascode, FOLDA side: the fold node (0.7 V, up to VIN at fault) never reaches an lv device', w='10u', l='1u')
 s.dev(H, 'MCB', 1400, 0, dict(D='FOLDB', G='IB', S='CB', B='VSS'),
       'hv cascode, FOLDB side', w='10u', l='1u')
-s.dev('cpara', 'CW1', 2100, 0, dict(P='RD', M='VSS'), 'wire: RD, the gate line across the unit array', C='60f')
 for k in range(7):
     y = 300 + 300 * (k + 1)
     s.dev(L, f'MSA{k}', 700, y, dict(D='CA', G=f'TRIM_N{k}', S=f'D{k}', B='VSS'),
@@ -29,5 +28,4 @@ s = Sch('passfet: hv PMOS pass device, 40 fingers')
 s.ports(['VIN', 'G', 'VOUT'])
 s.dev('hv_pmos', 'MP', 0, 0, dict(S='VIN', G='G', D='VOUT', B='VIN'),
       'Vsg 0.98 V at 1 mA (ss, -20 C): gate at 1.7 V from VIN 2.7 V; 0.11 mA at Vsg 0.54 V (ff, 85 C), weak inversion; Cgg 0.6 pF', w='400u', l='0.5u', ng=40)
-s.dev('cpara', 'CW1', 700, 0, dict(P='G', M='VIN'), 'wire: gate strap over the 40 fingers, beside the VIN strap', C='40f')
 s.write('passfet')
