@@ -247,3 +247,71 @@ gives the operating points their start; the figures come from those points. Run:
 failed start-up decks of ff samples 1 and 2, tt sample 14 and ss sample 13 with four solver
 settings by hand, then signoff sim signoff/kitreg.toml cal --corner ff --samples 20. That CI
 was stopped once these failures showed.
+
+## 2026-12-25 whole: VOUT kicked to 1.31 V when the comparator was enabled
+Symptom: VOUT peaked at 1.317 V at tt (1.334 V at ff) 1.3 us after the reset release, on the
+lv devices of the comparator, POR and FSM; a copy of the load_step deck with only CMP_EN
+toggled at 0.5 mA gave 1.310 and 1.132 V at the enable. Cause: two paths. The enable stepped
+IB_CMP from 0 to 0.75 V and kicked the gate line NO that the ea's bias sink shared; and, once
+NO was split, the comparator's input pair still drew its gate charge (31 fC a side, 58 uA
+peak) from FB, which sits behind the divider's 30 kOhm, within nanoseconds of the tail
+turning on: FB jumped by 100 mV. Fix: the comparator and POR sinks on their own gate line
+NOC (M23B to M25B in bias), and the comparator's tail gate behind 600 kOhm of rhigh and a
+0.94 pF cmim, so the tail turns on and off over about 2 us: VOUT 1.1998 to 1.2032 V at the
+enable and down to 1.1955 V at the disable (tt; 1.2028/1.1967 V at ss, 1.2042/1.1943 V at ff).
+In the whole circuit at tt VOUT then peaks at 1.205 V and moves at most 5.6 mV in the 1 us
+after DONE. Run: signoff sim of the scratch copy of load_step (CMP_EN high at 10 us, low at
+30 us) at tt, ss and ff; then signoff sim signoff/kitreg.toml whole --corner tt (schematic).
+
+## 2026-12-25 comp: the comparator's threshold remembered its last decision
+Symptom: with the previous decision forced by an input 5 mV away, the next decision's
+threshold was -0.656 mV after a 1 and +0.344 mV after a 0 (tt, nominal devices); 1.5 mV
+instead of 5 mV gave the same figures, so the memory was not analog settling. The old
+ramp bench's up and down toggle points (+0.38 and -0.88 mV) showed the same. Cause: the NAND
+SR latch loaded the StrongARM's outputs LN and LP by its own state (the Miller capacitance
+of its input devices follows Q and QB), so the latch's balance depended on the last decision.
+Fix: two lv inverters on each of LN and LP before the SR latch; in reset both sides now see
+the same load whatever the last decision was: -0.1565 mV after either decision. Run: scratch
+copies of the comp deck with a 0.5 us pre-decision at +-5 mV and +-1.5 mV, at tt.
+
+## 2026-12-25 comp: 100 s a run, 73% of CI's CPU time
+Symptom: the comparator's offset transient (34 us in 1 ns steps, 58,896 points) took 100 s
+of one core and ran 150 times in CI (comp and cal). Cause: a slow ramp of 68 clocked
+decisions, of which only the few near the threshold carry information. Fix: a DC sweep finds
+the preamplifier's balance, then single clocked decisions, each a 0.5 us transient from the
+operating point at a fixed input, bracket the threshold within +-1 mV of the balance
+(widened up to +-8 mV) and bisect it to 0.0625 mV. 10 s a run at tt, 12 s at ss (30 samples
+in 6 min of CPU, sigma 0.47 mV). Run: signoff sim signoff/kitreg.toml comp --corner tt
+--samples 0, and --corner ss.
+
+## 2026-12-25 por: the explicit settling start stopped at several corners
+Symptom: with the operating point from a settling run (optran) in place of ngspice's
+fallback, the por deck stopped ('Transient op failed', node xba.enb1) or its transient
+stopped ('timestep too small', node vina) when RST_N switched, at one or more of tt, ss, ff
+and the crossing corners, depending on the settling run's step. Cause: VIN through 10 Ohm
+(the kit resistors on VIN pass their vmax clamp under Newton's steps, as in the whole-circuit
+note) and the charge tolerance 1e-16 at the kit flip-flops' reset pins. Fix: VIN through
+10 mOhm, chgtol 1e-17, and a 40 us settling run whose sources ramp over its first 20 us:
+all eight corners (tt, ss, ff and five crossings) finish. Run: signoff sim of scratch copies
+of the por deck over the eight corners, five settling settings.
+
+## 2026-12-25 layout: the kit's Magic generators and DRC deck, met while drawing the core
+Symptom and fix, each from the runs of one part's scratch DRC and LVS (signoff run --only
+drc,lvs): `magic::gencell sg13g2::ptap1` fails ("No import routine"): the substrate ties
+are painted (p+ diffusion, contacts, Metal1) as the kit's own routine draws them. Magic's Tcl
+has no `clock` command: scripts are timed from the shell. The kit's via1/via2 drawing
+procedures read the box in internal units: the ea script switches units around them. The
+generator's guard-ring taps (0.3 um) leave the thick-oxide marker 0.84 um wide at ring
+corners (TGO.f): tap lines drawn 0.4 um wide. Two generator rings meeting put contacts
+0.14 um apart (Cnt.b): one ring shares the other's side. The generator's full-length
+source and drain Metal2 came 0.15 um from its gate straps (M2.b): source and drain
+coverage 90%. Run: signoff run on the scratch configurations of ea, trimdac, passfet and cc.
+
+## 2026-12-25 rules: the kit's deck misses two of the readings the specification asks for
+Symptom: on scratch layouts the kit's KLayout deck flagged a wide line beside a narrow one
+at 0.21 um on Metal1 but not two wide 0.5 um lines 0.21 um apart, and passed an N+ strip
+reaching 30 um from a tie while flagging a separate piece 21.5 um away (LU.b as
+"not_interacting"). Cause: the deck's readings of M1.e and LU.b. Fix: none in the deck (it
+is the kit's); the project's rules measure (the `rules` bench) counts both: 2 wide-line
+pairs and 2 LU.b pieces on those layouts. Run: signoff run --only drc on the scratch
+layouts, and python3 layout/rules.py on the same GDS.
