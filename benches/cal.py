@@ -1,36 +1,5 @@
 #!/usr/bin/env python3
-"""cal: kitreg's offset calibration replayed on DC operating points, one mismatch sample.
-
-A command bench (signoff runs it once for each corner and sample, in $SIGNOFF_DIR, with the
-corner's models, temperature and mismatch seed in $SIGNOFF_HEADER and the cells in
-$SIGNOFF_NETLIST). For the sample it
-  1. takes the comparator's offset from the comparator's own deck (benches/comp.sp), run with
-     this sample's header: comparator mismatch drawn in the same run;
-  2. starts the regulator up in a short transient at the corner's temperature (EN rising,
-     code 64, 0.5 mA) and takes the node voltages at its end as the start (.nodeset) of every
-     operating point and of each temperature sweep (a start-up from EN low at -20 C, and
-     a single point at -20 C started from the state at 85 C, each failed in some samples:
-     see the failure notes);
-  3. replays the FSM's search (rtl/sar_fsm.sv: start at 64, MSB first, clear a trial bit when
-     the comparator says FB is above VREF) on DC operating points of bias + core + divider +
-     comparator (the por's input diode in place of the por) at 0.5 mA, the trim inputs tied to VOUT or VSS through 1 kOhm as the
-     registers' output stages would hold them, the comparator deciding
-     CMP = (V(FB) - V(VREF) > offset);
-  4. prints, from the same operating points:
-       vout_err_uncal_mv  VOUT - 1.2 V at the mid code 64, before calibration
-       vout_err_mv        VOUT - 1.2 V at the code found, 0.5 mA
-       code               the code found
-       vout_err_light_mv  the same code at 0.1 mA
-       vout_err_heavy_mv  the same code at 1 mA
-       vout_err_drift_mv  the same code at 0.5 mA, operated at the far end of -20 to 85 C
-                          from the corner's temperature (both ends from 27 C; the worse
-                          is printed): the drift after calibration (R7). Reached by a DC
-                          sweep of temperature from the corner's in steps of at most 5 C,
-                          each point starting from the one before.
-       comp_offset_mv     the comparator offset used
-Every figure is from transistor-level simulations of this corner and sample. A failed
-simulation, a missing or garbled figure stops the bench with a non-zero exit.
-"""
+"""cal: the offset calibration replayed on DC operating points, one mismatch sample."""
 import math
 import os
 import re

@@ -1,40 +1,167 @@
-Second review of the plan: cases and what became of them
-=========================================================
+Design review table
+===================
 
-Two cases came from a second reading of the plan and the specification, made without any
-simulation. Each was run in the shortest simulation that shows it; the result and what was
-done are below. Both held for the plan as written.
+One row for each finding of the design review of the plan (R1 to R12, first round; R13 to
+R19, second round), for the two cases of the second reading of the plan (P1, P2), and for
+each case that failed at the crossings of the ranges (none so far). Each row gives the
+failing case, its severity, the fix or the reason for none, and the test or run that covers
+it. Severity: *high*, the regulator fails its function or a device its rating; *medium*, a
+limit is missed in part of the range; *low*, a margin or the cost of checking. Where a part
+is not built yet, the row says which step covers it. "Schematic" means a run of the xschem
+netlists; "extracted" a run on the drawn core's extraction.
 
-Case 1: the comparator's bias node could rise to VIN
-----------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 30 32
 
-The plan had ``bias`` source IB_CMP from the VIN domain, with no input that tells it when
-calibration is over. Had that current come from an hv PMOS mirror (as IB_DAC must, to feed
-NMOS units), then once DONE rises and CMP_EN opens the comparator's bias path, the mirror
-would pull the open node to VIN (3.6 V at ff) and hold 1.2 V devices there for as long as the
-regulator runs. ngspice models no breakdown and VOUT's peak would not show it.
-
-What was done: IB_CMP (and IB_POR, for the same reason) is a current sunk to VSS by an hv NMOS
-in ``bias``; the comparator takes it through an lv PMOS diode on its own supply (VOUT), behind
-an lv PMOS switch that CMP_EN opens. With the comparator off the sink pulls the node down, not
-up. The own row ``ibcmp_peak`` (the highest IB_CMP node voltage after DONE, at most 1.32 V) is
-measured in the whole-circuit bench at every corner.
-
-Case 2: a cascode gm below gm1 lets the loop peak while the phase margin passes
------------------------------------------------------------------------------
-
-With the plan's currents (tail 14 uA, fold sinks 2 x 10 uA) the fold cascodes carry about
-5 uA, so their gm sits below the input pair's. Cc then stops acting into a current buffer at
-a frequency near the inner loop's crossover, and that loop (VOUT, Cc, the cascode, the gate,
-the pass device) forms a pole pair of high Q.
-
-What was shown: the loop bench at tt and 1 mA, with the plan's sizes, gave a phase margin of
-99.5 degrees at the first crossing but a gain margin of only 5.4 dB: the loop gain rose about
-17 dB above its -20 dB/decade line near 16 MHz and crossed -180 degrees at 20 MHz at -5.9 dB.
-A phase margin taken at the first crossing alone would have passed it.
-
-What was done: fold sinks 2 x 20 uA and tail 16 uA, so the cascodes carry 14.4 uA with a gm of
-2.2 times gm1; the gain margin is now 15.1 dB at tt, 1 mA. The loop bench's ``pm_deg`` is the
-worst phase margin over every unity-gain crossing, and it prints ``gm_db``, the gain margin at
-every -180 degree crossing above the first unity crossing; the own row ``gain_margin`` asks
-for at least 10 dB at 0.1 and 1 mA at every corner.
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R1
+     - FB on ea.INN makes the loop positive through the inverting pass device; VOUT stays at
+       0 V
+     - high
+     - FB on ea.INP, VREF on ea.INN; the sign chain written once, in the top level and the
+       FSM
+     - ``loop`` prints the phase near DC (about 0 degrees); ``trim`` prints
+       ``dfb_dcode_sign`` = +1; ``whole`` regulates (row ``vout_tt``), every CI run
+   * - R2
+     - direct Miller compensation ties the gate to VOUT at 100 kHz (PSRR) and leaves little
+       phase margin at ff, 0.1 mA
+     - medium
+     - Cc from VOUT into the output-side fold node FOLDB (indirect compensation)
+     - ``loop`` at 0.1 and 1 mA and ``psrr`` at tt, ss, ff in CI (extracted core); the
+       crossings slow-hot and fast-cold (crossings document)
+   * - R3
+     - with no logic rail or EN_B in ``bias`` the regulator may start before EN
+     - high
+     - EN enters single-ended: hv NMOS against an rhigh pull-up, hv inverters, a pull-down
+       for an open EN
+     - ``whole`` from a DC start with EN low prints ``vout_before_en_mv`` (own row
+       ``vout_before_en``), every CI run
+   * - R4
+     - a VIN ramp with EN high: the pass gate undefined, the POR unbiased, the search done
+       at a starved VIN
+     - high
+     - resistor-defined defaults hold the pass device off until EN and BIAS_OK; the POR
+       holds reset unbiased and needs VIN above 2.5 V
+     - ``por`` prints ``por_vin_ok_v``; ``whole_ramp`` (10 us ramp, own rows
+       ``ramp_done``, ``ramp_vout``, ``ramp_code``, ``ramp_peak`` at tt in CI); the 1 ms
+       ramp by ``make ramp`` outside CI (README)
+   * - R5
+     - the POR's falling threshold inside the undershoot the limit allows: a load step
+       resets the code after DONE
+     - high
+     - falls only below 0.65 V or after EN low for 1 us
+     - ``por`` (``por_fall_v``, ``por_en_glitch_ok``, ``por_en_reset_us``); ``whole``
+       after DONE with the clock stopped through a 0.1 to 1 mA step (``code_kept``)
+   * - R6
+     - the ea's output cannot turn the pass device down to 0.1 mA at ff, 85 C: VOUT rises
+       toward VIN
+     - high
+     - wide-swing cascode mirror in the ea
+     - ``loop`` prints ``vout_dc_err_mv`` at 0.1 and 1 mA (own row ``loop_dc_err``);
+       ``vout_peak`` and ``load_step_peak`` at 1.32 V
+   * - R7
+     - the trim's input-referred value drifts with Id/gm1 over temperature; calibrated cold,
+       run hot, the offset returns
+     - medium
+     - IB_DAC = VREF / R_u from a V-to-I in ``bias``, gm1 tracking 1/R: the step is a
+       resistor ratio
+     - ``cal`` prints ``vout_err_drift_mv`` (own row ``vout_drift``, 20 samples a corner);
+       ``vtoi`` prints the V-to-I loop's margin; the model's temperature draws come with the
+       model step
+   * - R8
+     - a 20 um2 comparator pair gives about 0.9 mV sigma; the preamp's headroom at ss, -20 C
+       unknown
+     - medium
+     - NMOS-input preamplifier (chosen from a first run at ss, -20 C), pair 192 um2 each
+     - ``comp`` over 30 samples at tt, ss and ff (locked row ``comp_offset``)
+   * - R9
+     - 1 um2 DAC units in weak inversion give a residue of about 4 LSB; the trial does not
+       settle at ss
+     - medium
+     - 127 separate lv NMOS units of 50 um2 in strong inversion, hv cascodes per side, drawn
+       as a common-centroid array with dummies
+     - ``trim`` (``step_max_mv``); ``cal`` over 20 samples at every corner (extracted
+       core); the model's DNL draws come with the model step
+   * - R10
+     - a current-source load on before VOUT exists pulls VOUT below ground
+     - low
+     - every bench's load draws only once VOUT passes 1 V
+     - ``whole``, ``whole_ramp``, ``load_step``
+   * - R11
+     - the whole-circuit transient is CI's long pole
+     - low
+     - one run timed first; only the measured nodes saved
+     - CI wall time and the per-bench CPU table in the README
+   * - R12
+     - the FB node's pole (30 kOhm against the gates) was not counted; a loop break at FB
+       drops the ea's input capacitance
+     - medium
+     - the loop bench's probe at FB keeps FB's loads on both sides; a cmim across the
+       divider's upper leg
+     - ``loop`` (rows ``phase_margin``, ``gain_margin``)
+   * - R13
+     - VOUT kicked to 1.317 V at tt (1.334 V at ff) above the lv rating when the comparator
+       switched on, and dipped 27 mV when it switched off
+     - high
+     - the comparator and POR sinks on a gate line of their own (NOC), and the comparator's
+       tail gate behind an RC of about 0.6 us, so its input pair's gate charge reaches FB
+       slowly (failure note of the same name)
+     - own rows ``vout_peak`` and ``load_step_peak`` at 1.32 V at tt, ss, ff,
+       ``vout_after_done`` (VOUT within 12 mV of 1.2 V in the 1 us after DONE) and
+       ``ramp_peak``, every CI run
+   * - R14
+     - CI took 43 minutes (aim 30); the comparator's offset transient was 73% of the CPU
+     - low
+     - the offset by a DC balance of the preamplifier and single clocked decisions bisected
+       around it, 0.0625 mV resolution, every sample count kept; also showed the
+       comparator's decision memory, mended (failure notes)
+     - the README's table of each bench's CPU time from the clean-clone CI run
+   * - R15
+     - the kit's Magic cmim generator cuts a 63 um Cc to 30 um (1.4 pF) with no error
+     - high
+     - Cc as five cmim units of 28.2 x 28.2 um in ``core.spice`` and in the layout
+     - ``signoff run signoff/core.toml`` (lvs); ``loop`` on the extracted core
+   * - R16
+     - the model's block runs see no mismatch (no samples on ``yield``): 100% whatever the
+       design
+     - high
+     - spreads from the model's own fixed-seed mismatch runs or matching constants; a zero
+       spread fails the bench
+     - the model step (not built yet; ``yield`` stands in the pending list)
+   * - R17
+     - the model's PSRR fit compared with the points it was fitted to meets the row by
+       construction
+     - medium
+     - the transistor side is an independent transient with a 100 kHz sine on VIN, on the
+       extracted core
+     - the model step (not built yet; ``model_psrr`` stands in the pending list)
+   * - R18
+     - faults aimed at netlists the judged runs no longer read once the core is extracted
+     - medium
+     - fault 1 (Cc to VSS) patches the layout script and the netlist together and rebuilds
+       the layout; fault 3 goes into the divider, which the model simulates
+     - ``signoff run`` faults of both configurations; fault 3 with the model step
+   * - R19
+     - the FSM bench's one-step tolerance cannot see a skipped LSB decision
+     - medium
+     - the bench checks the exact code of the same search on its behavioural loop
+     - the logic step (not built yet; ``fsm_bench`` stands in the pending list)
+   * - P1
+     - the comparator's bias node fed from the VIN domain could sit at VIN on lv devices
+       after DONE
+     - high
+     - IB_CMP and IB_POR are sunk by hv NMOS in ``bias`` and taken through lv PMOS diodes on
+       VOUT, behind a switch in the comparator
+     - own row ``ibcmp_peak`` (at most 1.32 V after DONE) in ``whole``, every CI run
+   * - P2
+     - with the plan's fold current the loop had 99.5 degrees of phase margin but 5.4 dB of
+       gain margin at tt, 1 mA
+     - high
+     - fold sinks 2 x 20 uA and tail 16 uA; ``pm_deg`` is the worst over every unity
+       crossing and ``gm_db`` is printed
+     - own row ``gain_margin`` (at least 10 dB) at 0.1 and 1 mA at tt, ss, ff

@@ -1,15 +1,5 @@
-// sar_fsm: the start-up offset search of kitreg.
-//
-// Runs from VOUT (1.2 V). Held in reset by the POR (RST_N low: code 64, regulator untrimmed),
-// it waits WAIT_CLKS clocks after the release, then decides the seven trim bits MSB first,
-// BIT_CLKS clocks a bit: the trial bit is set on a rising CLK edge, the loop settles, the
-// comparator evaluates while CMP_CLK is high (the low half of the bit's last clock) and the bit
-// is kept or cleared on the next rising edge, where the next trial bit is set. Then DONE rises,
-// CMP_EN falls (comparator bias off) and the clock gate stops every register's clock.
-//
-// Sign chain (plan, Sign chain): raising the code moves FB up (trim bench, dfb_dcode_sign = +1);
-// CMP is 1 when FB is above VREF, so a trial bit is cleared when CMP is 1 and kept when it is 0.
-// FB_RISES_WITH_CODE = 0 gives the reverse rule for a trim of the other sign.
+// sar_fsm: start-up offset search of kitreg
+
 module sar_fsm #(
     parameter int unsigned BIT_CLKS  = 2,   // clocks a bit: 2 at 2 MHz leaves 750 ns to settle
     parameter int unsigned WAIT_CLKS = 8,   // clocks after reset release before the first decision

@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Type a Yosys gate-level netlist of kit standard cells out as a SPICE subcircuit.
-
-    fsm2spice.py NETLIST.v CELLS.spice OUT.spice --ports "VDD VSS CLK ..."
-
-NETLIST.v is what `write_verilog -noattr -noexpr` writes for one flat module of sg13g2 cells;
-CELLS.spice is the kit's standard-cell SPICE, which gives each cell's port order (ending with
-VDD VSS). The subcircuit's ports are the module's, in the order given, with buses written
-NAME<bit> (TRIM[6] becomes TRIM6); the supply ports VDD and VSS feed every cell. Any construct,
-cell or pin it does not know stops it with a message naming it: the netlist is never guessed.
-"""
+"""fsm2spice: a Yosys netlist of kit cells as a SPICE subcircuit."""
 import argparse
 import re
 import sys

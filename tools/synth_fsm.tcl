@@ -1,6 +1,4 @@
-# Yosys Tcl script (yosys -c): sar_fsm from SystemVerilog to the kit's standard cells.
-# Run by `make -C work fsm` from work/, with LIB set to the kit's typical Liberty; writes
-# fsm/sar_fsm.v, which tools/fsm2spice.py types out as a SPICE subcircuit.
+# synth_fsm: sar_fsm to the kit's standard cells
 yosys -import
 set lib $::env(LIB)
 read_liberty -lib $lib

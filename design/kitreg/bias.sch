@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: weak-inversion beta multiplier (2.5 uA a branch, gm = ln K / R), latched start-up, EN input and V-to-I IB_DAC = VREF / R_u (R3, R4, R7)} -400 -200 0 0 0.4 0.4 {}
+T {bias: weak-inversion beta multiplier (2.5 uA a branch, gm = ln K / R), latched start-up, EN input and V-to-I IB_DAC = VREF / R_u} -400 -200 0 0 0.4 0.4 {}
 T {Rows: EN input | beta multiplier | start-up latch | EN_VIN | output mirror | V-to-I amplifier | R_u string. About 11 uA from VIN at tt besides the delivered currents; with EN low no static current.} -400 -150 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VIN}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
@@ -19,7 +19,7 @@ C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=IB_POR}
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=338e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=EN}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=VSS}
-T {EN pull-down, 1 MOhm rhigh: an open EN reads low, the regulator stays off (R3)} -40 50 0 0 0.15 0.15 {}
+T {EN pull-down, 1 MOhm rhigh: an open EN reads low, the regulator stays off} -40 50 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 0 0 0 {name=M1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 360 -30 0 0 {name=l3 lab=ENB1}
@@ -31,7 +31,7 @@ T {EN input: at 1.08 V, ss, -20 C it sinks over 20x the pull-up current} 300 50 
 C {sg13g2_pr/rhigh.sym} 680 0 0 0 {name=R2 w=0.5e-6 l=676e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 680 -30 0 0 {name=l7 lab=VIN}
 C {devices/lab_pin.sym} 680 30 0 0 {name=l8 lab=ENB1}
-T {ENB1 pull-up, 2 MOhm rhigh: off by default (R4); 1.65 uA only while EN is high} 640 50 0 0 0.15 0.15 {}
+T {ENB1 pull-up, 2 MOhm rhigh: off by default; 1.65 uA only while EN is high} 640 50 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1020 0 0 0 {name=M2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1040 -30 0 0 {name=l9 lab=VIN}
@@ -324,7 +324,7 @@ C {devices/lab_pin.sym} 3080 1470 0 0 {name=l157 lab=VIN}
 C {devices/lab_pin.sym} 3040 1500 0 0 {name=l158 lab=G2}
 C {devices/lab_pin.sym} 3080 1530 0 0 {name=l159 lab=IB_DAC}
 C {devices/lab_pin.sym} 3080 1500 0 0 {name=l160 lab=VIN}
-T {IB_DAC = VREF / R_u = 2.5 uA sourced into the trimdac's diode (R7)} 3020 1550 0 0 0.15 0.15 {}
+T {IB_DAC = VREF / R_u = 2.5 uA sourced into the trimdac's diode} 3020 1550 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=R4 w=0.5e-6 l=51e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l161 lab=VR}

@@ -1,10 +1,4 @@
-* kitreg: capacitor-less 1.2 V LDO on IHP SG13G2 with a start-up SAR offset calibration.
-* Top level, hand-written: the leaf cells (bias, por, divider, comparator, the FSM) and the core
-* (ea + trimdac + passfet + Cc, the drawn unit) wired as the plan's block diagram.
-* Ports: VIN (2.7 to 3.6 V I/O rail), VSS, VOUT (1.2 V out), VREF (0.6 V in), EN and CLK (chip
-* logic level, 1.08 to 1.32 V; an open EN means off), DONE (VOUT-domain output).
-* Sign chain: FB drives ea.INP and VREF ea.INN; the comparator's OUT (CMP) is 1 when FB > VREF;
-* a higher trim code raises FB, so the FSM clears a trial bit on CMP = 1.
+* kitreg: capacitor-less 1.2 V LDO with start-up offset calibration
 .subckt kitreg VIN VSS VOUT VREF EN CLK DONE
 * VIN domain: bias, enable and the currents for every block
 XBIAS  VIN VSS VREF EN EN_VIN IB_EA IB_DAC IB_CMP IB_POR bias
@@ -15,6 +9,7 @@ XDIV   VOUT FB VSS divider
 * VOUT domain (lv devices): power-on reset, comparator and the SAR FSM
 XPOR   VOUT VSS VIN VREF EN IB_POR RST_N por
 XCMP   VOUT VSS FB VREF CMP_CLK CMP_EN IB_CMP CMP comparator
+* CMP = 1 when FB > VREF; a higher code raises FB, so the FSM clears a trial bit on CMP = 1
 XFSM   VOUT VSS CLK RST_N CMP TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 +      TRIM_N6 TRIM_N5 TRIM_N4 TRIM_N3 TRIM_N2 TRIM_N1 TRIM_N0 CMP_CLK CMP_EN DONE sar_fsm
 .ends kitreg

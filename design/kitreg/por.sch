@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {por: VOUT-domain reset release. RST_N high only when VOUT > 1.0 V (rising), VIN > 2.5 V and EN high; low again when VOUT < about 0.55 V, EN low for over 1 us, or the bias is gone for over 1 us (R4, R5)} -400 -200 0 0 0.4 0.4 {}
+T {por: VOUT-domain reset release. RST_N high only when VOUT > 1.0 V (rising), VIN > 2.5 V and EN high; low again when VOUT < about 0.55 V, EN low for over 1 us, or the bias is gone for over 1 us} -400 -200 0 0 0.4 0.4 {}
 T {Rows: bias from IB (0.5 uA sunk by bias) | VOUT comparator with switched divider (hysteresis) | VIN comparator on an rhigh divider | EN filter with a Schmitt trigger, wired NOR Q, Schmitt trigger and output. Q is pulled up only by a mirror of IB and down by rhigh: no bias, no release. About 1.8 uA at tt (1.3 uA from VDD, 0.5 uA in the VIN divider).} -400 -150 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS}

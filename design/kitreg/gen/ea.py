@@ -1,8 +1,8 @@
 """ea: the devices, sizes and reasons of the error amplifier; writes design/kitreg/ea.sch."""
 from sch import Sch
-s = Sch('ea: hv PMOS-input folded cascode, wide-swing PMOS mirror to VIN; FB on INP, VREF on INN (R1); non-inverting INP to OUT')
+s = Sch('ea: hv PMOS-input folded cascode, wide-swing PMOS mirror to VIN; FB on INP, VREF on INN; non-inverting INP to OUT')
 s.ports(['VIN', 'VSS', 'INP', 'INN', 'OUT', 'FOLDA', 'FOLDB', 'EN_VIN', 'IB'])
-s.text(0, -360, 'Cc (in core) enters FOLDB, the output-side fold node (indirect Miller, R2). Currents at tt: tail 16, sinks 2 x 20, cascodes 2 x 13.6, bias legs 3 x 2 uA', 0.25)
+s.text(0, -360, 'Cc (in core) enters FOLDB, the output-side fold node (indirect Miller). Currents at tt: tail 16, sinks 2 x 20, cascodes 2 x 13.6, bias legs 3 x 2 uA', 0.25)
 X = [0, 600, 1200, 1800, 2400]
 P, N = 'hv_pmos', 'hv_nmos'
 # row 1: PMOS on VIN
@@ -18,7 +18,7 @@ s.dev(P, 'MPEN', X[4], 0, dict(S='VIN', G='EN_VIN', D='OUT', B='VIN'),
       'EN_VIN low pulls OUT to VIN: pass device off while the bias is down', w='2u', l='0.5u')
 # row 2: input pair
 s.dev(P, 'MP1', X[0], 250, dict(S='TAIL', G='INP', D='FOLDA', B='TAIL'),
-      'INP (FB) input: weak inversion, gm/Id 20, gm1 about 165 uS at 8 uA; 50 um2 for 0.6 mV sigma; about 0.15 pF on FB (R12); well on TAIL', w='100u', l='0.5u', ng=10)
+      'INP (FB) input: weak inversion, gm/Id 20, gm1 about 165 uS at 8 uA; 50 um2 for 0.6 mV sigma; about 0.15 pF on FB; well on TAIL', w='100u', l='0.5u', ng=10)
 s.dev(P, 'MP2', X[1], 250, dict(S='TAIL', G='INN', D='FOLDB', B='TAIL'),
       'INN (VREF) input, matched to MP1 (common centroid)', w='100u', l='0.5u', ng=10)
 # row 2: wide-swing mirror
@@ -31,7 +31,7 @@ s.dev(P, 'MPPC', X[4], 250, dict(S='VIN', G='PC', D='PC', B='VIN'),
 s.dev(P, 'MP7', X[2], 500, dict(S='PA', G='PC', D='MA', B='VIN'),
       'mirror cascode; MA is the mirror gate (wide swing)', w='20u', l='1u', ng=4)
 s.dev(P, 'MP8', X[3], 500, dict(S='PB', G='PC', D='OUT', B='VIN'),
-      'mirror cascode: OUT reaches within 0.2 V of VIN, pass device off at ff, 85 C (R6)', w='20u', l='1u', ng=4)
+      'mirror cascode: OUT reaches within 0.2 V of VIN, pass device off at ff, 85 C', w='20u', l='1u', ng=4)
 # row 4: NMOS cascodes
 s.dev(N, 'MN5', X[2], 750, dict(D='MA', G='NC', S='FOLDA', B='VSS'),
       'fold cascode 13.6 uA, weak inversion: gm about 370 uS, over 2 gm1, so the fold node carries Cc as a current buffer to 9 MHz', w='100u', l='0.5u', ng=10)

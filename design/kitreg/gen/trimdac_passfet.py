@@ -3,7 +3,7 @@ from sch import Sch
 s = Sch('trimdac: 7-bit binary current trim into the fold nodes; 127 lv NMOS units of 26 nA, a set bit (TRIMk high) sinks from FOLDB and raises FB')
 ports = ['FOLDA', 'FOLDB', 'VSS', 'IB'] + [f'TRIM{k}' for k in range(6, -1, -1)] + [f'TRIM_N{k}' for k in range(6, -1, -1)]
 s.ports(ports)
-s.text(0, -360, 'step = 2 Iu / gm1 = 0.3 mV at the ea input; Iu = IB_DAC / 96 = VREF / (96 R_u) (R7). Units are separate instances (MUk[..]) so that they mismatch as real units (R9)', 0.25)
+s.text(0, -360, 'step = 2 Iu / gm1 = 0.3 mV at the ea input; Iu = IB_DAC / 96 = VREF / (96 R_u). Units are separate instances (MUk[..]) so that they mismatch as real units', 0.25)
 H, L = 'hv_nmos', 'lv_nmos'
 s.dev(H, 'MR', 0, 0, dict(D='IB', G='IB', S='RD', B='VSS'),
       'cascode replica diode, density of MCA/MCB: CA and CB sit at about RD (0.36 V at tt), every lv node below 0.6 V', w='10u', l='1u')
