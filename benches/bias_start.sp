@@ -42,5 +42,6 @@ if vrs_end < 0
 end
 let ibias_ratio = vrs_end / $vrs_op
 echo "ibias_ratio = $&ibias_ratio"
+rusage totalcputime
 .endc
 .end

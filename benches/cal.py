@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 VOUT_NOMINAL = 1.2
@@ -287,6 +288,7 @@ def comparator_offset_mv(header, netlist, stdcells, root, work):
 
 
 def main():
+    start = time.monotonic()
     env = os.environ
     try:
         header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
@@ -356,6 +358,7 @@ def main():
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"Total elapsed time (seconds) = {time.monotonic() - start:.3f}")
     return 0
 
 

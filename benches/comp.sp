@@ -109,5 +109,6 @@ let offset_mv = 1000*(($lo + $hi)/2 - 0.6)
 let balance_mv = 1000*($vbal - 0.6)
 echo "offset_mv = $&offset_mv"
 echo "balance_mv = $&balance_mv"
+rusage totalcputime
 .endc
 .end

@@ -48,5 +48,6 @@ echo "core_vout_v = $&core_vout_v"
 ac dec 10 0.1 10
 let g = db(v(vout)/v(fb))
 meas ac core_gain_db find g at=0.1
+rusage totalcputime
 .endc
 .end

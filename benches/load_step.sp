@@ -53,5 +53,6 @@ let undershoot_mv = (v_lo - v_min)*1000
 let overshoot_mv = (v_max - v_hi)*1000
 echo "undershoot_mv = $&undershoot_mv"
 echo "overshoot_mv = $&overshoot_mv"
+rusage totalcputime
 .endc
 .end

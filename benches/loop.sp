@@ -119,5 +119,6 @@ else
     echo "ugf_hz = $&fu"
   end
 end
+rusage totalcputime
 .endc
 .end

@@ -58,5 +58,6 @@ echo "nd_min_nv = $&nd_min_nv"
 setplot noise2
 let vout_uvrms = onoise_total*1e6
 echo "vout_uvrms = $&vout_uvrms"
+rusage totalcputime
 .endc
 .end

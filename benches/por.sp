@@ -73,5 +73,6 @@ let por_en_reset_us = (t_en_reset - 135.0025e-6) * 1e6
 echo "por_en_reset_us = $&por_en_reset_us"
 * part B: VIN at which RST_N rises
 meas tran por_vin_ok_v find v(vinb) when v(rst_nb)=0.6 rise=1
+rusage totalcputime
 .endc
 .end

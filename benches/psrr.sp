@@ -52,5 +52,6 @@ let h = v(vout)/v(vin)
 let hdb = -db(h)
 meas ac psrr_100k_db find hdb at=100k
 meas ac psrr_1m_db find hdb at=1meg
+rusage totalcputime
 .endc
 .end

@@ -81,5 +81,6 @@ echo "step_max_mv = $&step_max_mv"
 echo "step_min_mv = $&step_min_mv"
 echo "dfb_dcode_sign = $&dfb_dcode_sign"
 echo "err_mid_mv = $&err_mid_mv"
+rusage totalcputime
 .endc
 .end

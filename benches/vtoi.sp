@@ -41,5 +41,6 @@ meas ac vtoi_fu_hz when tmag=1 fall=1
 meas ac ph_fu find tph when tmag=1 fall=1
 let vtoi_pm_deg = 180 + ph_fu
 echo "vtoi_pm_deg = $&vtoi_pm_deg"
+rusage totalcputime
 .endc
 .end

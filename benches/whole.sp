@@ -93,5 +93,6 @@ echo "code_second_trial = $&code_second_trial"
 echo "code_kept = $&code_kept"
 echo "ibcmp_peak_v = $&ibcmp_peak_v"
 echo "vout_done_dev_mv = $&vout_done_dev_mv"
+rusage totalcputime
 .endc
 .end

@@ -69,6 +69,7 @@ echo "ramp_len_us = $&ramp_len_us"
 echo "ramp_vout_err_mv = $&ramp_vout_err_mv"
 echo "ramp_code = $&ramp_code"
 echo "ramp_vout_peak_v = $&ramp_vout_peak_v"
+rusage totalcputime
 .endc
 .tran 20n {tend} 0 2n
 .end
