@@ -1,5 +1,5 @@
 """Latch-up and wide-line space measures."""
-# usage: python3 layout/rules.py GDS TOPCELL
+# usage: python3 layout/rules.py GDS TOPCELL [--netlist SPICE]
 # prints lub_violations = N and wide_space_violations = N; exits 1 when a
 # measure can't run (unreadable file, missing top cell, missing LU.b layer)
 import math
@@ -138,12 +138,53 @@ def wide_space_violations(ly, cell):
     return total, notes or "none"
 
 
+def subckt_ports(path, name):
+    # ports of .subckt NAME, continuation lines included
+    try:
+        lines = open(path, errors="replace").read().splitlines()
+    except OSError as exc:
+        raise CantRun(f"cannot read {path}: {exc}") from None
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            ports = words[2:]
+            for more in lines[i + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [w for w in ports if "=" not in w]
+    raise CantRun(f"no .subckt {name} in {path}")
+
+
+def labels(cell):
+    # text strings on any layer of the top cell itself
+    found = set()
+    for li in cell.layout().layer_indexes():
+        for shape in cell.shapes(li).each(db.Shapes.STexts):
+            found.add(shape.text_string)
+    return found
+
+
+def check_netlist(cell, path):
+    # the measured GDS is the one whose extraction is simulated: every port a label
+    missing = [p for p in subckt_ports(path, cell.name) if p not in labels(cell)]
+    if missing:
+        raise CantRun(f"ports of {path} not labelled in the GDS: {' '.join(missing)}")
+
+
 def main(argv):
-    if len(argv) != 3:
-        print("usage: rules.py GDS TOPCELL", file=sys.stderr)
+    args = argv[1:]
+    netlist = None
+    if len(args) == 4 and args[2] == "--netlist":
+        netlist = args[3]
+        args = args[:2]
+    if len(args) != 2:
+        print("usage: rules.py GDS TOPCELL [--netlist SPICE]", file=sys.stderr)
         return 2
     try:
-        ly, cell = load(argv[1], argv[2])
+        ly, cell = load(args[0], args[1])
+        if netlist is not None:
+            check_netlist(cell, netlist)
         lub, lub_note = lub_violations(ly, cell)
         wide, wide_note = wide_space_violations(ly, cell)
     except CantRun as exc:

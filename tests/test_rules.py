@@ -235,3 +235,40 @@ def test_lub_ring_tie(tmp_path, capsys):
     assert c["lub_violations"] == 0
     rc, c = run(gds(tmp_path, ring_tie(24.5) + nmos), capsys)
     assert c["lub_violations"] == 1
+
+
+def labelled(tmp_path, names):
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("TOP")
+    for k, n in enumerate(names):
+        top.shapes(ly.layer(*M3)).insert(db.DBox(2 * k, 0, 2 * k + 1, 1))
+        top.shapes(ly.layer(*M3)).insert(db.DText(n, db.DTrans(db.DVector(2 * k + 0.5, 0.5))))
+    path = tmp_path / "l.gds"
+    ly.write(str(path))
+    return str(path)
+
+
+def test_netlist_ports_all_labelled(tmp_path, capsys):
+    net = tmp_path / "n.spice"
+    net.write_text("* x\n.subckt TOP A B\n+ C\nR1 A B 1k\n.ends\n")
+    rc = rules.main(["rules.py", labelled(tmp_path, ["A", "B", "C"]), "TOP",
+                     "--netlist", str(net)])
+    assert rc == 0
+
+
+def test_netlist_port_not_labelled_exits(tmp_path, capsys):
+    net = tmp_path / "n.spice"
+    net.write_text(".subckt TOP A B\n+ C D\n.ends\n")
+    rc = rules.main(["rules.py", labelled(tmp_path, ["A", "B", "C"]), "TOP",
+                     "--netlist", str(net)])
+    assert rc != 0
+    assert "D" in capsys.readouterr().err
+
+
+def test_netlist_without_the_cell_or_missing_exits(tmp_path, capsys):
+    net = tmp_path / "n.spice"
+    net.write_text(".subckt OTHER A\n.ends\n")
+    gdsfile = labelled(tmp_path, ["A"])
+    assert rules.main(["rules.py", gdsfile, "TOP", "--netlist", str(net)]) != 0
+    assert rules.main(["rules.py", gdsfile, "TOP", "--netlist", str(tmp_path / "no")]) != 0
