@@ -315,3 +315,14 @@ reaching 30 um from a tie while flagging a separate piece 21.5 um away (LU.b as
 is the kit's); the project's rules measure (the `rules` bench) counts both: 2 wide-line
 pairs and 2 LU.b pieces on those layouts. Run: signoff run --only drc on the scratch
 layouts, and python3 layout/rules.py on the same GDS.
+
+## 2026-12-26 whole: 'timestep too small' at node vin at the crossing ss_hot_high
+Symptom: the whole-circuit bench at ss MOS, 85 C, 3.6 V stopped at 10.75 us ('timestep too
+small', trouble with node "vin") in the schematic-core crossing run, and at 11.75 us in
+mismatch sample 1 of a run on the extracted core; both instants are comparator evaluation
+edges (CMP_CLK rising). The extracted core's nominal run at the same corner finished and met
+every row, and whole_ramp finished at that corner. Cause: not found; the kit resistors on VIN
+print vmax warnings under Newton's steps there, as in the earlier notes on node vin. Fix:
+none yet; listed as open. Run: make -C work crossings-whole (build/crossings_whole), and
+signoff sim of a scratch configuration with whole at ss_hot_high and two samples
+(build/scratch/shh).
