@@ -3,7 +3,7 @@ Design review table
 
 One row for each finding of the design review of the plan (R1 to R12, first round; R13 to
 R19, second round), for the two cases of the second reading of the plan (P1, P2), and for
-each case that failed at the crossings of the ranges (none so far). Each row gives the
+each case that failed at the crossings of the ranges (X1). Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Severity: *high*, the regulator fails its function or a device its rating; *medium*, a
 limit is missed in part of the range; *low*, a margin or the cost of checking. Where a part
@@ -165,3 +165,11 @@ netlists; "extracted" a run on the drawn core's extraction.
      - fold sinks 2 x 20 uA and tail 16 uA; ``pm_deg`` is the worst over every unity
        crossing and ``gm_db`` is printed
      - own row ``gain_margin`` (at least 10 dB) at 0.1 and 1 mA at tt, ss, ff
+   * - X1
+     - the whole-circuit bench at ss MOS, 85 C, 3.6 V stopped in ngspice at a comparator
+       evaluation edge (node vin) in two of three runs; the nominal run on the extracted core
+       met every row there
+     - medium
+     - none yet: the cause is not found (failure note of the same date); the circuit
+       calibrates there in ``whole_ramp`` and in the nominal ``whole`` run
+     - the crossings document; open in the pending list (``crossing_whole_ss_hot_high``)
