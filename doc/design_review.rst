@@ -167,8 +167,8 @@ netlists; "extracted" a run on the drawn core's extraction.
      - own row ``gain_margin`` (at least 10 dB) at 0.1 and 1 mA at tt, ss, ff
    * - X1
      - the whole-circuit bench at ss MOS, 85 C, 3.6 V stopped in ngspice at a comparator
-       evaluation edge (node vin) in two of three runs; the nominal run on the extracted core
-       met every row there
+       evaluation edge (node vin) in the schematic-core run and in a mismatch sample on the
+       extracted core; the nominal run on the extracted core met every row there
      - medium
      - none yet: the cause is not found (failure note of the same date); the circuit
        calibrates there in ``whole_ramp`` and in the nominal ``whole`` run
