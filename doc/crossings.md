@@ -159,7 +159,8 @@ small', node vin, at a comparator evaluation edge) before calibration ended, so 
 are missing above. Rerun on the extracted core (`signoff sim` of a scratch configuration
 with the same corner, `--out build/scratch/shh`, sources of commit 5aa2817): the nominal run
 finished and met every row (`t_ready_us` 15.50, `vout_err_mv` -0.241, `vout_peak_v` 1.2045,
-code 63); mismatch sample 1 stopped the same way at 11.75 us. The stop is listed as open in
+code 63); of two mismatch samples, sample 1 stopped the same way at 11.75 us and sample 2
+finished and met every row (`t_ready_us` 15.50, `vout_err_mv` +1.119, code 68). The stop is listed as open in
 the pending list and noted among the design failures; `whole_ramp` finished and met its rows
 at the same corner.
 
