@@ -326,3 +326,13 @@ print vmax warnings under Newton's steps there, as in the earlier notes on node 
 none yet; listed as open. Run: make -C work crossings-whole (build/crossings_whole), and
 signoff sim of a scratch configuration with whole at ss_hot_high and two samples
 (build/scratch/shh).
+
+## 2026-12-26 whole_ramp: a looser solver stopped the VIN ramp
+Symptom: to cut the whole-circuit runs' time (about 19 minutes each under CI's load), a copy
+of whole with chgtol 1e-16 (in place of 1e-17) ran 33,042 points in 884 s and one with
+steps of at most 4 ns (in place of 2 ns) 35,064 points in 995 s, against 42,140 points and
+1,153 s in CI, with the same figures at tt; but the VIN-ramp deck with both settings
+stopped at 9.78 us ('timestep too small', node vin) at tt. Cause: the same sensitivity at
+node vin as in the earlier notes. Fix: none; both decks keep chgtol 1e-17 and 2 ns steps,
+and CI's time stays over its aim (README). Run: signoff sim of scratch copies (whole_s4,
+whole_c16 at tt; whole_ramp_x2 at tt).
