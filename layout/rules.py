@@ -4,6 +4,7 @@
 # measure can't run (unreadable file, missing top cell, missing LU.b layer)
 import math
 import sys
+import time
 
 import klayout.db as db
 
@@ -173,6 +174,7 @@ def check_netlist(cell, path):
 
 
 def main(argv):
+    start = time.monotonic()
     args = argv[1:]
     netlist = None
     if len(args) == 4 and args[2] == "--netlist":
@@ -192,6 +194,7 @@ def main(argv):
         return 1
     print(f"lub_violations = {lub}")
     print(f"wide_space_violations = {wide}")
+    print(f"Total elapsed time (seconds) = {time.monotonic() - start:.3f}")
     print(f"# LU.b: {lub_note}; wide space: {wide_note}", file=sys.stderr)
     return 0
 

@@ -32,7 +32,8 @@ def gds(tmp_path, shapes, dbu=0.001, name="t.gds"):
 def run(path, capsys, top="TOP"):
     rc = rules.main(["rules.py", path, top])
     out = capsys.readouterr().out
-    counts = dict(line.split(" = ") for line in out.splitlines())
+    counts = dict(line.split(" = ") for line in out.splitlines()
+                  if not line.startswith("Total elapsed time"))
     return rc, {k: int(v) for k, v in counts.items()}
 
 
