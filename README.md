@@ -31,65 +31,85 @@ the trial bit.
 
 ## Results
 
-The rows below are `spec/table.md` of `signoff run signoff/kitreg.toml` in `.ci/run` on a clean
-clone of commit 70e9f62 (2026-12-25, with an empty HOME; the project's specification beside
-it). Every figure is from the schematic: xschem netlists with estimated wire loads; none is
-from an extracted layout, though some rows' texts say extracted (the core is not drawn yet).
+The rows below are the `spec/table.md` files of `signoff run` on `signoff/kitreg.toml`,
+`signoff/kitreg_modes.toml` and `signoff/core.toml`, from `.ci/run` on a clean clone of
+commit 2dfe35a (2026-12-26, an empty HOME, the project's specification beside it): exit 0,
+SIGNOFF PASS for core and kitreg_modes, SIGNOFF OPEN for kitreg, whose seven failed rows
+are all on the pending list (the model and the FSM's bench and flow, not built yet). The
+Netlists column says what each row simulated: the core (error amplifier, trim DAC, pass
+device, Cc) as the capacitance extracted from its drawn layout, every other block as its
+xschem netlist and the FSM as kit-cell transistors. signoff words the status of any row that
+simulates a schematic block "on the schematic"; the column replaces that wording here. No
+figure is from a model.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| VOUT - 1.2 V after the whole circuit's own calibration, 0.5 mA load, typical corner (transistors) | at least -12, at most 12 | 0.344 | mV | tt | 0.344 | 0.344 | met on the schematic |
-| VOUT - 1.2 V after the whole circuit's own calibration, 0.5 mA load (transistors) | at least -12, at most 12 | 0.874 | mV | ff | 0.324 | 0.874 | met on the schematic |
-| from EN rising to calibration done with VOUT in band (whole circuit, transistors) | at most 40 | 18.154 | us | ss | 13.641 | 18.154 | met on the schematic |
-| quiescent current from VIN after calibration, comparator and FSM stopped (transistors) | at most 100 | 83.228 | uA | tt | 83.228 | 83.228 | met on the schematic |
-| VOUT - 1.2 V after calibration at 0.5 mA, 20 fixed-seed mismatch samples at each corner (transistors, extracted core) | at least -12, at most 12 | -3.05 | mV | tt sample 7 | -3.05 | 1.92 | met on the schematic |
-| VOUT - 1.2 V at the mid trim code, before calibration; printed beside vout_cal, no limit | no limit | 2.02 |  | tt sample 1 | -7.03 | 6.1 | measured on the schematic (stretch) |
-| input-referred trim from the mid code to the nearer end code (each side at least 15 mV) | at least 15 | 19.864 | mV | tt | 19.864 | 20.736 | met on the schematic |
-| largest input-referred change between adjacent trim codes | at most 0.5 | 0.34111 | mV | ss | 0.32303 | 0.34111 | met on the schematic |
-| input offset sigma of preamplifier and StrongARM comparator, 30 mismatch samples a corner | at most 1 | 0.49641 | mV | ff, sigma of 30 samples | 0.44961 | 0.49641 | met on the schematic |
-| PSRR at DC, 1 mA load (transistors, extracted core) | at least 45 | 68.206 | dB | ff | 68.206 | 98.802 | met on the schematic |
-| PSRR at 100 kHz, 1 mA load (transistors, extracted core) | at least 20 | 48.353 | dB | ss | 48.353 | 50.579 | met on the schematic |
-| PSRR at 100 kHz, 1 mA load: the stretch goal | at least 26 | 48.353 | dB | ss | 48.353 | 50.579 | met on the schematic (stretch) |
-| VOUT dip for a 0.1 to 1 mA load step with a 1 us edge, 100 pF cap_cmim load (transistors, extracted core) | at most 300 | 5.353 | mV | ff | 4.535 | 5.353 | met on the schematic |
-| loop phase margin at 0.1 and 1 mA, 100 pF cap_cmim load (transistors) | at least 45 | 80.581 | deg | ff iload=0.0001 | 80.581 | 93.411 | met on the schematic |
-| bias branch current 10 us after a 10 us supply ramp, over its operating-point value (transistors) | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
-| output noise 10 Hz to 1 MHz at 1 mA, an estimate from .noise (ngspice has no periodic noise analysis) | at most 150 | 83.562 | uV | ss | 81.588 | 83.562 | met on the schematic (stretch) |
-| share of 2000 draws of amplifier offset, divider ratio, comparator offset and trim-step error in band after the SAR search (model) | at least 99 |  | % |  |  |  | not measured |
-| \|model - transistors\| PSRR at 100 kHz, 1 mA (model against a transistor-level run at the same corner) | at most 3 |  | dB |  |  |  | not measured |
-| failed checks of the FSM's self-checking bench | at most 0 |  |  |  |  |  | not measured |
-| FSM outputs unknown after reset (Icarus) | at most 0 |  |  |  |  |  | not measured |
-| detailed-route violations of the FSM in the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack of the routed FSM, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed FSM, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| highest VOUT from EN through calibration and the load steps (lv devices on VOUT, R6) | at most 1.45 | 1.3344 | V | ff | 1.2878 | 1.3344 | met on the schematic |
-| VOUT from a DC start with EN low, before EN rises (R3) | at least -50, at most 50 | 0.91759 | mV | ff | 0.067005 | 0.91759 | met on the schematic |
-| 1 when the code and DONE stay through a 0.1 to 1 mA load step after calibration, clock stopped (R5) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| highest voltage on the comparator's bias node IB_CMP after DONE: it feeds lv devices (second plan review, case 1) | at most 1.32 | 0.00041475 | V | ff | 5.5597e-06 | 0.00041475 | met on the schematic |
-| highest VOUT through the 0.1 to 1 mA load steps (R6) | at most 1.45 | 1.2065 | V | ff | 1.205 | 1.2065 | met on the schematic |
-| VOUT - 1.2 V at DC, mid code, at 0.1 and 1 mA: the ea's output reaches what the pass device needs at both ends (R6) | at least -12, at most 12 | 1.4645 | mV | ff iload=0.0001 | 0.32306 | 1.4645 | met on the schematic |
-| loop gain margin, worst over every -180 degree crossing above the first unity crossing (second plan review, case 2) | at least 10 | 14.728 | dB | ss iload=0.001 | 14.728 | 23.257 | met on the schematic |
-| VOUT - 1.2 V at 0.1 mA with the code found at 0.5 mA (transistors) | at least -12, at most 12 | -3.02 | mV | tt sample 7 | -3.02 | 1.95 | met on the schematic |
-| VOUT - 1.2 V at 1 mA with the code found at 0.5 mA (transistors) | at least -12, at most 12 | -3.23 | mV | ff sample 7 | -3.23 | 1.91 | met on the schematic |
-| VOUT - 1.2 V at the far end of -20 to 85 C from the calibration temperature, code held (R7) | at least -12, at most 12 | -3.9544 | mV | ff sample 7 | -3.9544 | 2.2788 | met on the schematic |
-| phase margin of the bias's V-to-I loop that sets IB_DAC = VREF / R_u (R7) | at least 60 | 83.57 | deg | ff | 83.57 | 84.497 | met on the schematic |
-| VOUT at which the power-on reset releases (R4) | at least 0.95, at most 1.05 | 1.0403 | V | ss | 0.97848 | 1.0403 | met on the schematic |
-| VOUT at which the power-on reset asserts again: below the undershoot limit's dip (R5) | at least 0.45, at most 0.65 | 0.47636 | V | ff | 0.47636 | 0.56797 | met on the schematic |
-| VIN above which the power-on reset may release (R4) | at least 2.35, at most 2.6 | 2.512 | V | ss | 2.4481 | 2.512 | met on the schematic |
-| 1 when a 0.5 us EN low pulse leaves the reset released (R5: reset only on EN low for 1 us) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| EN-low time after which the power-on reset asserts: at least 1 us (R5) | at least 1 | 1.7579 | us | ff | 1.7579 | 4.1077 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
+|---|---|---|---|---|---|---|---|---|
+| VOUT - 1.2 V after the whole circuit's own calibration, 0.5 mA load, typical corner (transistors) (`vout_tt`) | at least -12, at most 12 | -0.273 | mV | tt | -0.273 | -0.273 | met | extracted core, other blocks schematic |
+| VOUT - 1.2 V after the whole circuit's own calibration, 0.5 mA load (transistors) (`vout`) | at least -12, at most 12 | -0.396 | mV | ff | -0.396 | -0.273 | met | extracted core, other blocks schematic |
+| from EN rising to calibration done with VOUT in band (whole circuit, transistors) (`cal_time`) | at most 40 | 18.004 | us | ss | 13.503 | 18.004 | met | extracted core, other blocks schematic |
+| quiescent current from VIN after calibration, comparator and FSM stopped (transistors) (`iq`) | at most 100 | 84.526 | uA | tt | 84.526 | 84.526 | met | extracted core, other blocks schematic |
+| VOUT - 1.2 V after calibration at 0.5 mA, 20 fixed-seed mismatch samples at each corner (transistors, extracted core) (`vout_cal`) | at least -12, at most 12 | -2.87 | mV | tt sample 9 | -2.87 | 0.72 | met | extracted core, other blocks schematic |
+| VOUT - 1.2 V at the mid trim code, before calibration; printed beside vout_cal, no limit (`vout_uncal`) | no limit | 2.43 |  | tt sample 1 | -4.8 | 5.03 | measured (stretch) | extracted core, other blocks schematic |
+| input-referred trim from the mid code to the nearer end code (each side at least 15 mV) (`trim_range`) | at least 15 | 19.864 | mV | tt | 19.864 | 20.736 | met | extracted core, other blocks schematic |
+| largest input-referred change between adjacent trim codes (`trim_step`) | at most 0.5 | 0.34111 | mV | ss | 0.32302 | 0.34111 | met | extracted core, other blocks schematic |
+| input offset sigma of preamplifier and StrongARM comparator, 30 mismatch samples a corner (`comp_offset`) | at most 1 | 0.50063 | mV | ff, sigma of 30 samples | 0.47258 | 0.50063 | met | schematic |
+| PSRR at DC, 1 mA load (transistors, extracted core) (`psrr_dc`) | at least 45 | 68.207 | dB | ff | 68.207 | 98.803 | met | extracted core, other blocks schematic |
+| PSRR at 100 kHz, 1 mA load (transistors, extracted core) (`psrr_100k`) | at least 20 | 50.018 | dB | ss | 50.018 | 52.448 | met | extracted core, other blocks schematic |
+| PSRR at 100 kHz, 1 mA load: the stretch goal (`psrr_100k_stretch`) | at least 26 | 50.018 | dB | ss | 50.018 | 52.448 | met (stretch) | extracted core, other blocks schematic |
+| VOUT dip for a 0.1 to 1 mA load step with a 1 us edge, 100 pF cap_cmim load (transistors, extracted core) (`undershoot`) | at most 300 | 4.218 | mV | ff | 3.504 | 4.218 | met | extracted core, other blocks schematic |
+| loop phase margin at 0.1 and 1 mA, 100 pF cap_cmim load (transistors) (`phase_margin`) | at least 45 | 83.57 | deg | ff iload=0.0001 | 83.57 | 94.074 | met | extracted core, other blocks schematic |
+| bias branch current 10 us after a 10 us supply ramp, over its operating-point value (transistors) (`bias_startup`) | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met | schematic |
+| output noise 10 Hz to 1 MHz at 1 mA, an estimate from .noise (ngspice has no periodic noise analysis) (`noise`) | at most 150 | 85.851 | uV | ss | 83.311 | 85.851 | met (stretch) | extracted core, other blocks schematic |
+| share of 2000 draws of amplifier offset, divider ratio, comparator offset and trim-step error in band after the SAR search (model) (`yield`) | at least 99 |  | % |  |  |  | not measured | not built |
+| \|model - transistors\| PSRR at 100 kHz, 1 mA (model against a transistor-level run at the same corner) (`model_psrr`) | at most 3 |  | dB |  |  |  | not measured | not built |
+| failed checks of the FSM's self-checking bench (`fsm_bench`) | at most 0 |  |  |  |  |  | not measured | not built |
+| FSM outputs unknown after reset (Icarus) (`fsm_reset`) | at most 0 |  |  |  |  |  | not measured | not built |
+| detailed-route violations of the FSM in the kit's stock OpenROAD flow (`fsm_route`) | at most 0 |  |  |  |  |  | not measured | not built |
+| worst setup slack of the routed FSM, slow and fast corners, 5% derate (`fsm_setup`) | at least 0 |  | ns |  |  |  | not measured | not built |
+| worst hold slack of the routed FSM, slow and fast corners, 5% derate (`fsm_hold`) | at least 0 |  | ns |  |  |  | not measured | not built |
+| highest VOUT from EN through calibration and the load steps: the rating of the lv devices on VOUT (R6, R13) (`vout_peak`) | at most 1.32 | 1.2071 | V | ff | 1.2041 | 1.2071 | met | extracted core, other blocks schematic |
+| VOUT from a DC start with EN low, before EN rises (R3) (`vout_before_en`) | at least -50, at most 50 | 0.70551 | mV | ff | 0.064938 | 0.70551 | met | extracted core, other blocks schematic |
+| 1 when the code and DONE stay through a 0.1 to 1 mA load step after calibration, clock stopped (R5) (`code_kept`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic |
+| VOUT's largest excursion from 1.2 V in the 1 us after DONE, as the comparator turns off (R13) (`vout_after_done`) | at least -12, at most 12 | -7.992 | mV | ff | -7.992 | -4.379 | met | extracted core, other blocks schematic |
+| highest voltage on the comparator's bias node IB_CMP after DONE: it feeds lv devices (second plan review, case 1) (`ibcmp_peak`) | at most 1.32 | 0.0004138 | V | ff | 4.8732e-06 | 0.0004138 | met | extracted core, other blocks schematic |
+| highest VOUT through the 0.1 to 1 mA load steps: the rating of the lv devices on VOUT (R6, R13) (`load_step_peak`) | at most 1.32 | 1.2054 | V | ff | 1.204 | 1.2054 | met | extracted core, other blocks schematic |
+| VOUT - 1.2 V at DC, mid code, at 0.1 and 1 mA: the ea's output reaches what the pass device needs at both ends (R6) (`loop_dc_err`) | at least -12, at most 12 | 1.4643 | mV | ff iload=0.0001 | 0.32305 | 1.4643 | met | extracted core, other blocks schematic |
+| loop gain margin, worst over every -180 degree crossing above the first unity crossing (second plan review, case 2) (`gain_margin`) | at least 10 | 14.061 | dB | ss iload=0.001 | 14.061 | 22.669 | met | extracted core, other blocks schematic |
+| VOUT - 1.2 V at 0.1 mA with the code found at 0.5 mA (transistors) (`vout_light`) | at least -12, at most 12 | -2.83 | mV | tt sample 9 | -2.83 | 1.2 | met | extracted core, other blocks schematic |
+| VOUT - 1.2 V at 1 mA with the code found at 0.5 mA (transistors) (`vout_heavy`) | at least -12, at most 12 | -3.14 | mV | ff sample 9 | -3.14 | 0.7 | met | extracted core, other blocks schematic |
+| VOUT - 1.2 V at the far end of -20 to 85 C from the calibration temperature, code held (R7) (`vout_drift`) | at least -12, at most 12 | -3.3888 | mV | ff sample 9 | -3.3888 | 0.7703 | met | extracted core, other blocks schematic |
+| phase margin of the bias's V-to-I loop that sets IB_DAC = VREF / R_u (R7) (`vtoi_margin`) | at least 60 | 83.57 | deg | ff | 83.57 | 84.497 | met | schematic |
+| VOUT at which the power-on reset releases (R4) (`por_rise`) | at least 0.95, at most 1.05 | 1.0403 | V | ss | 0.97967 | 1.0403 | met | schematic |
+| VOUT at which the power-on reset asserts again: below the undershoot limit's dip (R5) (`por_fall`) | at least 0.45, at most 0.65 | 0.47636 | V | ff | 0.47636 | 0.56798 | met | schematic |
+| VIN above which the power-on reset may release (R4) (`por_vin_ok`) | at least 2.35, at most 2.6 | 2.512 | V | ss | 2.4483 | 2.512 | met | schematic |
+| 1 when a 0.5 us EN low pulse leaves the reset released (R5: reset only on EN low for 1 us) (`por_en_glitch`) | at least 1 | 1 |  | tt | 1 | 1 | met | schematic |
+| EN-low time after which the power-on reset asserts: at least 1 us (R5) (`por_en_reset`) | at least 1 | 1.7564 | us | ff | 1.7564 | 4.108 | met | schematic |
+| VOUT - 1.2 V after the whole circuit's own calibration with fixed-seed mismatch: the search deciding bits both ways; the code is printed (`vout_mismatch`) | at least -12, at most 12 | -1.464 | mV | tt sample 1 | -1.464 | 0.958 | met | extracted core, other blocks schematic |
+| 1 when DONE rises after a 10 us VIN ramp with EN high and the clock running (R4) (`ramp_done`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic |
+| VOUT - 1.2 V after calibration that followed a 10 us VIN ramp with EN high (R4) (`ramp_vout`) | at least -12, at most 12 | -0.274 | mV | tt | -0.274 | -0.274 | met | extracted core, other blocks schematic |
+| code found after a 10 us VIN ramp, within 1 LSB of the code 63 that whole finds with VIN steady at tt (R4) (`ramp_code`) | at least 62, at most 64 | 63 |  | tt | 63 | 63 | met | extracted core, other blocks schematic |
+| highest VOUT through a 10 us VIN ramp with EN high and the calibration after it: the lv rating (R4, R13) (`ramp_peak`) | at most 1.32 | 1.2052 | V | tt | 1.2052 | 1.2052 | met | extracted core, other blocks schematic |
+| open-loop gain of the core from the amplifier's input to VOUT at 1 mA, bias currents from 20 MOhm mirrors (loop gain at least 74 dB through the divider) (`core_gain`) | at least 80 | 115.82 | dB | ff | 115.82 | 125.32 | met | extracted core |
+| pieces of N+ outside an n-well farther than 20 um from a substrate tie (LU.b as the specification words it) (`lub`) | at most 0 | 0 |  | tt | 0 | 0 | met | layout (drawn core) |
+| spaces beside wide lines below the kit's wide-line rules (Metal1 to Metal5, TopMetal2) (`wide_space`) | at most 0 | 0 |  | tt | 0 | 0 | met | layout (drawn core) |
 
-The whole-circuit bench in the same run, one transient a corner from EN to a calibrated
-output (schematic, nominal devices, no mismatch: the search ends at the mid code 64 at each
-corner, after trying 96 for bit 5):
+The whole-circuit runs of the same CI (the corners nominal; two fixed-seed mismatch samples
+at tt in `kitreg_modes`):
 
-| corner | t_ready_us | vout_err_mv | iq_ua | vout_peak_v | vout_before_en_mv | code | code_second_trial | code_kept | ibcmp_peak_v |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 15.65 | +0.344 | 83.2 | 1.317 | 0.079 | 64 | 96 | 1 | 1e-05 |
-| ss | 18.15 | +0.324 | 64.5 | 1.288 | 0.067 | 64 | 96 | 1 | 5.6e-06 |
-| ff | 13.64 | +0.874 | 107.5 | 1.334 | 0.918 | 64 | 96 | 1 | 0.00041 |
+| run | t_ready_us | vout_err_mv | iq_ua | vout_peak_v | vout_before_en_mv | code | code_second_trial | code_kept | ibcmp_peak_v | vout_done_dev_mv |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 15.50 | -0.273 | 84.5 | 1.205 | 0.065 | 63 | 32 | 1 | 1e-05 | -5.62 |
+| ss | 18.00 | -0.316 | 65.4 | 1.204 | 0.114 | 63 | 32 | 1 | 5e-06 | -4.38 |
+| ff | 13.50 | -0.396 | 109.2 | 1.207 | 0.706 | 62 | 32 | 1 | 0.00041 | -7.99 |
+| tt sample 1 | 15.50 | -1.464 | 85.4 | 1.207 | 0.068 | 58 | 32 | 1 | 9e-06 | -6.96 |
+| tt sample 2 | 15.50 | +0.958 | 86.9 | 1.220 | 0.065 | 68 | 96 | 1 | 9e-06 | -4.76 |
 
-`iq` is a row at the typical corner alone, as the specification states it; the 107.5 uA at ff
-(85 C, 3.6 V) is printed and not judged.
+The search decides bits both ways in the whole circuit: at nominal devices it clears bit 6
+and keeps bits 5 to 0 (63 at tt); sample 1 ends at 58 (bits 5, 4, 3 and 1 kept) and sample 2
+keeps bit 6 and ends at 68. `iq` is a row at the typical corner alone, as the specification
+states it; the 109.2 uA at ff (85 C, 3.6 V) is printed and not judged. The 10 us VIN ramp with
+EN high (`whole_ramp`, tt) raised DONE 21.0 us after the ramp began, ended at code 63 and
+-0.274 mV, and VOUT peaked at 1.205 V.
 
 ## Signals
 
@@ -105,29 +125,84 @@ corner, after trying 96 for bit 5):
 
 ## Commands
 
-- `make -C work whole` runs the main job: the whole circuit, every block as transistors and
-  the FSM as kit-cell transistors, from EN to a calibrated output at the typical corner.
+- `make -C work whole` runs the main job: the whole circuit, the core as its extracted layout,
+  the other blocks as transistors and the FSM as kit-cell transistors, from EN to a
+  calibrated output at the typical corner.
 - `make -C work check` runs the tests (what CI runs through `.ci/run`): pytest on the
-  project's own measurement code, `signoff run` on each configuration in `signoff/`, then the
-  list of open items, `signoff/pending`.
-
-A clean-clone run of `.ci/run` on an 8-core machine took 42 minutes (2516 s) in `make -C work check`
-(commit 70e9f62); most of it goes to the 90 comparator runs, the 60 calibration runs and
-the whole-circuit run at each corner (about 20 minutes of one core each). That is over the
-specification's aim of 30 minutes.
+  project's own code, `signoff run` on each configuration in `signoff/`, a table of the
+  seconds each bench took, then the list of open items, `signoff/pending`.
 
 Other targets, run from `work/`: `xsch` (netlists from the schematics), `fsm` (the FSM from
-SystemVerilog through Yosys to a SPICE subcircuit of kit cells), `psrr CORNER=tt|ss|ff`,
-`cal SEED=n` (one calibration sample at tt), `sim BENCH=name CORNER=name`.
+SystemVerilog through Yosys to a SPICE subcircuit of kit cells), `layout` (the core drawn by
+Magic), `drc`, `lvs`, `pex`, `png` (the layout picture), `psrr CORNER=tt|ss|ff`, `cal SEED=n`
+(one calibration sample at tt), `sim BENCH=name CORNER=name`, `ramp` (the 1 ms VIN ramp),
+`crossings` and `crossings-whole` (the crossings of the ranges, outside CI).
+
+A clean-clone run of `.ci/run` on this 8-core machine took 29.0 minutes (1741 s) in `make -C
+work check` (commit 2dfe35a, 29 min 2 s for all of `.ci/run`), against the specification's aim
+of 30 minutes. The three configurations run side by side (core with 2 cores, kitreg_modes
+with 3, kitreg with all), so the five long whole-circuit runs start at once. Seconds a run of
+each bench in that CI, from the elapsed time each run log ends with (every core busy, so a
+run takes longer than on a quiet machine: `signoff sim` of `whole` at tt beside a few other
+runs took 16 minutes, with the core's schematic):
+
+| configuration | bench | runs | s a run (mean) | s a run (longest) | CPU-minutes |
+|---|---|---|---|---|---|
+| kitreg | cal | 60 | 84 | 155 | 84.0 |
+| kitreg | whole | 3 | 1603 | 1684 | 80.1 |
+| kitreg | comp | 90 | 16 | 26 | 24.4 |
+| kitreg | por | 3 | 71 | 72 | 3.5 |
+| kitreg | load_step | 3 | 40 | 44 | 2.0 |
+| kitreg | loop | 6 | 16 | 21 | 1.6 |
+| kitreg | psrr | 3 | 11 | 12 | 0.5 |
+| kitreg | trim | 3 | 10 | 11 | 0.5 |
+| kitreg | noise | 3 | 4 | 5 | 0.2 |
+| kitreg | bias_start | 3 | 2 | 3 | 0.1 |
+| kitreg | vtoi | 3 | 0 | 1 | 0.0 |
+| kitreg_modes | whole | 2 | 1659 | 1670 | 55.3 |
+| kitreg_modes | whole_ramp | 1 | 1602 | 1602 | 26.7 |
+| all | | 183 | | | 279.0 |
+
+The core's configuration (DRC, LVS, extraction, `core_gain`, `rules`, fault 2) took under
+two minutes of its own; its bench table was not printed in that run, because the `rules`
+script did not yet print its elapsed time (it does from the next commit, which changes only
+that line and its test, checked by `signoff run signoff/core.toml`: SIGNOFF PASS, `core_gain`
+4 s and `rules` 9 s a run). The comparator's offset, 100 s a run in the earlier CI, is now a
+DC balance of its preamplifier and single clocked decisions bisected around it (10 to 12 s a run beside a few other runs);
+the calibration bench's start-up settles in a fifth of its earlier time.
 
 ## Tools
 
 - **signoff**, the project's sign-off command: it runs the benches at the specification's
-  corners and mismatch samples and holds each figure to its row. Its last line is the verdict;
-  only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on
-  the pending list.
-- ngspice (with the kit's OSDI models), xschem, Yosys with read_slang, Python 3 with pytest.
+  corners and mismatch samples, checks the drawn core (DRC, LVS, extraction) and holds each
+  figure to its row. Its last line is the verdict; only `SIGNOFF PASS` is signed off.
+  `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+- ngspice (with the kit's OSDI models), xschem, Magic, KLayout's Python module, Yosys with
+  read_slang, Python 3 with pytest.
 - The IHP SG13G2 kit under `PDK_ROOT`.
+
+## Benches
+
+Each bench is one ngspice deck in `benches/` (or a Python command), run by signoff at every
+corner of its rows; every figure is printed as `name = number`, and each deck prints its
+elapsed time last.
+
+| bench | what it runs | what it prints |
+|---|---|---|
+| `whole` | the whole circuit from a DC start with EN low (VIN = {vdd}, a 100 us settling run); EN rises at 0.5 us, CLK runs at 2 MHz until 23 us; 0.5 mA drawn once VOUT passes 1 V; after calibration, clock stopped, the load steps 0.5 to 0.1 mA at 24 us, 0.1 to 1 mA at 26 us and back to 0.5 mA at 28 us, 1 us edges | `vout_before_en_mv` (at 0.45 us), `t_ready_us` (EN to DONE with VOUT in band), `vout_err_mv` (mean over 23.1 to 23.9 us), `iq_ua` (VIN current less the load's, same window), `vout_peak_v`, `code`, `code_second_trial` (5.5 us before DONE), `code_kept` (code and DONE at 30.4 us as at 23.9 us), `ibcmp_peak_v` (IB_CMP after 23 us), `vout_done_dev_mv` (VOUT's largest excursion from 1.2 V in the 1 us after DONE, signed) |
+| `whole_ramp` | the whole circuit from every supply at 0 V (a 10 us settling run); VIN ramps to {vdd} over `tramp` (10 us; 1 ms in `make ramp`) from 0.5 us with EN high and CLK running until 17.5 us after the ramp; 0.5 mA once VOUT passes 1 V | `ramp_done`, `ramp_t_done_us`, `ramp_len_us`, `ramp_vout_err_mv` (mean over 0.8 us from 0.1 us after the clock stops), `ramp_code`, `ramp_vout_peak_v` |
+| `cal` (Python) | per mismatch sample: the comparator's offset from `comp.sp` with the sample's models; a start-up transient at the corner's temperature (code 64, 0.5 mA) whose end state starts every operating point; the FSM's search replayed on DC operating points of bias, core, divider and comparator at 0.5 mA, the trim inputs tied to VOUT or VSS through 1 kOhm, CMP = (FB - VREF > offset) | `vout_err_uncal_mv` (code 64), `vout_err_mv`, `code`, `vout_err_light_mv` (0.1 mA), `vout_err_heavy_mv` (1 mA), `vout_err_drift_mv` (code held, the worse end of -20 to 85 C, reached by a DC sweep of temperature in steps of at most 5 C), `comp_offset_mv` |
+| `trim` | a DC sweep of the code 0 to 127 (the trim inputs from sources through 1 kOhm), closed loop at 0.5 mA | `range_mv` (from 64 to the nearer end code, input-referred), `step_max_mv`, `dfb_dcode_sign`, `err_mid_mv` |
+| `comp` | the comparator on VOUT = 1.2 V through 2 Ohm, IB from `bias` on VIN = {vdd}, CMP_CLK from a kit inverter, OUT into a kit flip-flop, INN at VREF through 1 kOhm, INP through 30 kOhm (the divider); a DC sweep finds the preamplifier's balance, then single clocked decisions, each a 0.5 us transient from the operating point, bracket the threshold within 1 mV of the balance (widened up to 8 mV) and bisect it to 0.0625 mV | `offset_mv` (above 0: INP must sit above INN for OUT to rise), `balance_mv` |
+| `psrr` | AC of 1 V on the VIN source (0.5 Ohm), 1 mA, mid code; DC from a transfer-function analysis | `psrr_dc_db`, `psrr_100k_db`, `psrr_1m_db` |
+| `load_step` | from the operating point at 0.1 mA, 1 mA from 20 us and 0.1 mA again from 60 us, 1 us edges, 100 pF of cmim | `undershoot_mv`, `overshoot_mv` (each from the value before its edge), `vout_peak_v` |
+| `loop` | a probe at FB between the divider and the amplifier's input (double injection), at 0.1 and 1 mA, 100 pF of cmim, mid code | `pm_deg` (worst over every unity-gain crossing), `gm_db` (worst -\|T\| at every -180 degree crossing above the first unity crossing), `ugf_hz`, `gain_db`, `dc_phase_deg`, `vout_dc_err_mv` |
+| `bias_start` | the operating point of the started bias, then VIN from 0 to {vdd} in 10 us with EN high, outputs loaded by kit devices standing for the blocks' input diodes | `ibias_ratio` (branch current 10 us after the ramp over its operating-point value) |
+| `noise` | `.noise` at VOUT, 1 mA, 10 Hz to 1 MHz, comparator off | `vout_uvrms`, densities at 100 Hz, 10 kHz and 100 kHz, the least density |
+| `por` | part A (VIN = {vdd}): VOUT ramps 0 to 1.3 V at 26 mV/us through 100 Ohm, down to 0.3 V and up again, then EN low for 0.5 us and later for 5 us; part B: VOUT at 1.2 V, EN high, VIN from 0 to {vdd} in 200 us; RST_N into two kit flip-flops; from a 40 us settling run | `por_rise_v`, `por_fall_v` (VOUT where RST_N crosses VOUT / 2), `por_en_glitch_ok`, `por_en_reset_us`, `por_vin_ok_v` |
+| `vtoi` | the V-to-I loop of `bias`: its closed-loop response H = VR / VREF, loop gain T = H / (1 - H) (a Tian probe in a scratch copy of the cell agreed within 0.1 degree at crossover) | `vtoi_pm_deg`, `vtoi_fu_hz`, `vtoi_dc_gain_db` |
+| `core_gain` (core) | the extracted core alone at 1 mA, its bias currents from sources beside 20 MOhm, feedback at DC only (1 GH), 100 pF of cmim | `core_gain_db` (at 0.1 Hz), `core_vout_v` |
+| `rules` (core) | `layout/rules.py` on the built GDS of the core, after checking that every port of the extracted netlist is a label in it | `lub_violations`, `wide_space_violations` |
 
 ## Layout of the repository
 
@@ -135,32 +210,39 @@ SystemVerilog through Yosys to a SPICE subcircuit of kit cells), `psrr CORNER=tt
   comparator); `core.spice` and `kitreg.spice`, the hand-written levels above them;
   `gen/`, the scripts that type out the ea, trimdac and passfet schematics (those three files
   say so in their first lines).
-- `rtl/sar_fsm.sv`: the FSM; `tools/`: its Yosys script and the script that types the
-  synthesised netlist out as a SPICE subcircuit.
+- `layout/`: the drawn core: `core.tcl` (the assembly, which sources `ea.tcl`,
+  `trimdac.tcl`, `passfet.tcl` and `cc.tcl`, each drawing one part from the kit's Magic
+  device generators), `rules.py` (LU.b and the wide-line spaces measured as the specification
+  words them) and `plot.py` (the layout picture). Their output goes to `build/layout/`.
+- `rtl/sar_fsm.sv`: the FSM; `tools/`: its Yosys script, the script that types the
+  synthesised netlist out as a SPICE subcircuit, and `run_times.py` (the table of seconds a
+  run from a signoff run's logs).
 - `benches/`: one ngspice deck a bench, and `cal.py`, the calibration bench.
-- `signoff/`: the configuration, the locked limits (an equal copy) and `pending`.
-- `tests/`: pytest for the project's measurement code; `tests/cases/` its inputs;
-  `tests/faults/` the planted faults.
-- `docs/review.md` (the design review's findings and what shows each handled),
-  `docs/failures.md` (design failures met), `doc/design_review.rst` (cases of a second review
-  of the plan).
+- `signoff/`: the regulator's configuration (`kitreg.toml`, kind models), the core's
+  (`core.toml`, kind analog), the locked limits (an equal copy) and `pending`.
+- `crossings/`: the configuration of the crossings of the ranges (outside CI).
+- `tests/`: pytest for the project's own code; `tests/cases/` its inputs; `tests/faults/` the
+  planted faults.
+- `doc/`: the review table (`design_review.rst`), the design failures met (`failures.md`),
+  the crossings' figures (`crossings.md`) and the layout picture (`core_layout.png`).
 
 ## What is open
 
 Everything not met or not built yet stands in `signoff/pending`, one line each with its
 reason, and CI prints it after the sign-off runs. In short:
 
-- Nothing is drawn yet: the core's layout, its extraction put back into the rows that the
-  specification marks extracted, its configuration of kind analog and the `rules` bench. Every
-  figure above is from the schematic (xschem netlists with estimated wire loads).
 - The model (error budget over 2000 draws, PSRR fit, noise spectrum) and its rows `yield` and
   `model_psrr`; the FSM's self-checking bench, its reset test in Icarus and its run through the
-  kit's stock OpenROAD flow (rows `fsm_*`); faults 2 to 4, which come with those parts.
-- The VIN-ramp run with EN high (`whole_ramp`, R4), each block's shortest bench at the
-  crossings of the ranges, and the datasheet.
-- In the run above every row that was measured is met; the seven rows 'not measured' are
-  those of the model and the FSM's flow and benches, above.
+  kit's stock OpenROAD flow (rows `fsm_*`); faults 3 and 4, which come with those parts; the
+  datasheet.
+- The 1 ms VIN ramp (`make ramp`, about nine hours of one core) has not been run to its end;
+  the 10 us ramp runs in CI and at the six crossing corners.
+- At the crossing ss_hot_high (ss MOS, 85 C, 3.6 V) the whole-circuit bench stopped in
+  ngspice at a comparator evaluation edge in two runs (failure notes, crossings document);
+  the nominal run on the extracted core met every row there.
+- Only the core (amplifier, trim DAC, pass device, Cc) is drawn; bias, POR, divider,
+  comparator and the FSM are simulated as schematics, as the specification plans.
 
 The whole-circuit, comparator and calibration benches pass the kit cells' fast edges only with
 short time steps, KLU for the larger matrices and a settled start from EN low; how each
-setting was found is in `docs/failures.md`.
+setting was found is in `doc/failures.md`.
