@@ -336,3 +336,14 @@ stopped at 9.78 us ('timestep too small', node vin) at tt. Cause: the same sensi
 node vin as in the earlier notes. Fix: none; both decks keep chgtol 1e-17 and 2 ns steps,
 and CI's time stays over its aim (README). Run: signoff sim of scratch copies (whole_s4,
 whole_c16 at tt; whole_ramp_x2 at tt).
+
+## 2026-12-26 CI: 43 minutes after the comparator's bench was made cheaper
+Symptom: the clean-clone CI of commit 58f4288 (the drawn core put back, comp at 12 s a run)
+took 2606 s in `make -C work check`; the two whole-circuit mismatch samples and
+the VIN ramp started only 23 minutes in. Cause: signoff dispatched the runs row by row, the
+locked rows first, so the own rows' three 20-minute runs waited for the calibration and
+comparator runs (237 CPU-minutes in all, 97 of them in `cal`, whose start-up settled for
+100 us in 10 ns steps). Fix: those rows in a configuration of their own, `kitreg_modes`, run
+beside `kitreg` by `make check`, and the start-up's settling run over 20 us with its sources
+ramped: 1741 s in the next clean-clone CI (commit 2dfe35a). Run: .ci/run on clean clones of
+both commits.
