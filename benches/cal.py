@@ -165,9 +165,10 @@ BLOAD vout 0 I = {{iload}}*0.5*(1+tanh((v(vout)-1)/0.02))
 # gives the operating points their start (.nodeset); the figures come from those points.
 # Under KLU, ngspice's own gmin stepping gave NaN in some samples, and a settling run with
 # 100 ns steps failed in 18 of 20 samples at ff (failure notes). A 20 us run in 20 ns steps
-# whose sources ramp over its first 10 us ends within 30 uV of the earlier 100 us run in
-# 10 ns steps, in a fifth of the time. Sparse 1.3 with ngspice's own homotopy is the second
-# try.
+# whose sources ramp over its first 10 us ended within 30 uV of the earlier 100 us run in
+# 10 ns steps (one sample at tt), in about half the start-up's time; over 20 samples at each
+# of tt, ss and ff, two needed the second try. Sparse 1.3 with ngspice's own homotopy is
+# the second try.
 STARTUP_SOLVERS = (
     ("KLU, 20 us settling run in 20 ns steps, sources ramped over 10 us", "klu",
      "optran 0 0 0 20n 20u 10u\n"),
