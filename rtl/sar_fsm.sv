@@ -24,11 +24,16 @@ module sar_fsm #(
   logic [6:0] code;
   logic       done_q, cmp_en_q, eval_q;
   logic       clk_b;
+  logic       cmp_clk_g;                   // the comparator's gated clock, before CMP_EN
 
   // Clock gates: latch-based, so no register clock or comparator clock can glitch.
   sar_fsm_cg u_cg_main (.clk(CLK), .gate(~done_q), .gclk(gclk));
   assign clk_b = ~CLK;
-  sar_fsm_cg u_cg_cmp (.clk(clk_b), .gate(eval_q), .gclk(CMP_CLK));
+  sar_fsm_cg u_cg_cmp (.clk(clk_b), .gate(eval_q), .gclk(cmp_clk_g));
+  // The gate's latch loads only while CLK is high, so with CLK held low from power-up it
+  // keeps an unknown state; CMP_EN (reset low, changed only while CLK is high) holds
+  // CMP_CLK low until then, and no pulse is cut short by it.
+  assign CMP_CLK = cmp_clk_g & cmp_en_q;
 
   // Reset synchroniser: asynchronous assert, release on the second clock edge.
   always_ff @(posedge gclk or negedge RST_N) begin

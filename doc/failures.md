@@ -347,3 +347,13 @@ comparator runs (237 CPU-minutes in all, 97 of them in `cal`, whose start-up set
 beside `kitreg` by `make check`, and the start-up's settling run over 20 us with its sources
 ramped: 1741 s in the next clean-clone CI (commit 2dfe35a). Run: .ci/run on clean clones of
 both commits.
+
+## 2026-12-26 FSM: comparator clock unknown while CLK is held low in reset
+Symptom: the FSM's reset test in Icarus (`fsm_reset`) printed `unknown_outputs = 1`: with
+RST_N low and CLK not yet started (held low), CMP_CLK was X; with CLK running or held high
+every output was known. Cause: the comparator's clock gate is clocked by the inverted CLK, so
+its latch loads only while CLK is high; before the first high phase it keeps its power-up
+state, and CMP_CLK = ~CLK and that state (in silicon: either level, the comparator
+evaluating with its bias off). Fix: CMP_CLK is the gate's output and CMP_EN, which the reset
+clears and which changes only just after CLK rises, while the gated clock is low. Run:
+`python3 benches/fsm.py reset` before (1) and after (0) the change.
