@@ -1,0 +1,1 @@
+"""kitreg behavioural model: error budget, PSRR fit and noise measurement."""
