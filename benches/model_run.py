@@ -12,8 +12,9 @@ gives it: its extraction):
                PSRR the model fits), the .noise spectrum, and a transient with a 50 mV,
                100 kHz sine on VIN, whose VOUT is fitted with a sine after settling: the
                transistors' PSRR at 100 kHz, measured apart from the AC run (R17).
-  amp.sp       AMP_COPIES regulators (bias, core, divider) at code 64 on the corner's
-               mismatch sections (fixed seed): the spread of the amplifier's offset.
+  ampN.sp      AMP_COPIES runs of the regulator (bias, core, divider) at code 64 on the
+               corner's mismatch sections (fixed seeds), each started at the nominal
+               operating point: the spread of the amplifier's offset.
   divider.sp   DIV_COPIES dividers on the mismatch sections: the spread of its ratio.
   unit.sp      one trim DAC unit at the nominal operating point's bias: its gm / Id; the
                trim's step errors are the kit's matching constants (its ngspice mismatch
@@ -43,10 +44,10 @@ from model import measure  # noqa: E402
 
 VREF = 0.6
 LOAD_CAL, LOAD_PSRR = 0.5e-3, 1e-3
-AMP_COPIES = 16           # mismatch copies of bias, core and divider in one deck
+AMP_COPIES = 20           # mismatch samples of bias, core and divider (one run each)
 DIV_COPIES = 100          # mismatch copies of the divider
 CMP_COPIES = 30           # mismatch copies of the comparator with its bias
-SEED_AMP, SEED_DIV, SEED_CMP = 101, 103, 102   # the mismatch runs' seeds
+SEED_AMP, SEED_DIV, SEED_CMP = 201, 103, 102   # the mismatch runs' seeds (amp: 201 + i)
 SEED_DRAWS = 2026               # the 2000 draws' seed
 DRAWS = 2000
 T_DECIDE = 0.75e-6        # code change to the comparator's evaluation (two clocks at 2 MHz)
@@ -193,19 +194,28 @@ def read_op(path):
     return volts
 
 
-def amp_spread_deck(header_mm, netlist):
-    """AMP_COPIES regulators at code 64, each its own mismatch draw (bias, core, divider):
-    FB - VREF of each is its amplifier's offset."""
+AMP_NETS = ("vout", "fb", "en_vin", "ib_ea", "ib_dac", "ib_cmp", "ib_por")
+AMP_CELLS = ("xbias.", "xcore.", "xdiv.")
+
+
+def amp_nodesets(volts):
+    """.nodeset lines at the nominal operating point for the nets of amp.sp's regulator: the
+    bias has a second, dead operating point, and from ngspice's own start the DC solution
+    went through gmin and source stepping to a transient at ss (3 minutes for 16 copies)."""
+    return [f".nodeset v({n})={v:.6g}" for n, v in sorted(volts.items())
+            if n in AMP_NETS or n.startswith(AMP_CELLS)]
+
+
+def amp_spread_deck(header_mm, netlist, nodesets):
+    """One regulator at code 64 (bias, core, divider) on a mismatch header: FB - VREF is its
+    amplifier's offset. Started at the nominal operating point."""
     body = supplies() + ["VTRH trh_s 0 dc 1.2", "RTRH trh_s trh 1k", "RTRL 0 trl 1k"]
-    for i in range(AMP_COPIES):
-        body += [ln.replace(trim_pins(), CODE64_PINS)
-                 for ln in regulator(tag=f"_{i}", iload=LOAD_CAL, comparator=False,
-                                     cload=False)]
-    body.append(".save v(vref) " + " ".join(f"v(fb_{i})" for i in range(AMP_COPIES)))
-    control = ["options klu", "op"]
-    for i in range(AMP_COPIES):
-        control += [f"let e = v(fb_{i}) - v(vref)", f'echo "amp_{i} = $&e"']
-    return deck(f"{AMP_COPIES} mismatch samples of bias, core and divider at 0.5 mA, code 64",
+    body += [ln.replace(trim_pins(), CODE64_PINS)
+             for ln in regulator(iload=LOAD_CAL, comparator=False, cload=False)]
+    body += list(nodesets)
+    body.append(".save v(vref) v(fb) v(vout)")
+    control = ["op", "let e = v(fb) - v(vref)", 'echo "amp = $&e"']
+    return deck("a mismatch sample of bias, core and divider at 0.5 mA, code 64",
                 header_mm, netlist, body, control)
 
 
@@ -447,7 +457,7 @@ def main():
         header_text = Path(header).read_text()
         netlist_text = Path(netlist).read_text()
         headers = {}
-        for name, seed in (("amp", SEED_AMP), ("div", SEED_DIV), ("cmp", SEED_CMP)):
+        for name, seed in (("div", SEED_DIV), ("cmp", SEED_CMP)):
             headers[name] = work / f"header_mm_{name}.spice"
             headers[name].write_text(mismatch_header(header_text, seed))
 
@@ -472,10 +482,15 @@ def main():
         drift_worst = km.worst(drift)[1]
         op = read_op(work / "op.txt")
 
-        # --- the amplifier's offset and the divider's ratio: mismatch copies
-        out = run_ngspice(amp_spread_deck(headers["amp"], netlist), work / "amp.sp")
-        e_amp_mm = np.array(list(echoed(out, [f"amp_{i}" for i in range(AMP_COPIES)])
-                                 .values()))
+        # --- the amplifier's offset and the divider's ratio: mismatch samples
+        nodesets = amp_nodesets(op)
+        e_amp_mm = []
+        for i in range(AMP_COPIES):
+            hdr = work / f"header_mm_amp{i}.spice"
+            hdr.write_text(mismatch_header(header_text, SEED_AMP + i))
+            out = run_ngspice(amp_spread_deck(hdr, netlist, nodesets), work / f"amp{i}.sp")
+            e_amp_mm.append(echoed(out, ["amp"])["amp"])
+        e_amp_mm = np.array(e_amp_mm)
         sigma_amp = float(np.std(e_amp_mm, ddof=1))
         out = run_ngspice(divider_deck(headers["div"], netlist), work / "divider.sp")
         ratio = np.array(list(echoed(out, [f"ratio_{i}" for i in range(DIV_COPIES)])
@@ -527,6 +542,14 @@ def main():
         print(f"model: {e}", file=sys.stderr)
         return 1
 
+    # tables for the datasheet's plots (tools/plots.py), in this run's folder
+    np.savetxt(work / "draws.txt", np.column_stack([err * 1e3, code]), fmt=["%.6f", "%d"],
+               header=f"model draws at this corner (seed {SEED_DRAWS}): VOUT - 1.2 V (mV), code")
+    np.savetxt(work / "psrr_fit.txt",
+               np.column_stack([f, -20 * np.log10(np.abs(h)), -20 * np.log10(np.abs(fit(f)))]),
+               fmt="%.6e", header=f"f (Hz), PSRR of the AC run (dB), PSRR of the fit (dB; "
+               f"fitted from {FIT_BAND[0]:g} to {FIT_BAND[1]:g} Hz); transient at "
+               f"{F_SINE:g} Hz: {psrr_tran:.3f} dB")
     mv = 1e3
     fig = {
         "yield_pct": yield_pct,
@@ -555,8 +578,9 @@ def main():
         print(f"{name} = {value:.6g}")
     print(f"model: worst of {DRAWS} draws (seed {SEED_DRAWS}) is draw {i_worst}, "
           f"{err_worst * mv:+.3f} mV; spreads from {AMP_COPIES} amplifier, {DIV_COPIES} "
-          f"divider and {CMP_COPIES} comparator mismatch samples (seeds {SEED_AMP}, "
-          f"{SEED_DIV}, {SEED_CMP}); trim step errors from the kit's matching constants")
+          f"divider and {CMP_COPIES} comparator mismatch samples (seeds {SEED_AMP} to "
+          f"{SEED_AMP + AMP_COPIES - 1}, {SEED_DIV}, {SEED_CMP}); trim step errors from the "
+          "kit's matching constants")
     print(f"Total elapsed time (seconds) = {time.monotonic() - start:.3f}")
     return 0
 
