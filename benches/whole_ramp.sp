@@ -1,6 +1,6 @@
 * whole_ramp: kitreg through a VIN ramp with EN high
 
-* --- solver: kit-cell edges need tight charge control and steps of at most 2 ns; KLU for speed
+* --- solver: kit-cell edges need tight charge control and short steps (tstepmax); KLU for speed
 .options chgtol=1e-17 klu
 
 * --- include: the top level; signoff supplies the leaf cells and the kit's models
@@ -9,6 +9,9 @@
 * --- force: VIN ramps over tramp from 0.5 us; EN high and the clock running throughout
 .param tramp = 10u
 .param tend = {tramp + 19u}
+* steps of at most 2 ns; a ramp of 100 us or longer (make ramp) at most 10 ns: about 1500 clock
+* edges come before the power-on reset releases, each a breakpoint of CLK's source
+.param tstepmax = {tramp < 100u ? 2n : 10n}
 VINS  vin_s 0 dc 0 pwl(0 0 0.5u 0 {0.5u + tramp} {vdd})
 RVIN  vin_s vin 10m
 VREFS vref_s 0 dc 0.6
@@ -71,5 +74,5 @@ echo "ramp_code = $&ramp_code"
 echo "ramp_vout_peak_v = $&ramp_vout_peak_v"
 rusage totalcputime
 .endc
-.tran 20n {tend} 0 2n
+.tran 20n {tend} 0 {tstepmax}
 .end
