@@ -53,6 +53,9 @@ let undershoot_mv = (v_lo - v_min)*1000
 let overshoot_mv = (v_max - v_hi)*1000
 echo "undershoot_mv = $&undershoot_mv"
 echo "overshoot_mv = $&overshoot_mv"
+set wr_singlescale
+set wr_vecnames
+wrdata load_step.txt v(vout) v(ild)
 rusage totalcputime
 .endc
 .end

@@ -119,6 +119,9 @@ else
     echo "ugf_hz = $&fu"
   end
 end
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt tdb tph
 rusage totalcputime
 .endc
 .end

@@ -52,6 +52,9 @@ let h = v(vout)/v(vin)
 let hdb = -db(h)
 meas ac psrr_100k_db find hdb at=100k
 meas ac psrr_1m_db find hdb at=1meg
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_ac.txt hdb
 rusage totalcputime
 .endc
 .end

@@ -93,6 +93,9 @@ echo "code_second_trial = $&code_second_trial"
 echo "code_kept = $&code_kept"
 echo "ibcmp_peak_v = $&ibcmp_peak_v"
 echo "vout_done_dev_mv = $&vout_done_dev_mv"
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(vout) v(done) code_v v(en)
 rusage totalcputime
 .endc
 .end
