@@ -201,5 +201,5 @@ def test_startup_deck_raises_en_and_writes_the_table():
     assert "rth6=1k rtl6=1e12" in deck and "option temp" not in deck
     assert ".options interp klu\n.control\noptran 0 0 0 20n 20u 10u\ntran 0.25u 4u 0 2n\n" in deck
     second = cal.startup_deck("h.spice", "n.spice", "startup1.txt", cal.STARTUP_SOLVERS[1])
-    assert ".options interp \n.control\ntran 0.25u 10u 0 2n\n" in second
+    assert ".options interp \n.control\ntran 0.25u 4u 0 2n\n" in second
     assert "optran" not in second and "wrdata startup1.txt all" in second
