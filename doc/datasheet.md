@@ -169,15 +169,98 @@ The model's 2000 draws of VOUT - 1.2 V after the search at tt (model; bench `mod
 
 ## The model
 
-MODEL
+`model/kitreg_model.py` writes VOUT after calibration as
+
+    FB(code) - VREF = e_amp + T(code),   T(code) = W(code) - W(64),
+    W(code) = sum over set bits b of w_b (1 + eps_b)
+    CMP = (FB - VREF > e_cmp),   VOUT = FB(code found) / beta
+
+with the FSM's search replayed on it (from 64, MSB first, a trial bit cleared when CMP is
+1) and the comparator seeing FB 750 ns after each code change, settled but for a fraction
+r_settle of the change. Inside the trim range the search ends where FB(code) < VREF + e_cmp
+< FB(code + 1), so VOUT - 1.2 V = (VREF / beta - 1.2 V) + (e_cmp - residue) / beta: the
+divider's ratio error, about twice the comparator's offset and up to one trim step (0.65 mV
+at VOUT) of residue; the amplifier's offset is removed as far as the trim's ±20 mV reach.
+
+The bench `model` (`benches/model_run.py`) takes every parameter from runs at the corner it
+is given, on the extracted core, and writes no cache:
+
+| Parameter | How it is found | tt | ss | ff |
+|---|---|---|---|---|
+| per-bit weights w_b, step (LSB, input-referred) | DC sweep of the code 0..127, w_b = FB(2^b) - FB(0) | 0.323 mV | 0.341 mV | 0.325 mV |
+| trim reach below / above code 64 | same sweep | 20.17 / 19.86 mV | 21.05 / 20.74 mV | 20.48 / 20.01 mV |
+| largest departure of FB(code) from the sum of the bits' weights | same sweep | -0.26 mV | -0.40 mV | -0.39 mV |
+| e_amp, nominal (FB - VREF at code 64) | same sweep | 0.17 mV | 0.17 mV | 0.44 mV |
+| sigma of e_amp | 20 runs of bias, core and divider on the mismatch sections (seeds 201 to 220) | 1.51 mV | 1.48 mV | 1.58 mV |
+| beta and its relative sigma | nominal sweep; 100 dividers on the mismatch sections (seed 103) | 0.5, 432 ppm | 0.5, 432 ppm | 0.5, 431 ppm |
+| e_cmp nominal and sigma | the preamplifier's balance: 1 comparator nominal, 30 on the mismatch sections (seed 102) | 0, 0.503 mV | 0, 0.504 mV | 0, 0.504 mV |
+| eps_b: a DAC unit's relative current sigma | the kit's matching constants (its ngspice mismatch parameters for lv NMOS) times gm / Id of one unit simulated at the nominal operating point's bias; bit b has 2^b units, all share one 96-unit reference | 0.98% | 1.04% | 0.93% |
+| r_settle | 64 -> 32 code step in a 1.2 us transient at 0.5 mA, 100 pF | 2.5e-4 | 5.3e-4 | 2.9e-4 |
+
+Each of the 2000 draws (seed 2026) takes e_amp, beta and e_cmp from normal distributions
+with those means and sigmas and the weights' errors from a normal with the covariance that
+the unit count gives. In CI every draw landed in the band at every corner (row `yield`,
+100%): worst draw -4.25 (tt), -4.20 (ss), -4.27 mV (ff); mean -0.28 to -0.30 mV, sigma 1.16
+mV. With the nominal drift to the far end of -20 to 85 C added (code held; at most -0.52 mV,
+ff), still 100%. The transistor runs agree: 20 mismatch samples a corner calibrated to
+-2.87 to +0.72 mV (`cal`), and the whole circuit's own search to -1.46 and +0.96 mV at tt.
+
+What the model leaves out, stated so: the comparator's offset is its preamplifier's DC
+balance; the latch adds 0.1 to 0.3 mV a sample in the comparator's own clocked bench (its
+sigma there, 0.47 to 0.50 mV, is the same). The sigmas come from 20, 30 and 100 samples, so
+each is known to about 16%, 13% and 7%. The trim steps' errors come from the kit's
+constants, not from mismatch runs of the DAC.
+
+The PSRR transfer: a rational function of at most four poles fitted to the AC run of VOUT /
+VIN at 1 mA from 1 Hz to 10 MHz (`model/measure.py`; order 4, 0.13 to 0.15 dB rms over the
+band). Above 10 MHz the supply gain has the pass device's and the load's resonances (figure
+"PSRR"), which the fit does not follow. Against an independent transistor measurement, a
+40 us transient with a 50 mV, 100 kHz sine on VIN whose VOUT is fitted with a sine over the
+last three periods, the fit is within 0.008 (tt), 0.017 (ss) and 0.026 dB (ff) at 100 kHz
+(row `model_psrr`, at most 3 dB). The `.noise` spectrum integrated from 10 Hz to 1 MHz gives
+83.3 (tt), 85.9 (ss) and 85.1 uVrms (ff), an estimate: ngspice has no periodic noise
+analysis, and the comparator and FSM are off after calibration.
+
+Fault 3 of the sign-off (a seventh rppd unit in the divider's upper leg, VOUT near 1.300 V)
+took `yield` to 0% at every corner in CI: the search cannot remove a ratio error.
 
 ## The logic
 
-LOGIC
+The FSM (`rtl/sar_fsm.sv`, SystemVerilog) is about 100 kit cells. In the whole-circuit runs
+it is the Yosys netlist typed out as kit-cell transistors.
+
+- Self-checking bench (`fsm`, Icarus): 174 full searches against a behavioural loop with a
+  0.32 mV step and a comparator offset, across and beyond the trim range (codes 0 to 127
+  and both ends), with resets in mid-search and the clock stopped after DONE; 24,907
+  checks, 0 failures (CI). It checks the exact code of the same search replayed in the
+  bench, FB(code) < VREF + offset < FB(code + 1) inside the range, DONE on the 24th edge,
+  CMP_EN low and the code held after DONE. Fault 4 (the LSB decision skipped) gave 174
+  failures in CI.
+- Reset test (`fsm_reset`, Icarus): from unknown registers, with the clock running, held
+  low and held high, every output bit is 0 or 1 while reset is held and through a search
+  after it: 0 unknown outputs (CI). An earlier RTL failed it (CMP_CLK unknown with CLK held
+  low in reset) and was mended (failure notes).
+- Flow (`fsm_flow`): the kit's stock OpenROAD flow, one script (`flow/fsm/run.sh`), a
+  140 x 140 um die with a 100 um core for the platform's power ring, 2 MHz clock: 0
+  detailed-route violations; with a 5% derate and one Liberty corner at a time, setup slack
+  49.63 ns (slow) and 49.75 ns (fast), hold slack 0.41 ns (slow) and 0.138 ns (fast) (CI).
+  The setup figure is what remains of the comparator's 200 ns budget (CMP is constrained to
+  settle 50 ns before the sampling edge); the logic itself takes under 1 ns.
 
 ## What is not characterised
 
-OPEN
+- The 1 ms VIN ramp with EN high (`make ramp`) has not been run to its end; the 10 us ramp
+  is in CI (tt) and was run at the six crossing corners on an earlier commit.
+- At the crossing ss MOS, 85 C, 3.6 V, the whole-circuit bench stopped in ngspice at a
+  comparator evaluation edge in two runs (see the crossings document and the failure
+  notes); the nominal run there met every row.
+- The FSM is not placed with the core: only the core is drawn. The full macro with its LEF
+  is later work, as the specification plans.
+- At reset release DONE rises to about 0.31 V for a few nanoseconds (VOUT domain, below the
+  0.6 V threshold; figure "Start-up"); a load that samples DONE asynchronously should filter
+  it.
+- Noise is an estimate from `.noise` with the comparator and FSM off; there is no periodic
+  noise analysis.
 
 ## Runs cited
 

@@ -357,3 +357,29 @@ state, and CMP_CLK = ~CLK and that state (in silicon: either level, the comparat
 evaluating with its bias off). Fix: CMP_CLK is the gate's output and CMP_EN, which the reset
 clears and which changes only just after CLK rises, while the gated clock is low. Run:
 `python3 benches/fsm.py reset` before (1) and after (0) the change.
+
+## 2026-12-26 model: mismatch copies in one deck fell back to a transient operating point
+Symptom: the model's spread run, 16 copies of bias, core and divider in one deck on the
+mismatch sections, took 180 s at tt with its code swept in single steps (every point went
+into gmin stepping), 72 s with the code moved in quarter steps, and 193 s at ss with the
+code fixed, where gmin and source stepping both failed and ngspice's transient operating
+point took over. Starting the copies from the nominal operating point (.nodeset) under KLU
+stopped ngspice with 'doAnalyses: out of memory' before its first iteration, even with a
+single .nodeset line; under Sparse 1.3 the deck did not finish in 300 s. Cause: the bias's
+second, dead operating point and about 7,400 PSP devices in one matrix; KLU in this ngspice
+does not take .nodeset here. Fix: one ngspice run a mismatch sample (20 runs of about 1 s),
+each started by .nodeset from the nominal operating point, no KLU; the trim's step errors
+from the kit's matching constants times a simulated gm / Id in place of swept copies. Run:
+`signoff sim signoff/kitreg.toml model --corner tt` and `--corner ss,ff` (the spread
+deck's logs), and the single-copy decks at ss by hand.
+
+## 2026-12-26 CI: 38.6 minutes with the model and the FSM's flow added
+Symptom: the clean-clone CI of commit 244fc1d (model, FSM bench, reset test and flow in)
+took 2317 s in `make -C work check`; the five whole-circuit runs and the VIN ramp each took
+34 to 36 minutes. Cause: about 13 runs at a time on 8 cores for most of the run, the
+calibration bench alone 110 CPU-minutes, 60% of it the start-up transient that only seeds
+the operating points' .nodeset (10 us in 2 ns steps); beside CI, a `make plots` run and a
+few test runs were on the machine. Fix: the calibration's start-up ends at 4 us (same
+operating points at codes 64 and 32, to 6 digits, in one sample at each corner; 25 s in
+place of about 60 s alone). Run: .ci/run on a clean clone of 244fc1d; the start-up decks of
+its cal run folders re-run by hand.
