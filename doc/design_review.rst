@@ -71,8 +71,8 @@ netlists; "extracted" a run on the drawn core's extraction.
      - IB_DAC = VREF / R_u from a V-to-I in ``bias``, gm1 tracking 1/R: the step is a
        resistor ratio
      - ``cal`` prints ``vout_err_drift_mv`` (own row ``vout_drift``, 20 samples a corner);
-       ``vtoi`` prints the V-to-I loop's margin; the model's temperature draws come with the
-       model step
+       ``vtoi`` prints the V-to-I loop's margin; ``model`` adds the nominal drift to the far
+       end of the range (code held) to its 2000 draws (``yield_drift_pct``, 100% in CI)
    * - R8
      - a 20 um2 comparator pair gives about 0.9 mV sigma; the preamp's headroom at ss, -20 C
        unknown
@@ -86,7 +86,8 @@ netlists; "extracted" a run on the drawn core's extraction.
      - 127 separate lv NMOS units of 50 um2 in strong inversion, hv cascodes per side, drawn
        as a common-centroid array with dummies
      - ``trim`` (``step_max_mv``); ``cal`` over 20 samples at every corner (extracted
-       core); the model's DNL draws come with the model step
+       core); ``model`` draws the bits' errors (DAC unit sigma 0.93 to 1.04%) and settling
+       (r_settle at most 5.3e-4) through the search
    * - R10
      - a current-source load on before VOUT exists pulls VOUT below ground
      - low
@@ -130,27 +131,36 @@ netlists; "extracted" a run on the drawn core's extraction.
      - the model's block runs see no mismatch (no samples on ``yield``): 100% whatever the
        design
      - high
-     - spreads from the model's own fixed-seed mismatch runs or matching constants; a zero
-       spread fails the bench
-     - the model step (not built yet; ``yield`` stands in the pending list)
+     - spreads from the model's own fixed-seed runs on the corner's mismatch sections (20
+       regulators, 100 dividers, 30 comparators), the trim's step errors from the kit's
+       matching constants times a simulated gm / Id; a zero spread fails the bench
+     - ``model`` prints each spread beside ``yield_pct`` (amplifier 1.48 to 1.58 mV, divider
+       431 ppm, comparator 0.50 mV, DAC unit 0.93 to 1.04% in CI); pytest
+       ``test_a_zero_spread_fails``; fault 3 takes ``yield`` to 0%
    * - R17
      - the model's PSRR fit compared with the points it was fitted to meets the row by
        construction
      - medium
      - the transistor side is an independent transient with a 100 kHz sine on VIN, on the
-       extracted core
-     - the model step (not built yet; ``model_psrr`` stands in the pending list)
+       extracted core, fitted with a sine over its last three periods; the fit uses the AC
+       run from 1 Hz to 10 MHz
+     - row ``model_psrr``: 0.008 to 0.026 dB in CI (fit 50.03 to 52.42 dB, transient 50.02
+       to 52.44 dB); pytest of the fit on known transfers, garbled tables and swapped signs
    * - R18
      - faults aimed at netlists the judged runs no longer read once the core is extracted
      - medium
      - fault 1 (Cc to VSS) patches the layout script and the netlist together and rebuilds
        the layout; fault 3 goes into the divider, which the model simulates
-     - ``signoff run`` faults of both configurations; fault 3 with the model step
+     - ``signoff run`` faults of both configurations: fault 1 caught by ``phase_margin``
+       (-12.8 degrees), fault 3 (a seventh rppd unit in the divider, ``make xsch``) by
+       ``yield`` (0% at every corner), in CI
    * - R19
      - the FSM bench's one-step tolerance cannot see a skipped LSB decision
      - medium
-     - the bench checks the exact code of the same search on its behavioural loop
-     - the logic step (not built yet; ``fsm_bench`` stands in the pending list)
+     - the bench checks the exact code of the same search on its behavioural loop, with
+       offsets at least 0.1 step from a threshold, and FB(code) < VREF + offset < FB(code + 1)
+     - ``fsm`` with fault 4 (LSB decision skipped): 174 failures in CI; the one-step
+       tolerance would have passed every one (each code one too high)
    * - P1
      - the comparator's bias node fed from the VIN domain could sit at VIN on lv devices
        after DONE
