@@ -383,3 +383,11 @@ few test runs were on the machine. Fix: the calibration's start-up ends at 4 us 
 operating points at codes 64 and 32, to 6 digits, in one sample at each corner; 25 s in
 place of about 60 s alone). Run: .ci/run on a clean clone of 244fc1d; the start-up decks of
 its cal run folders re-run by hand.
+
+## 2026-12-26 whole: chgtol 1e-16 taken after five runs with the same figures
+Not a failure but the follow-up of the note "a looser solver stopped the VIN ramp": the
+whole-circuit deck with chgtol 1e-16 (in place of 1e-17), all else equal, gave the same
+printed figures as CI's runs of commit 244fc1d at tt, ss, ff and tt mismatch samples 1 and 2
+(codes 63, 63, 62, 58, 68; VOUT errors -0.273, -0.316, -0.396, -1.464, +0.958 mV). The
+whole deck now uses it; the VIN-ramp deck keeps 1e-17. Run: signoff sim of a scratch
+configuration (whole_q with the sign-off corners and two samples, build/scratch/q).
