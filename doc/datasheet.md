@@ -143,7 +143,7 @@ checks DONE's clock count exactly (24 edges).
 ## Typical curves
 
 Each plot was made by `make -C work plots` (`signoff sim` of the benches at tt, then
-`tools/plots.py`), on commit PLOTCOMMIT; its footer names the run folder it was drawn from.
+`tools/plots.py`), on commit d8df729 (the whole-circuit deck then still with chgtol 1e-17); its footer names the run folder it was drawn from.
 
 ![Loop gain](loop_gain.png)
 
@@ -256,9 +256,10 @@ it is the Yosys netlist typed out as kit-cell transistors.
   notes); the nominal run there met every row.
 - The FSM is not placed with the core: only the core is drawn. The full macro with its LEF
   is later work, as the specification plans.
-- At reset release DONE rises to about 0.31 V for a few nanoseconds (VOUT domain, below the
-  0.6 V threshold; figure "Start-up"); a load that samples DONE asynchronously should filter
-  it.
+- While VOUT rises through about 1 V, 0.23 us after EN, DONE rose to 0.31 V for about 70 ns
+  at tt (the FSM's registers held in reset as their supply comes up; below the 0.6 V
+  threshold; figure "Start-up", `make plots`); logic that samples DONE asynchronously should
+  ignore it until VOUT is up. Not characterised at the other corners.
 - Noise is an estimate from `.noise` with the comparator and FSM off; there is no periodic
   noise analysis.
 
