@@ -180,6 +180,7 @@ netlists; "extracted" a run on the drawn core's extraction.
        evaluation edge (node vin) in the schematic-core run and in a mismatch sample on the
        extracted core; the nominal run on the extracted core met every row there
      - medium
-     - none yet: the cause is not found (failure note of the same date); the circuit
-       calibrates there in ``whole_ramp`` and in the nominal ``whole`` run
+     - none yet: the cause is not found (failure notes); the circuit calibrates there in
+       ``whole_ramp``, and on 57d6d49 with chgtol 1e-17 the nominal run and both samples
+       finished and met every row; with the CI deck's 1e-16, sample 1 stops
      - the crossings document; open in the pending list (``crossing_whole_ss_hot_high``)

@@ -164,3 +164,10 @@ finished and met every row (`t_ready_us` 15.50, `vout_err_mv` +1.119, code 68). 
 the pending list and noted among the design failures; `whole_ramp` finished and met its rows
 at the same corner.
 
+Rerun on the sources of commit 57d6d49 (the FSM's CMP_CLK gated by CMP_EN), the same
+scratch configuration with two samples (`--out build/scratch/shh2`): with the whole deck's
+charge tolerance then, chgtol 1e-17, the nominal run and both samples finished and met every
+row (`vout_err_mv` -0.241, -1.830 and +1.119; codes 63, 58 and 68). The deck now uses
+chgtol 1e-16 to keep CI within its time (the failure notes): with it, sample 1 stopped at
+13.75 us in the same way (`build/scratch/shh3`), so the crossing stays open.
+

@@ -391,3 +391,17 @@ printed figures as CI's runs of commit 244fc1d at tt, ss, ff and tt mismatch sam
 (codes 63, 63, 62, 58, 68; VOUT errors -0.273, -0.316, -0.396, -1.464, +0.958 mV). The
 whole deck now uses it; the VIN-ramp deck keeps 1e-17. Run: signoff sim of a scratch
 configuration (whole_q with the sign-off corners and two samples, build/scratch/q).
+
+## 2026-12-26 whole at ss_hot_high: finishes with chgtol 1e-17, stops with 1e-16
+Symptom: the note of the same date on 'timestep too small' at node vin at the crossing
+ss_hot_high, rerun on this session's sources (the FSM's CMP_CLK now gated by CMP_EN):
+with chgtol 1e-17 the nominal run and mismatch samples 1 and 2 finished and met every row
+(-0.241, -1.83 and +1.119 mV; codes 63, 58, 68). With chgtol 1e-16, the setting taken for
+CI's time (note above), sample 1 stopped at 13.75 us ('timestep too small', node vin, a
+comparator evaluation edge); with 1e-16 and 1 nF more from VIN to ground in the bench
+(the supply's decoupling), sample 2 stopped at 4.3 us, and 1 Ohm with 10 nF on VIN ran out
+of the session's time beside the others. Cause: not found; the same sensitivity at node
+vin as in the earlier notes, now shown to depend on the charge tolerance. Fix: none in the
+deck; CI's corners and samples finish with 1e-16, and the crossing stays open in the
+pending list. Run: signoff sim of scratch configurations at ss_hot_high with two samples
+(build/scratch/shh2 with 1e-17, shh3 with 1e-16, shh4 with 1e-16 and 1 nF).
