@@ -134,9 +134,15 @@ EN high (`whole_ramp`, tt) raised DONE 21.0 us after the ramp began, ended at co
 
 Other targets, run from `work/`: `xsch` (netlists from the schematics), `fsm` (the FSM from
 SystemVerilog through Yosys to a SPICE subcircuit of kit cells), `layout` (the core drawn by
-Magic), `drc`, `lvs`, `pex`, `png` (the layout picture), `psrr CORNER=tt|ss|ff`, `cal SEED=n`
-(one calibration sample at tt), `sim BENCH=name CORNER=name`, `ramp` (the 1 ms VIN ramp),
+Magic), `drc`, `lvs`, `pex`, `png` (the layout picture), `psrr CORNER=tt|ss|ff`, `model
+CORNER=tt|ss|ff` (the model: block runs, 2000 draws, PSRR fit, noise), `logic` (the FSM's
+bench and reset test in Icarus), `flow` (the FSM through the kit's stock OpenROAD flow),
+`cal SEED=n` (one calibration sample at tt), `sim BENCH=name CORNER=name`, `plots` (the
+datasheet's curves, about 20 minutes; needs matplotlib), `ramp` (the 1 ms VIN ramp),
 `crossings` and `crossings-whole` (the crossings of the ranges, outside CI).
+
+The user's guide with the electrical characteristics and the typical curves is the
+datasheet in `doc/`.
 
 A clean-clone run of `.ci/run` on this 8-core machine took 29.0 minutes (1741 s) in `make -C
 work check` (commit 2dfe35a, 29 min 2 s for all of `.ci/run`), against the specification's aim
@@ -232,8 +238,9 @@ elapsed time last.
 - `crossings/`: the configuration of the crossings of the ranges (outside CI).
 - `tests/`: pytest for the project's own code; `tests/cases/` its inputs; `tests/faults/` the
   planted faults.
-- `doc/`: the review table (`design_review.rst`), the design failures met (`failures.md`),
-  the crossings' figures (`crossings.md`) and the layout picture (`core_layout.png`).
+- `doc/`: the datasheet (`datasheet.md`) and its curves (`*.png` from `tools/plots.py`), the
+  review table (`design_review.rst`), the design failures met (`failures.md`), the
+  crossings' figures (`crossings.md`) and the layout picture (`core_layout.png`).
 
 ## What is open
 
