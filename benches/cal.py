@@ -178,15 +178,15 @@ STARTUP_SOLVERS = (
 
 def startup_deck(header, netlist, table, solver=STARTUP_SOLVERS[0]):
     """Start-up at code 64 and 0.5 mA at the corner's temperature: EN rises at 0.2 us; every
-    node at the end (4 us; VOUT is in band about 1.5 us after EN in the whole circuit) is
+    node at the end (2.5 us; VOUT is in band about 1.5 us after EN in the whole circuit) is
     written to `table`, the state that starts the operating points. Steps of at most 2 ns,
     as in the whole-circuit bench: with 10 ns one sample stopped at 0.7 us at ss (failure
-    notes). An end at 4 us in place of 10 us gave the same operating points at codes 64 and
-    32, to the printed 6 digits, in one sample at each of tt, ss and ff."""
+    notes). Ends at 4 us and at 2.5 us in place of 10 us gave the same operating points at
+    codes 64 and 32 (FB within 0.3 uV) in one sample at each of tt, ss and ff."""
     _, option, first_point = solver
     analysis = f""".options interp {option}
 .control
-{first_point}tran 0.25u 4u 0 2n
+{first_point}tran 0.25u 2.5u 0 2n
 set wr_vecnames
 set wr_singlescale
 wrdata {table} all

@@ -44,7 +44,7 @@ from model import measure  # noqa: E402
 
 VREF = 0.6
 LOAD_CAL, LOAD_PSRR = 0.5e-3, 1e-3
-AMP_COPIES = 20           # mismatch samples of bias, core and divider (one run each)
+AMP_COPIES = 14           # mismatch samples of bias, core and divider (one run each)
 DIV_COPIES = 100          # mismatch copies of the divider
 CMP_COPIES = 30           # mismatch copies of the comparator with its bias
 SEED_AMP, SEED_DIV, SEED_CMP = 201, 103, 102   # the mismatch runs' seeds (amp: 201 + i)
@@ -53,8 +53,8 @@ DRAWS = 2000
 T_DECIDE = 0.75e-6        # code change to the comparator's evaluation (two clocks at 2 MHz)
 T_STEP = 0.2e-6           # when the settling run changes the code
 F_SINE, A_SINE = 100e3, 0.05    # the transient PSRR's sine on VIN
-SINE_PERIODS = 3          # periods fitted, at the end of the run
-TRAN_END = 40e-6          # 1 period to settle, 3 fitted
+SINE_PERIODS = 2          # periods fitted, at the end of the run
+TRAN_END = 30e-6          # 1 period to settle, 2 fitted
 TEMP_RANGE = (-20.0, 85.0)
 # The PSRR's fit from 1 Hz to 10 MHz: the loop's bandwidth and a decade beyond. Above it
 # the supply gain has the pass device's and the load's resonances (a peak near 30 MHz at

@@ -199,7 +199,7 @@ def test_startup_deck_raises_en_and_writes_the_table():
     assert "VENS  en_s 0 dc 0 pwl(0 0 0.2u 0 0.205u {vlogic})" in deck
     assert "wrdata startup.txt all" in deck and "\nop\n" not in deck
     assert "rth6=1k rtl6=1e12" in deck and "option temp" not in deck
-    assert ".options interp klu\n.control\noptran 0 0 0 20n 20u 10u\ntran 0.25u 4u 0 2n\n" in deck
+    assert ".options interp klu\n.control\noptran 0 0 0 20n 20u 10u\ntran 0.25u 2.5u 0 2n\n" in deck
     second = cal.startup_deck("h.spice", "n.spice", "startup1.txt", cal.STARTUP_SOLVERS[1])
-    assert ".options interp \n.control\ntran 0.25u 4u 0 2n\n" in second
+    assert ".options interp \n.control\ntran 0.25u 2.5u 0 2n\n" in second
     assert "optran" not in second and "wrdata startup1.txt all" in second
