@@ -1,8 +1,8 @@
 * whole: kitreg from EN to a calibrated output
 
 * --- solver: kit-cell edges need tight charge control and steps of at most 2 ns; KLU for speed.
-* chgtol 1e-16 gave the same figures as 1e-17 at tt, ss, ff and two tt mismatch samples (the
-* VIN-ramp deck keeps 1e-17: with 1e-16 and 4 ns steps it stopped at node vin)
+* chgtol 1e-16 gave the same figures as 1e-17 at tt, ss, ff and two tt mismatch samples (at
+* the crossing ss, 85 C, 3.6 V one sample stops with it: failure notes)
 .options chgtol=1e-16 klu
 
 * --- include: the top level; signoff supplies the leaf cells and the kit's models

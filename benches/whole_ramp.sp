@@ -1,7 +1,9 @@
 * whole_ramp: kitreg through a VIN ramp with EN high
 
-* --- solver: kit-cell edges need tight charge control and short steps (tstepmax); KLU for speed
-.options chgtol=1e-17 klu
+* --- solver: kit-cell edges need tight charge control and short steps (tstepmax); KLU for speed.
+* chgtol 1e-16 gave the same figures as 1e-17 for the 10 us ramp at tt (with 1e-16 and 4 ns
+* steps together it stopped at node vin)
+.options chgtol=1e-16 klu
 
 * --- include: the top level; signoff supplies the leaf cells and the kit's models
 .include design/kitreg/kitreg.spice

@@ -405,3 +405,6 @@ vin as in the earlier notes, now shown to depend on the charge tolerance. Fix: n
 deck; CI's corners and samples finish with 1e-16, and the crossing stays open in the
 pending list. Run: signoff sim of scratch configurations at ss_hot_high with two samples
 (build/scratch/shh2 with 1e-17, shh3 with 1e-16, shh4 with 1e-16 and 1 nF).
+The VIN-ramp deck (10 us ramp) with chgtol 1e-16 alone, steps kept at 2 ns, gave the same
+figures as with 1e-17 at tt (DONE, -0.274 mV, code 63, peak 1.2052 V; build/scratch/rq), so it
+takes 1e-16 too; the 1 ms ramp of `make ramp` has not been run with it.
