@@ -383,14 +383,22 @@ few test runs were on the machine. Fix: the calibration's start-up ends at 4 us 
 operating points at codes 64 and 32, to 6 digits, in one sample at each corner; 25 s in
 place of about 60 s alone). Run: .ci/run on a clean clone of 244fc1d; the start-up decks of
 its cal run folders re-run by hand.
+The next clean-clone CI (commit 7de6a9c, the whole deck at chgtol 1e-16, note below) took
+1914 s: the VIN-ramp run (still 1e-17, 1885 s) and kitreg's fault stage (183 s after its rows)
+ended last. Then: the start-up to 2.5 us (the same check), the model lighter (14 runs for the
+amplifier's spread in place of 20, a 30 us transient with two periods fitted in place of 40 us
+and three: 61 s in place of about 80 s at tt alone), the VIN ramp at 1e-16 (note below).
 
 ## 2026-12-26 whole: chgtol 1e-16 taken after five runs with the same figures
 Not a failure but the follow-up of the note "a looser solver stopped the VIN ramp": the
 whole-circuit deck with chgtol 1e-16 (in place of 1e-17), all else equal, gave the same
 printed figures as CI's runs of commit 244fc1d at tt, ss, ff and tt mismatch samples 1 and 2
 (codes 63, 63, 62, 58, 68; VOUT errors -0.273, -0.316, -0.396, -1.464, +0.958 mV). The
-whole deck now uses it; the VIN-ramp deck keeps 1e-17. Run: signoff sim of a scratch
-configuration (whole_q with the sign-off corners and two samples, build/scratch/q).
+whole deck now uses it. Later the VIN-ramp deck (10 us ramp) with chgtol 1e-16 alone, steps
+kept at 2 ns, gave the same figures as with 1e-17 at tt (DONE, -0.274 mV, code 63, peak
+1.2052 V), so it takes 1e-16 too; the 1 ms ramp of `make ramp` has not been run with it.
+Run: signoff sim of scratch configurations (whole_q with the sign-off corners and two
+samples, build/scratch/q; whole_ramp_q at tt, build/scratch/rq).
 
 ## 2026-12-26 whole at ss_hot_high: finishes with chgtol 1e-17, stops with 1e-16
 Symptom: the note of the same date on 'timestep too small' at node vin at the crossing
@@ -405,6 +413,3 @@ vin as in the earlier notes, now shown to depend on the charge tolerance. Fix: n
 deck; CI's corners and samples finish with 1e-16, and the crossing stays open in the
 pending list. Run: signoff sim of scratch configurations at ss_hot_high with two samples
 (build/scratch/shh2 with 1e-17, shh3 with 1e-16, shh4 with 1e-16 and 1 nF).
-The VIN-ramp deck (10 us ramp) with chgtol 1e-16 alone, steps kept at 2 ns, gave the same
-figures as with 1e-17 at tt (DONE, -0.274 mV, code 63, peak 1.2052 V; build/scratch/rq), so it
-takes 1e-16 too; the 1 ms ramp of `make ramp` has not been run with it.
