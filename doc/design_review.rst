@@ -134,7 +134,7 @@ netlists; "extracted" a run on the drawn core's extraction.
      - spreads from the model's own fixed-seed runs on the corner's mismatch sections (20
        regulators, 100 dividers, 30 comparators), the trim's step errors from the kit's
        matching constants times a simulated gm / Id; a zero spread fails the bench
-     - ``model`` prints each spread beside ``yield_pct`` (amplifier 1.48 to 1.58 mV, divider
+     - ``model`` prints each spread beside ``yield_pct`` (amplifier 1.49 to 1.56 mV, divider
        431 ppm, comparator 0.50 mV, DAC unit 0.93 to 1.04% in CI); pytest
        ``test_a_zero_spread_fails``; fault 3 takes ``yield`` to 0%
    * - R17
@@ -142,7 +142,7 @@ netlists; "extracted" a run on the drawn core's extraction.
        construction
      - medium
      - the transistor side is an independent transient with a 100 kHz sine on VIN, on the
-       extracted core, fitted with a sine over its last three periods; the fit uses the AC
+       extracted core, fitted with a sine over its last two periods; the fit uses the AC
        run from 1 Hz to 10 MHz
      - row ``model_psrr``: 0.008 to 0.026 dB in CI (fit 50.03 to 52.42 dB, transient 50.02
        to 52.44 dB); pytest of the fit on known transfers, garbled tables and swapped signs

@@ -33,14 +33,16 @@ the trial bit.
 
 The rows below are the `spec/table.md` files of `signoff run` on `signoff/kitreg.toml`,
 `signoff/kitreg_modes.toml` and `signoff/core.toml`, from `.ci/run` on a clean clone of
-commit 2dfe35a (2026-12-26, an empty HOME, the project's specification beside it): exit 0,
-SIGNOFF PASS for core and kitreg_modes, SIGNOFF OPEN for kitreg, whose seven failed rows
-are all on the pending list (the model and the FSM's bench and flow, not built yet). The
-Netlists column says what each row simulated: the core (error amplifier, trim DAC, pass
-device, Cc) as the capacitance extracted from its drawn layout, every other block as its
-xschem netlist and the FSM as kit-cell transistors. signoff words the status of any row that
-simulates a schematic block "on the schematic"; the column replaces that wording here. No
-figure is from a model.
+commit 185a8a1 (2026-12-26, an empty HOME, the project's specification beside it): exit 0,
+SIGNOFF PASS for all three, every row of the specification met at its corners and faults 1
+to 4 caught (1 by `phase_margin`, 2 by `lub`, 3 by `yield`, 4 by `fsm_bench`). The Netlists
+column says what each row simulated: the core (error amplifier, trim DAC, pass device, Cc)
+as the capacitance extracted from its drawn layout, every other block as its xschem
+netlist and the FSM as kit-cell transistors; the model's rows take their parameters from
+block runs on the extracted core at the same corner; the FSM's rows are its RTL in Icarus and
+its run through the kit's stock OpenROAD flow. signoff words the status of any row that
+simulates a schematic block "on the schematic"; the column replaces that wording here. The
+datasheet in `doc/` gives the same figures as a user's guide, with the typical curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
@@ -60,18 +62,18 @@ figure is from a model.
 | loop phase margin at 0.1 and 1 mA, 100 pF cap_cmim load (transistors) (`phase_margin`) | at least 45 | 83.57 | deg | ff iload=0.0001 | 83.57 | 94.074 | met | extracted core, other blocks schematic |
 | bias branch current 10 us after a 10 us supply ramp, over its operating-point value (transistors) (`bias_startup`) | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met | schematic |
 | output noise 10 Hz to 1 MHz at 1 mA, an estimate from .noise (ngspice has no periodic noise analysis) (`noise`) | at most 150 | 85.851 | uV | ss | 83.311 | 85.851 | met (stretch) | extracted core, other blocks schematic |
-| share of 2000 draws of amplifier offset, divider ratio, comparator offset and trim-step error in band after the SAR search (model) (`yield`) | at least 99 |  | % |  |  |  | not measured | not built |
-| \|model - transistors\| PSRR at 100 kHz, 1 mA (model against a transistor-level run at the same corner) (`model_psrr`) | at most 3 |  | dB |  |  |  | not measured | not built |
-| failed checks of the FSM's self-checking bench (`fsm_bench`) | at most 0 |  |  |  |  |  | not measured | not built |
-| FSM outputs unknown after reset (Icarus) (`fsm_reset`) | at most 0 |  |  |  |  |  | not measured | not built |
-| detailed-route violations of the FSM in the kit's stock OpenROAD flow (`fsm_route`) | at most 0 |  |  |  |  |  | not measured | not built |
-| worst setup slack of the routed FSM, slow and fast corners, 5% derate (`fsm_setup`) | at least 0 |  | ns |  |  |  | not measured | not built |
-| worst hold slack of the routed FSM, slow and fast corners, 5% derate (`fsm_hold`) | at least 0 |  | ns |  |  |  | not measured | not built |
-| highest VOUT from EN through calibration and the load steps: the rating of the lv devices on VOUT (R6, R13) (`vout_peak`) | at most 1.32 | 1.2071 | V | ff | 1.2041 | 1.2071 | met | extracted core, other blocks schematic |
-| VOUT from a DC start with EN low, before EN rises (R3) (`vout_before_en`) | at least -50, at most 50 | 0.70551 | mV | ff | 0.064938 | 0.70551 | met | extracted core, other blocks schematic |
+| share of 2000 draws of amplifier offset, divider ratio, comparator offset and trim-step error in band after the SAR search (model) (`yield`) | at least 99 | 100 | % | tt | 100 | 100 | met | model, parameters from runs on the extracted core |
+| \|model - transistors\| PSRR at 100 kHz, 1 mA (model against a transistor-level run at the same corner) (`model_psrr`) | at most 3 | 0.025542 | dB | ff | 0.0077095 | 0.025542 | met | model, parameters from runs on the extracted core |
+| failed checks of the FSM's self-checking bench (`fsm_bench`) | at most 0 | 0 |  | tt | 0 | 0 | met | RTL (Icarus) |
+| FSM outputs unknown after reset (Icarus) (`fsm_reset`) | at most 0 | 0 |  | tt | 0 | 0 | met | RTL (Icarus) |
+| detailed-route violations of the FSM in the kit's stock OpenROAD flow (`fsm_route`) | at most 0 | 0 |  | tt | 0 | 0 | met | RTL through the OpenROAD flow |
+| worst setup slack of the routed FSM, slow and fast corners, 5% derate (`fsm_setup`) | at least 0 | 49.63 | ns | tt | 49.63 | 49.63 | met | RTL through the OpenROAD flow |
+| worst hold slack of the routed FSM, slow and fast corners, 5% derate (`fsm_hold`) | at least 0 | 0.1378 | ns | tt | 0.1378 | 0.1378 | met | RTL through the OpenROAD flow |
+| highest VOUT from EN through calibration and the load steps: the rating of the lv devices on VOUT (R6, R13) (`vout_peak`) | at most 1.32 | 1.2071 | V | ff | 1.2042 | 1.2071 | met | extracted core, other blocks schematic |
+| VOUT from a DC start with EN low, before EN rises (R3) (`vout_before_en`) | at least -50, at most 50 | 0.70395 | mV | ff | 0.065017 | 0.70395 | met | extracted core, other blocks schematic |
 | 1 when the code and DONE stay through a 0.1 to 1 mA load step after calibration, clock stopped (R5) (`code_kept`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic |
-| VOUT's largest excursion from 1.2 V in the 1 us after DONE, as the comparator turns off (R13) (`vout_after_done`) | at least -12, at most 12 | -7.992 | mV | ff | -7.992 | -4.379 | met | extracted core, other blocks schematic |
-| highest voltage on the comparator's bias node IB_CMP after DONE: it feeds lv devices (second plan review, case 1) (`ibcmp_peak`) | at most 1.32 | 0.0004138 | V | ff | 4.8732e-06 | 0.0004138 | met | extracted core, other blocks schematic |
+| VOUT's largest excursion from 1.2 V in the 1 us after DONE, as the comparator turns off (R13) (`vout_after_done`) | at least -12, at most 12 | -7.908 | mV | ff | -7.908 | -4.538 | met | extracted core, other blocks schematic |
+| highest voltage on the comparator's bias node IB_CMP after DONE: it feeds lv devices (second plan review, case 1) (`ibcmp_peak`) | at most 1.32 | 0.0004138 | V | ff | 4.8733e-06 | 0.0004138 | met | extracted core, other blocks schematic |
 | highest VOUT through the 0.1 to 1 mA load steps: the rating of the lv devices on VOUT (R6, R13) (`load_step_peak`) | at most 1.32 | 1.2054 | V | ff | 1.204 | 1.2054 | met | extracted core, other blocks schematic |
 | VOUT - 1.2 V at DC, mid code, at 0.1 and 1 mA: the ea's output reaches what the pass device needs at both ends (R6) (`loop_dc_err`) | at least -12, at most 12 | 1.4643 | mV | ff iload=0.0001 | 0.32305 | 1.4643 | met | extracted core, other blocks schematic |
 | loop gain margin, worst over every -180 degree crossing above the first unity crossing (second plan review, case 2) (`gain_margin`) | at least 10 | 14.061 | dB | ss iload=0.001 | 14.061 | 22.669 | met | extracted core, other blocks schematic |
@@ -98,18 +100,20 @@ at tt in `kitreg_modes`):
 
 | run | t_ready_us | vout_err_mv | iq_ua | vout_peak_v | vout_before_en_mv | code | code_second_trial | code_kept | ibcmp_peak_v | vout_done_dev_mv |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 15.50 | -0.273 | 84.5 | 1.205 | 0.065 | 63 | 32 | 1 | 1e-05 | -5.62 |
-| ss | 18.00 | -0.316 | 65.4 | 1.204 | 0.114 | 63 | 32 | 1 | 5e-06 | -4.38 |
-| ff | 13.50 | -0.396 | 109.2 | 1.207 | 0.706 | 62 | 32 | 1 | 0.00041 | -7.99 |
-| tt sample 1 | 15.50 | -1.464 | 85.4 | 1.207 | 0.068 | 58 | 32 | 1 | 9e-06 | -6.96 |
-| tt sample 2 | 15.50 | +0.958 | 86.9 | 1.220 | 0.065 | 68 | 96 | 1 | 9e-06 | -4.76 |
+| tt | 15.50 | -0.273 | 84.5 | 1.205 | 0.065 | 63 | 32 | 1 | 1e-05 | -5.80 |
+| ss | 18.00 | -0.316 | 65.4 | 1.204 | 0.114 | 63 | 32 | 1 | 5e-06 | -4.54 |
+| ff | 13.50 | -0.396 | 109.2 | 1.207 | 0.704 | 62 | 32 | 1 | 0.00041 | -7.91 |
+| tt sample 1 | 15.50 | -1.464 | 85.4 | 1.207 | 0.068 | 58 | 32 | 1 | 9e-06 | -6.89 |
+| tt sample 2 | 15.50 | +0.958 | 86.9 | 1.220 | 0.065 | 68 | 96 | 1 | 9e-06 | -4.72 |
 
 The search decides bits both ways in the whole circuit: at nominal devices it clears bit 6
 and keeps bits 5 to 0 (63 at tt); sample 1 ends at 58 (bits 5, 4, 3 and 1 kept) and sample 2
 keeps bit 6 and ends at 68. `iq` is a row at the typical corner alone, as the specification
 states it; the 109.2 uA at ff (85 C, 3.6 V) is printed and not judged. The 10 us VIN ramp with
 EN high (`whole_ramp`, tt) raised DONE 21.0 us after the ramp began, ended at code 63 and
--0.274 mV, and VOUT peaked at 1.205 V.
+-0.274 mV, and VOUT peaked at 1.205 V. The model put all of its 2000 draws in band at every
+corner (worst -4.21 to -4.26 mV, sigma 1.16 mV), and its PSRR fit met the transient
+measurement within 0.008 to 0.026 dB at 100 kHz.
 
 ## Signals
 
@@ -144,38 +148,39 @@ datasheet's curves, about 20 minutes; needs matplotlib), `ramp` (the 1 ms VIN ra
 The user's guide with the electrical characteristics and the typical curves is the
 datasheet in `doc/`.
 
-A clean-clone run of `.ci/run` on this 8-core machine took 29.0 minutes (1741 s) in `make -C
-work check` (commit 2dfe35a, 29 min 2 s for all of `.ci/run`), against the specification's aim
-of 30 minutes. The three configurations run side by side (core with 2 cores, kitreg_modes
-with 3, kitreg with all), so the five long whole-circuit runs start at once. Seconds a run of
-each bench in that CI, from the elapsed time each run log ends with (every core busy, so a
-run takes longer than on a quiet machine: `signoff sim` of `whole` at tt beside a few other
-runs took 16 minutes, with the core's schematic):
+A clean-clone run of `.ci/run` on this 8-core machine took 32.5 minutes (1949 s) in `make -C
+work check` (commit 185a8a1), over the specification's aim of 30 minutes: the CI time stands
+in the pending list. The three configurations run side by side (core with 2 cores,
+kitreg_modes with 3, kitreg with all), so the six long whole-circuit runs start at once and
+end last; under the load of about 13 runs on 8 cores each took 26 to 28 minutes where one
+takes about 13 alone. Seconds a run of each bench in that CI, from the elapsed time each
+run log ends with (every core busy):
 
 | configuration | bench | runs | s a run (mean) | s a run (longest) | CPU-minutes |
 |---|---|---|---|---|---|
-| kitreg | cal | 60 | 84 | 155 | 84.0 |
-| kitreg | whole | 3 | 1603 | 1684 | 80.1 |
+| kitreg | cal | 60 | 119 | 170 | 118.9 |
+| kitreg | whole | 3 | 1617 | 1675 | 80.9 |
 | kitreg | comp | 90 | 16 | 26 | 24.4 |
-| kitreg | por | 3 | 71 | 72 | 3.5 |
-| kitreg | load_step | 3 | 40 | 44 | 2.0 |
-| kitreg | loop | 6 | 16 | 21 | 1.6 |
-| kitreg | psrr | 3 | 11 | 12 | 0.5 |
-| kitreg | trim | 3 | 10 | 11 | 0.5 |
+| kitreg | model | 3 | 64 | 69 | 3.2 |
+| kitreg | por | 3 | 60 | 61 | 3.0 |
+| kitreg | load_step | 3 | 35 | 36 | 1.8 |
+| kitreg | loop | 6 | 14 | 16 | 1.4 |
+| kitreg | fsm_flow | 1 | 57 | 57 | 0.9 |
+| kitreg | trim | 3 | 12 | 13 | 0.6 |
+| kitreg | psrr | 3 | 8 | 9 | 0.4 |
 | kitreg | noise | 3 | 4 | 5 | 0.2 |
-| kitreg | bias_start | 3 | 2 | 3 | 0.1 |
-| kitreg | vtoi | 3 | 0 | 1 | 0.0 |
-| kitreg_modes | whole | 2 | 1659 | 1670 | 55.3 |
-| kitreg_modes | whole_ramp | 1 | 1602 | 1602 | 26.7 |
-| all | | 183 | | | 279.0 |
+| kitreg | bias_start | 3 | 2 | 2 | 0.1 |
+| kitreg | vtoi, fsm, fsm_reset | 5 | 0 | 0 | 0.0 |
+| kitreg_modes | whole | 2 | 1648 | 1650 | 54.9 |
+| kitreg_modes | whole_ramp | 1 | 1546 | 1546 | 25.8 |
+| core | rules, core_gain | 4 | 7 | 16 | 0.5 |
+| all | | 193 | | | 317.0 |
 
-The core's configuration (DRC, LVS, extraction, `core_gain`, `rules`, fault 2) took under
-two minutes of its own; its bench table was not printed in that run, because the `rules`
-script did not yet print its elapsed time (it does from the next commit, which changes only
-that line and its test, checked by `signoff run signoff/core.toml`: SIGNOFF PASS, `core_gain`
-4 s and `rules` 9 s a run). The comparator's offset, 100 s a run in the earlier CI, is now a
-DC balance of its preamplifier and single clocked decisions bisected around it (10 to 12 s a run beside a few other runs);
-the calibration bench's start-up settles in a fifth of its earlier time.
+kitreg's fault stage (faults 1, 3 and 4 rerun their rows) took 135 s after its rows, the
+core's (fault 2) 60 s. The steps taken this session against the time, each checked to give
+the same figures, are in the failure notes: the calibration's start-up transient cut from
+10 us to 2.5 us, the whole-circuit and VIN-ramp decks at chgtol 1e-16, a lighter model
+bench; the first clean-clone CI with the model and the flow took 2317 s, the second 1914 s.
 
 ## Tools
 
@@ -245,19 +250,18 @@ elapsed time last.
 ## What is open
 
 Everything not met or not built yet stands in `signoff/pending`, one line each with its
-reason, and CI prints it after the sign-off runs. In short:
+reason, and CI prints it after the sign-off runs. Every row of the specification is built
+and met at its corners. Open:
 
-- The model (error budget over 2000 draws, PSRR fit, noise spectrum) and its rows `yield` and
-  `model_psrr`; the FSM's self-checking bench, its reset test in Icarus and its run through the
-  kit's stock OpenROAD flow (rows `fsm_*`); faults 3 and 4, which come with those parts; the
-  datasheet.
-- The 1 ms VIN ramp (`make ramp`, about nine hours of one core) has not been run to its end;
-  the 10 us ramp runs in CI and at the six crossing corners.
-- At the crossing ss_hot_high (ss MOS, 85 C, 3.6 V) the whole-circuit bench stopped in
-  ngspice at a comparator evaluation edge in two runs (failure notes, crossings document);
-  the nominal run on the extracted core met every row there.
+- The 1 ms VIN ramp (`make ramp`) has not been run to its end (hours of one core); the
+  10 us ramp runs in CI and ran at the six crossing corners.
+- At the crossing ss_hot_high (ss MOS, 85 C, 3.6 V), outside CI, mismatch sample 1 of the
+  whole-circuit bench stops in ngspice at a comparator evaluation edge with the deck's
+  charge tolerance (chgtol 1e-16); with 1e-17 the nominal run and both samples finished and
+  met every row (failure notes, crossings document).
 - Only the core (amplifier, trim DAC, pass device, Cc) is drawn; bias, POR, divider,
-  comparator and the FSM are simulated as schematics, as the specification plans.
+  comparator and the FSM are simulated as schematics, as the specification plans. Placing
+  the FSM with the core and the full macro with its LEF are later work.
 
 The whole-circuit, comparator and calibration benches pass the kit cells' fast edges only with
 short time steps, KLU for the larger matrices and a settled start from EN low; how each

@@ -79,13 +79,13 @@ from CI (the run named under "Runs cited") unless the row says otherwise.
 | VOUT - 1.2 V at 0.1 mA, code found at 0.5 mA | 20 samples a corner | -2.83 | | +1.20 | mV | ±12 | extracted (`cal`) |
 | VOUT - 1.2 V at 1 mA, code found at 0.5 mA | 20 samples a corner | -3.14 | | +0.70 | mV | ±12 | extracted (`cal`) |
 | VOUT - 1.2 V at the far end of -20 to 85 C, code held | 20 samples a corner | -3.39 | | +0.77 | mV | ±12 | extracted (`cal`) |
-| VOUT - 1.2 V after calibration, 2000 draws a corner | 0.5 mA | -4.27 | mean -0.28, sigma 1.16 | +4.13 | mV | 99% in ±12 | model (`model`) |
+| VOUT - 1.2 V after calibration, 2000 draws a corner | 0.5 mA | -4.26 | mean -0.28, sigma 1.17 | +4.12 | mV | 99% in ±12 | model (`model`) |
 | Share of the 2000 draws in band | | 100 | 100 | 100 | % | at least 99 | model (`model`) |
 | Calibration time, EN to DONE with VOUT in band | 2 MHz clock | 13.5 | 15.5 | 18.0 | us | at most 40 | extracted (`whole`) |
 | Quiescent current from VIN after calibration | 0.5 mA load, clock stopped | 65.4 (ss) | 84.5 | 109.2 (ff, not judged) | uA | at most 100 at tt | extracted (`whole`) |
 | VOUT peak, EN through calibration and load steps | | 1.204 | 1.205 | 1.207 | V | own row: at most 1.32 | extracted (`whole`) |
 | VOUT before EN | EN low, VIN up | 0.06 | 0.06 | 0.70 | mV | own row: ±50 | extracted (`whole`) |
-| VOUT excursion in the 1 us after DONE | comparator turning off | -7.90 | -5.80 | -4.54 | mV | own row: ±12 | extracted (`whole`) |
+| VOUT excursion in the 1 us after DONE | comparator turning off | -7.91 | -5.80 | -4.54 | mV | own row: ±12 | extracted (`whole`) |
 | Trim range, mid code to the nearer end, input-referred | | 19.86 | 19.86 | 20.74 | mV | at least 15 | extracted (`trim`) |
 | Largest trim step, input-referred | | 0.323 | 0.323 | 0.341 | mV | at most 0.5 | extracted (`trim`) |
 | Comparator offset sigma | 30 samples a corner | 0.473 | 0.481 | 0.501 | mV | at most 1 | schematic (`comp`) |
@@ -191,7 +191,7 @@ is given, on the extracted core, and writes no cache:
 | trim reach below / above code 64 | same sweep | 20.17 / 19.86 mV | 21.05 / 20.74 mV | 20.48 / 20.01 mV |
 | largest departure of FB(code) from the sum of the bits' weights | same sweep | -0.26 mV | -0.40 mV | -0.39 mV |
 | e_amp, nominal (FB - VREF at code 64) | same sweep | 0.17 mV | 0.17 mV | 0.44 mV |
-| sigma of e_amp | 20 runs of bias, core and divider on the mismatch sections (seeds 201 to 220) | 1.51 mV | 1.48 mV | 1.58 mV |
+| sigma of e_amp | 14 runs of bias, core and divider on the mismatch sections (seeds 201 to 214) | 1.51 mV | 1.49 mV | 1.56 mV |
 | beta and its relative sigma | nominal sweep; 100 dividers on the mismatch sections (seed 103) | 0.5, 432 ppm | 0.5, 432 ppm | 0.5, 431 ppm |
 | e_cmp nominal and sigma | the preamplifier's balance: 1 comparator nominal, 30 on the mismatch sections (seed 102) | 0, 0.503 mV | 0, 0.504 mV | 0, 0.504 mV |
 | eps_b: a DAC unit's relative current sigma | the kit's matching constants (its ngspice mismatch parameters for lv NMOS) times gm / Id of one unit simulated at the nominal operating point's bias; bit b has 2^b units, all share one 96-unit reference | 0.98% | 1.04% | 0.93% |
@@ -200,23 +200,23 @@ is given, on the extracted core, and writes no cache:
 Each of the 2000 draws (seed 2026) takes e_amp, beta and e_cmp from normal distributions
 with those means and sigmas and the weights' errors from a normal with the covariance that
 the unit count gives. In CI every draw landed in the band at every corner (row `yield`,
-100%): worst draw -4.25 (tt), -4.20 (ss), -4.27 mV (ff); mean -0.28 to -0.30 mV, sigma 1.16
-mV. With the nominal drift to the far end of -20 to 85 C added (code held; at most -0.52 mV,
+100%): worst draw -4.24 (tt), -4.21 (ss), -4.26 mV (ff); mean -0.28 to -0.30 mV, sigma 1.16
+to 1.17 mV. With the nominal drift to the far end of -20 to 85 C added (code held; at most -0.52 mV,
 ff), still 100%. The transistor runs agree: 20 mismatch samples a corner calibrated to
 -2.87 to +0.72 mV (`cal`), and the whole circuit's own search to -1.46 and +0.96 mV at tt.
 
 What the model leaves out, stated so: the comparator's offset is its preamplifier's DC
 balance; the latch adds 0.1 to 0.3 mV a sample in the comparator's own clocked bench (its
-sigma there, 0.47 to 0.50 mV, is the same). The sigmas come from 20, 30 and 100 samples, so
-each is known to about 16%, 13% and 7%. The trim steps' errors come from the kit's
+sigma there, 0.47 to 0.50 mV, is the same). The sigmas come from 14, 30 and 100 samples, so
+each is known to about 20%, 13% and 7%. The trim steps' errors come from the kit's
 constants, not from mismatch runs of the DAC.
 
 The PSRR transfer: a rational function of at most four poles fitted to the AC run of VOUT /
 VIN at 1 mA from 1 Hz to 10 MHz (`model/measure.py`; order 4, 0.13 to 0.15 dB rms over the
 band). Above 10 MHz the supply gain has the pass device's and the load's resonances (figure
 "PSRR"), which the fit does not follow. Against an independent transistor measurement, a
-40 us transient with a 50 mV, 100 kHz sine on VIN whose VOUT is fitted with a sine over the
-last three periods, the fit is within 0.008 (tt), 0.017 (ss) and 0.026 dB (ff) at 100 kHz
+30 us transient with a 50 mV, 100 kHz sine on VIN whose VOUT is fitted with a sine over the
+last two periods, the fit is within 0.008 (tt), 0.016 (ss) and 0.026 dB (ff) at 100 kHz
 (row `model_psrr`, at most 3 dB). The `.noise` spectrum integrated from 10 Hz to 1 MHz gives
 83.3 (tt), 85.9 (ss) and 85.1 uVrms (ff), an estimate: ngspice has no periodic noise
 analysis, and the comparator and FSM are off after calibration.
@@ -251,9 +251,10 @@ it is the Yosys netlist typed out as kit-cell transistors.
 
 - The 1 ms VIN ramp with EN high (`make ramp`) has not been run to its end; the 10 us ramp
   is in CI (tt) and was run at the six crossing corners on an earlier commit.
-- At the crossing ss MOS, 85 C, 3.6 V, the whole-circuit bench stopped in ngspice at a
-  comparator evaluation edge in two runs (see the crossings document and the failure
-  notes); the nominal run there met every row.
+- At the crossing ss MOS, 85 C, 3.6 V, mismatch sample 1 of the whole-circuit bench stops
+  in ngspice at a comparator evaluation edge with the deck's charge tolerance (chgtol
+  1e-16); with 1e-17 the nominal run and both samples there finished and met every row
+  (crossings document, failure notes).
 - The FSM is not placed with the core: only the core is drawn. The full macro with its LEF
   is later work, as the specification plans.
 - While VOUT rises through about 1 V, 0.23 us after EN, DONE rose to 0.31 V for about 70 ns
@@ -265,4 +266,15 @@ it is the Yosys netlist typed out as kit-cell transistors.
 
 ## Runs cited
 
-RUNS
+- **CI**: `.ci/run` on a clean clone of commit 185a8a1 with the specification beside it and
+  an empty HOME, 2026-12-26: exit 0; SIGNOFF PASS on `signoff/kitreg.toml`,
+  `signoff/kitreg_modes.toml` and `signoff/core.toml`; faults 1 to 4 caught; `make -C work
+  check` 1949 s. The figures are from its `spec/table.md` and `spec/values.csv` files and its
+  run logs. The two clean-clone CI runs before it (commits 244fc1d and 7de6a9c) gave the
+  same figures but for the model's amplifier spread (20 samples there), the transient PSRR's
+  last digits and a few whole-circuit figures in their fourth or fifth digit.
+- **make plots**: `make -C work plots` on commit d8df729 (`signoff sim` of loop, psrr,
+  load_step, model and whole at tt into `build/plots`, then `tools/plots.py`); the plots'
+  figures agree with CI's at tt (loop 87.8 / 92.9 degrees, PSRR 52.0 dB at 100 kHz, DONE at
+  15.5 us with code 63).
+- **Scratch runs** named in the failure notes for the crossing ss MOS, 85 C, 3.6 V.
