@@ -214,7 +214,7 @@ elapsed time last.
 | `vtoi` | the V-to-I loop of `bias`: its closed-loop response H = VR / VREF, loop gain T = H / (1 - H) (a Tian probe in a scratch copy of the cell agreed within 0.1 degree at crossover) | `vtoi_pm_deg`, `vtoi_fu_hz`, `vtoi_dc_gain_db` |
 | `core_gain` (core) | the extracted core alone at 1 mA, its bias currents from sources beside 20 MOhm, feedback at DC only (1 GH), 100 pF of cmim | `core_gain_db` (at 0.1 Hz), `core_vout_v` |
 | `rules` (core) | `layout/rules.py` on the built GDS of the core, after checking that every port of the extracted netlist is a label in it | `lub_violations`, `wide_space_violations` |
-| `model` (Python) | `benches/model_run.py`: block runs at the corner (the regulator's code sweep, 64-to-32 settling and temperature sweep; 20 mismatch runs of bias, core and divider at code 64; 100 dividers and 30 comparators on the mismatch sections; one trim DAC unit's gm / Id; the AC, `.noise` and a 40 us transient with a 50 mV, 100 kHz sine on VIN at 1 mA), then 2000 fixed-seed draws through the FSM's search (`model/kitreg_model.py`) and a rational fit of at most four poles to the AC run from 1 Hz to 10 MHz (`model/measure.py`) | `yield_pct`, `psrr_err_db` (fit against the transient's sine fit at 100 kHz), the worst draw and the draws' mean and sigma, every spread, `noise_uvrms`, and more |
+| `model` (Python) | `benches/model_run.py`: block runs at the corner (the regulator's code sweep, 64-to-32 settling and temperature sweep; 14 mismatch runs of bias, core and divider at code 64; 100 dividers and 30 comparators on the mismatch sections; one trim DAC unit's gm / Id; the AC, `.noise` and a 30 us transient with a 50 mV, 100 kHz sine on VIN at 1 mA), then 2000 fixed-seed draws through the FSM's search (`model/kitreg_model.py`) and a rational fit of at most four poles to the AC run from 1 Hz to 10 MHz (`model/measure.py`) | `yield_pct`, `psrr_err_db` (fit against the transient's sine fit at 100 kHz), the worst draw and the draws' mean and sigma, every spread, `noise_uvrms`, and more |
 | `fsm` (Icarus) | `benches/fsm_tb.sv`: the FSM against a behavioural loop (FB - VREF = offset + (code - 64) x 0.32 mV, a comparator with its own offset): 174 searches over offsets across and beyond the trim range, resets in mid-search, the clock stopped after DONE; the exact code of the same search replayed in the bench and FB(code) < VREF + offset < FB(code + 1), DONE's clock count, CMP_EN, CMP_CLK and the code held after DONE | `failures`, `checks` |
 | `fsm_reset` (Icarus) | `benches/fsm_reset_tb.sv`: three FSMs from unknown registers (clock running, held low, held high), reset held then released through a search | `unknown_outputs` |
 | `fsm_flow` | `flow/fsm/run.sh`: the FSM through the kit's stock OpenROAD flow (`flow/fsm/config.mk`, `constraint.sdc`) into `build/flow/fsm`, then `flow/fsm/slack.tcl` on the routed block with its extracted parasitics, one Liberty corner at a time (slow, fast) with a 5% derate | `route_violations`, `setup_slack_ns`, `hold_slack_ns` |
