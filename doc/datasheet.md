@@ -26,8 +26,8 @@ figures are copied from; the plots come from `make plots`.
    power-on reset releases the FSM once VOUT is above 1.0 V and VIN above about 2.5 V, and
    the search runs: DONE rises 24 clock periods after the reset is released, 15.5 us after
    EN at the typical corner.
-3. Draw the full load only after DONE if the first 12 mV matter: during the search VOUT
-   moves by up to about ±23 mV (each trial code shifts it; figure "Start-up").
+3. Treat VOUT as in band from DONE on: during the search it follows each trial code, down
+   to about -23 mV at the code-32 trial at tt (figure "Start-up", `make plots`).
 4. CLK may stop once DONE is high; the code is held in the FSM's registers while VOUT is up.
    EN low for more than 1 us, or VOUT below about 0.5 V, resets the FSM; the next rise of
    the reset runs a new search.
