@@ -146,7 +146,9 @@ REN   en_s en 1k
 RCEN  en_s cen 1k
 RCLK  clk 0 1k
 * --- the regulator in calibration: bias, core, divider, comparator (enabled)
-XBIAS vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por bias
+XBIAS vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por en_off bias
+* EN_OFF's next stage: the por's hv reset NMOS gate
+XLOFF 0 en_off 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XCORE vin 0 vout fb vref en_vin ib_ea ib_dac {tnodes} {nnodes} core
 XDIV  vout fb 0 divider
 XCMP  vout 0 fb vref clk cen ib_cmp cmp comparator

@@ -21,7 +21,9 @@ VINP  inp_s 0 dc 0.6
 RINP  inp_s fb 30k
 
 * --- bias on VIN, its other outputs loaded as in the regulator
-XBIAS vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por bias
+XBIAS vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por en_off bias
+* EN_OFF's next stage: the por's hv reset NMOS gate
+XLOFF 0 en_off 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XLEA  ib_ea  ib_ea  vin vin sg13_hv_pmos w=10u l=2u ng=2 m=1
 XLPOR ib_por ib_por vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=1
 XLDAC ib_dac ib_dac 0   0   sg13_lv_nmos w=2u l=4u ng=1 m=1

@@ -18,7 +18,9 @@ RTRH  trh_s trh 1k
 RTRL  0 trl 1k
 
 * --- dut: bias, core, divider, the comparator as FB's and VREF's next stage
-XBIAS vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por bias
+XBIAS vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por en_off bias
+* EN_OFF's next stage: the por's hv reset NMOS gate
+XLOFF 0 en_off 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XCORE vin 0 vout fbx vref en_vin ib_ea ib_dac trh trl trl trl trl trl trl
 +     trl trh trh trh trh trh trh core
 XDIV  vout fb 0 divider

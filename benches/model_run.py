@@ -95,7 +95,10 @@ def regulator(tag="", iload=LOAD_CAL, comparator=True, cload=True, prefix="t"):
     stage; 100 pF of cmim; a load that draws once VOUT passes 1 V."""
     s = tag
     lines = [
-        f"XBIAS{s} vin 0 vref en en_vin{s} ib_ea{s} ib_dac{s} ib_cmp{s} ib_por{s} bias",
+        f"XBIAS{s} vin 0 vref en en_vin{s} ib_ea{s} ib_dac{s} ib_cmp{s} ib_por{s} en_off{s}"
+        " bias",
+        # EN_OFF's next stage: the por's hv reset NMOS gate
+        f"XLOFF{s} 0 en_off{s} 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1",
         f"XCORE{s} vin 0 vout{s} fb{s} vref en_vin{s} ib_ea{s} ib_dac{s} {trim_pins(prefix)}"
         " core",
         f"XDIV{s} vout{s} fb{s} 0 divider",
@@ -194,7 +197,7 @@ def read_op(path):
     return volts
 
 
-AMP_NETS = ("vout", "fb", "en_vin", "ib_ea", "ib_dac", "ib_cmp", "ib_por")
+AMP_NETS = ("vout", "fb", "en_vin", "ib_ea", "ib_dac", "ib_cmp", "ib_por", "en_off")
 AMP_CELLS = ("xbias.", "xcore.", "xdiv.")
 
 
@@ -327,7 +330,10 @@ def comparator_deck(header, netlist, copies):
     for i in range(copies):
         s = f"_{i}"
         body += [
-            f"XBIAS{s} vin 0 vref en en_vin{s} ib_ea{s} ib_dac{s} ib_cmp{s} ib_por{s} bias",
+            f"XBIAS{s} vin 0 vref en en_vin{s} ib_ea{s} ib_dac{s} ib_cmp{s} ib_por{s} en_off{s}"
+            " bias",
+            # EN_OFF's next stage: the por's hv reset NMOS gate
+            f"XLOFF{s} 0 en_off{s} 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1",
             f"XLEA{s} ib_ea{s} ib_ea{s} vin vin sg13_hv_pmos w=10u l=2u ng=2 m=1",
             f"XLPOR{s} ib_por{s} ib_por{s} vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=1",
             f"XLDAC{s} ib_dac{s} ib_dac{s} 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1",

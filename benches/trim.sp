@@ -45,7 +45,9 @@ RTN1 tn1_s tn1 1k
 RTN0 tn0_s tn0 1k
 
 * --- dut: bias, core, divider, the comparator as FB's and VREF's next stage
-XBIAS vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por bias
+XBIAS vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por en_off bias
+* EN_OFF's next stage: the por's hv reset NMOS gate
+XLOFF 0 en_off 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XCORE vin 0 vout fb vref en_vin ib_ea ib_dac t6 t5 t4 t3 t2 t1 t0
 +     tn6 tn5 tn4 tn3 tn2 tn1 tn0 core
 XDIV  vout fb 0 divider

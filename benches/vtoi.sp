@@ -11,7 +11,9 @@ VOUT  vout_s 0 dc 1.2
 RVOUT vout_s vout 10
 
 * --- dut
-XDUT vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por bias
+XDUT vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por en_off bias
+* EN_OFF's next stage: the por's hv reset NMOS gate
+XLOFF 0 en_off 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
 * --- loads: kit devices standing for the blocks' input diodes
 XLEA  ib_ea  ib_ea  vin  vin  sg13_hv_pmos w=10u l=2u ng=2 m=1

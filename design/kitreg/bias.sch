@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {bias: weak-inversion beta multiplier (2.5 uA a branch, gm = ln K / R), latched start-up, EN input and V-to-I IB_DAC = VREF / R_u} -400 -200 0 0 0.4 0.4 {}
-T {Rows: EN input | beta multiplier | start-up latch | EN_VIN | output mirror | V-to-I amplifier | R_u string. About 11 uA from VIN at tt besides the delivered currents; with EN low no static current.} -400 -150 0 0 0.25 0.25 {}
+T {bias: weak-inversion beta multiplier (2.5 uA a branch, gm = ln K / R), latched start-up, filtered EN input, soft start and V-to-I IB_DAC = VREF / R_u} -400 -200 0 0 0.4 0.4 {}
+T {Rows: EN input and filter | beta multiplier | start-up latch | EN_VIN with soft start | output mirror | V-to-I amplifier | R_u string | EN filter Schmitt trigger. EN has one meaning: EN low for longer than the filter (1.5 to 4.2 us) turns everything off and raises EN_OFF, which resets the por at once; a shorter low changes nothing. About 11 uA from VIN at tt besides the delivered currents; with EN low no static current.} -400 -150 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VIN}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=VREF}
@@ -15,6 +15,7 @@ C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=IB_EA}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=IB_DAC}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=IB_CMP}
 C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=IB_POR}
+C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=EN_OFF}
 
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=338e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=EN}
@@ -31,31 +32,31 @@ T {EN input: at 1.08 V, ss, -20 C it sinks over 20x the pull-up current} 300 50 
 C {sg13g2_pr/rhigh.sym} 680 0 0 0 {name=R2 w=0.5e-6 l=676e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 680 -30 0 0 {name=l7 lab=VIN}
 C {devices/lab_pin.sym} 680 30 0 0 {name=l8 lab=ENB1}
-T {ENB1 pull-up, 2 MOhm rhigh: off by default; 1.65 uA only while EN is high} 640 50 0 0 0.15 0.15 {}
+T {ENB1 pull-up, 2 MOhm rhigh: off by default; 1.65 uA only while EN is high; with CEN it sets how long EN must stay low to turn the regulator off} 640 50 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1020 0 0 0 {name=M2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1040 -30 0 0 {name=l9 lab=VIN}
+C {devices/lab_pin.sym} 1040 -30 0 0 {name=l9 lab=SP}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l10 lab=ENB1}
 C {devices/lab_pin.sym} 1040 30 0 0 {name=l11 lab=EN1}
 C {devices/lab_pin.sym} 1040 0 0 0 {name=l12 lab=VIN}
-T {inverter: EN1 high = enabled} 980 50 0 0 0.15 0.15 {}
+T {EN filter Schmitt trigger (EN1 = not ENB1), series PMOS: the slow ENB1 edge crosses it once and snaps EN1} 980 50 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 0 0 0 {name=M3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -30 0 0 {name=l13 lab=EN1}
 C {devices/lab_pin.sym} 1340 0 0 0 {name=l14 lab=ENB1}
-C {devices/lab_pin.sym} 1380 30 0 0 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 1380 30 0 0 {name=l15 lab=SN}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l16 lab=VSS}
-T {inverter: minimum size; the slow ENB1 edge costs a short crowbar only} 1320 50 0 0 0.15 0.15 {}
+T {Schmitt series NMOS} 1320 50 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=M4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -30 0 0 {name=l17 lab=VIN}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l18 lab=EN1}
-C {devices/lab_pin.sym} 1720 30 0 0 {name=l19 lab=ENB}
+C {devices/lab_pin.sym} 1720 30 0 0 {name=l19 lab=EN_OFF}
 C {devices/lab_pin.sym} 1720 0 0 0 {name=l20 lab=VIN}
-T {second inverter: ENB low = enabled} 1660 50 0 0 0.15 0.15 {}
+T {second inverter: EN_OFF low = enabled; EN_OFF high (VIN level) resets the por} 1660 50 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 0 0 0 {name=M5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2060 -30 0 0 {name=l21 lab=ENB}
+C {devices/lab_pin.sym} 2060 -30 0 0 {name=l21 lab=EN_OFF}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l22 lab=EN1}
 C {devices/lab_pin.sym} 2060 30 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 2060 0 0 0 {name=l24 lab=VSS}
@@ -103,7 +104,7 @@ T {disable: VP to VIN with EN low, every PMOS source off} 1660 350 0 0 0.15 0.15
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 300 0 0 {name=M11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2060 270 0 0 {name=l47 lab=VN}
-C {devices/lab_pin.sym} 2020 300 0 0 {name=l48 lab=ENB}
+C {devices/lab_pin.sym} 2020 300 0 0 {name=l48 lab=EN_OFF}
 C {devices/lab_pin.sym} 2060 330 0 0 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 2060 300 0 0 {name=l50 lab=VSS}
 T {disable: VN to VSS with EN low} 2000 350 0 0 0.15 0.15 {}
@@ -169,21 +170,21 @@ T {injector switch: open while disabled} 2680 650 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=M19 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l83 lab=VIN}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l84 lab=ENB}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l84 lab=EN_OFF}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l85 lab=NA}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l86 lab=VIN}
-T {EN_VIN = NOR(ENB, X) = EN and BIAS_OK; series PMOS 4x the NMOS width} -40 950 0 0 0.15 0.15 {}
+T {EN_VIN = NOR(EN_OFF, X) = EN and BIAS_OK; series PMOS 4x the NMOS width} -40 950 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 900 0 0 {name=M20 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 360 870 0 0 {name=l87 lab=NA}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l88 lab=X}
-C {devices/lab_pin.sym} 360 930 0 0 {name=l89 lab=EN_VIN}
+C {devices/lab_pin.sym} 360 930 0 0 {name=l89 lab=ENVP}
 C {devices/lab_pin.sym} 360 900 0 0 {name=l90 lab=VIN}
-T {NOR series PMOS} 300 950 0 0 0.15 0.15 {}
+T {NOR series PMOS; its drain ENVP feeds EN_VIN through RSS} 300 950 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 900 0 0 {name=M21 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 870 0 0 {name=l91 lab=EN_VIN}
-C {devices/lab_pin.sym} 660 900 0 0 {name=l92 lab=ENB}
+C {devices/lab_pin.sym} 660 900 0 0 {name=l92 lab=EN_OFF}
 C {devices/lab_pin.sym} 700 930 0 0 {name=l93 lab=VSS}
 C {devices/lab_pin.sym} 700 900 0 0 {name=l94 lab=VSS}
 T {NOR pull-down: EN_VIN low with EN low} 640 950 0 0 0.15 0.15 {}
@@ -211,7 +212,7 @@ T {ea mirror diode, five 1u/8u units: long L holds IB_EA within 5% from 0.7 to 2
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 1200 0 0 {name=M25 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 1170 0 0 {name=l107 lab=NO}
-C {devices/lab_pin.sym} 660 1200 0 0 {name=l108 lab=ENB}
+C {devices/lab_pin.sym} 660 1200 0 0 {name=l108 lab=EN_OFF}
 C {devices/lab_pin.sym} 700 1230 0 0 {name=l109 lab=VSS}
 C {devices/lab_pin.sym} 700 1200 0 0 {name=l110 lab=VSS}
 T {disable: output gates to VSS with EN low} 640 1250 0 0 0.15 0.15 {}
@@ -253,7 +254,7 @@ T {diode of M27 and M28, as M24} 300 1400 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 1350 0 0 {name=M25B l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 1320 0 0 {name=l209 lab=NOC}
-C {devices/lab_pin.sym} 660 1350 0 0 {name=l210 lab=ENB}
+C {devices/lab_pin.sym} 660 1350 0 0 {name=l210 lab=EN_OFF}
 C {devices/lab_pin.sym} 700 1380 0 0 {name=l211 lab=VSS}
 C {devices/lab_pin.sym} 700 1350 0 0 {name=l212 lab=VSS}
 T {disable, as M25} 640 1400 0 0 0.15 0.15 {}
@@ -300,7 +301,7 @@ T {0.15 pF at OA: the dominant pole of the V-to-I loop, crossover near 0.9 MHz, 
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 1500 0 0 {name=M34 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2060 1470 0 0 {name=l145 lab=OA}
-C {devices/lab_pin.sym} 2020 1500 0 0 {name=l146 lab=ENB}
+C {devices/lab_pin.sym} 2020 1500 0 0 {name=l146 lab=EN_OFF}
 C {devices/lab_pin.sym} 2060 1530 0 0 {name=l147 lab=VSS}
 C {devices/lab_pin.sym} 2060 1500 0 0 {name=l148 lab=VSS}
 T {disable: OA to VSS with EN low, M35 off} 2000 1550 0 0 0.15 0.15 {}
@@ -370,3 +371,46 @@ C {sg13g2_pr/rppd.sym} 2720 1800 0 0 {name=R12 w=0.5e-6 l=51e-6 model=rppd body=
 C {devices/lab_pin.sym} 2720 1770 0 0 {name=l177 lab=RU8}
 C {devices/lab_pin.sym} 2720 1830 0 0 {name=l178 lab=VSS}
 T {R_u unit} 2680 1850 0 0 0.15 0.15 {}
+
+C {sg13g2_pr/cap_cmim.sym} 2380 0 0 0 {name=CEN model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2380 -30 0 0 {name=l213 lab=ENB1}
+C {devices/lab_pin.sym} 2380 30 0 0 {name=l214 lab=VSS}
+T {EN filter, 1.2 pF: with R2 (2 MOhm) ENB1 reaches the Schmitt trigger's upper threshold 1.5 us (ff) to 4.2 us (ss) after EN falls; EN rising discharges it through M1 within ns} 2340 50 0 0 0.15 0.15 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 2720 0 0 0 {name=M2A l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2740 -30 0 0 {name=l215 lab=VIN}
+C {devices/lab_pin.sym} 2700 0 0 0 {name=l216 lab=ENB1}
+C {devices/lab_pin.sym} 2740 30 0 0 {name=l217 lab=SP}
+C {devices/lab_pin.sym} 2740 0 0 0 {name=l218 lab=VIN}
+T {Schmitt PMOS to VIN} 2680 50 0 0 0.15 0.15 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 3060 0 0 0 {name=M2F l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3080 -30 0 0 {name=l219 lab=SP}
+C {devices/lab_pin.sym} 3040 0 0 0 {name=l220 lab=EN1}
+C {devices/lab_pin.sym} 3080 30 0 0 {name=l221 lab=VSS}
+C {devices/lab_pin.sym} 3080 0 0 0 {name=l222 lab=VIN}
+T {Schmitt feedback PMOS: lowers the falling threshold} 3020 50 0 0 0.15 0.15 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 0 0 0 {name=M3A l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -30 0 0 {name=l223 lab=SN}
+C {devices/lab_pin.sym} 3380 0 0 0 {name=l224 lab=ENB1}
+C {devices/lab_pin.sym} 3420 30 0 0 {name=l225 lab=VSS}
+C {devices/lab_pin.sym} 3420 0 0 0 {name=l226 lab=VSS}
+T {Schmitt NMOS to VSS} 3360 50 0 0 0.15 0.15 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 3740 0 0 0 {name=M3F l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3760 -30 0 0 {name=l227 lab=VIN}
+C {devices/lab_pin.sym} 3720 0 0 0 {name=l228 lab=EN1}
+C {devices/lab_pin.sym} 3760 30 0 0 {name=l229 lab=SN}
+C {devices/lab_pin.sym} 3760 0 0 0 {name=l230 lab=VSS}
+T {Schmitt feedback NMOS: raises the rising threshold to about 0.65 VIN} 3700 50 0 0 0.15 0.15 {}
+
+C {sg13g2_pr/rhigh.sym} 1360 900 0 0 {name=RSS w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1360 870 0 0 {name=l231 lab=ENVP}
+C {devices/lab_pin.sym} 1360 930 0 0 {name=l232 lab=EN_VIN}
+T {soft start, 1.2 MOhm rhigh: EN_VIN rises over about 1.5 us, so the ea's pull-up on the pass gate (MPEN) lets go gradually and a restart from a charged VOUT does not overshoot} 1320 950 0 0 0.15 0.15 {}
+
+C {sg13g2_pr/cap_cmim.sym} 1700 900 0 0 {name=CSS model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 870 0 0 {name=l233 lab=EN_VIN}
+C {devices/lab_pin.sym} 1700 930 0 0 {name=l234 lab=VSS}
+T {soft start, 0.6 pF on EN_VIN (tau 0.7 us with RSS); M21 and M22 discharge it at once} 1660 950 0 0 0.15 0.15 {}

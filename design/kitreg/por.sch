@@ -4,13 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {por: VOUT-domain reset release. RST_N high only when VOUT > 1.0 V (rising), VIN > 2.5 V and EN high; low again when VOUT < about 0.55 V, EN low for over 1 us, or the bias is gone for over 1 us} -400 -200 0 0 0.4 0.4 {}
-T {Rows: bias from IB (0.5 uA sunk by bias) | VOUT comparator with switched divider (hysteresis) | VIN comparator on an rhigh divider | EN filter with a Schmitt trigger, wired NOR Q, Schmitt trigger and output. Q is pulled up only by a mirror of IB and down by rhigh: no bias, no release. About 1.8 uA at tt (1.3 uA from VDD, 0.5 uA in the VIN divider).} -400 -150 0 0 0.25 0.25 {}
+T {por: VOUT-domain reset release. RST_N high only when VOUT > 1.0 V (rising), VIN > 2.5 V and EN_OFF low; low again when VOUT < about 0.55 V, at once when EN_OFF rises (the bias's EN filter has turned the regulator off), or when the bias is gone for over 1 us} -400 -200 0 0 0.4 0.4 {}
+T {Rows: bias from IB (0.5 uA sunk by bias) | VOUT comparator with switched divider (hysteresis) | VIN comparator on an rhigh divider | wired NOR Q, RST_N driver | Q Schmitt trigger. Q is pulled up only by a mirror of IB and down by rhigh: no bias, no release. About 1.8 uA at tt (1.3 uA from VDD, 0.5 uA in the VIN divider).} -400 -150 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=VIN}
 C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=VREF}
-C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=EN}
+C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=EN_OFF}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=IB}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=RST_N}
 
@@ -61,10 +61,10 @@ C {devices/lab_pin.sym} 2040 -30 0 0 {name=l25 lab=Q}
 C {devices/lab_pin.sym} 2040 30 0 0 {name=l26 lab=VSS}
 T {Q pull-down, 4 MOhm rhigh: resistor-defined reset when unbiased or unpowered} 2000 50 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/cap_cmim.sym} 2380 0 0 0 {name=C1 model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2380 0 0 0 {name=C1 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2380 -30 0 0 {name=l27 lab=Q}
 C {devices/lab_pin.sym} 2380 30 0 0 {name=l28 lab=VSS}
-T {0.8 pF: with R1, tau 3.2 us: losing the bias for under 1 us (EN glitch) keeps RST_N high; EN low resets after 1.8 us (ff, 85 C) to 4.1 us (ss, -20 C)} 2340 50 0 0 0.15 0.15 {}
+T {0.4 pF: with the 0.5 uA pull-up, RST_N follows about 0.5 us after the last reset condition clears, past the VOUT comparator's settling; the EN filter is in bias} 2340 50 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M7 l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l29 lab=A1}
@@ -182,16 +182,6 @@ C {devices/lab_pin.sym} 2400 630 0 0 {name=l89 lab=VSS}
 C {devices/lab_pin.sym} 2400 600 0 0 {name=l90 lab=VSS}
 T {inverter} 2340 650 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/rhigh.sym} 0 900 0 0 {name=R6 w=0.5e-6 l=744e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 870 0 0 {name=l91 lab=EN}
-C {devices/lab_pin.sym} 0 930 0 0 {name=l92 lab=ENF}
-T {EN filter, 2.2 MOhm rhigh} -40 950 0 0 0.15 0.15 {}
-
-C {sg13g2_pr/cap_cmim.sym} 340 900 0 0 {name=C3 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 340 870 0 0 {name=l93 lab=ENF}
-C {devices/lab_pin.sym} 340 930 0 0 {name=l94 lab=VSS}
-T {1 pF: tau 2.2 us; a 0.5 us EN low pulse leaves ENF at 0.8 of its level, far above the Schmitt threshold} 300 950 0 0 0.15 0.15 {}
-
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 900 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 870 0 0 {name=l103 lab=Q}
 C {devices/lab_pin.sym} 1340 900 0 0 {name=l104 lab=NOK1}
@@ -206,12 +196,12 @@ C {devices/lab_pin.sym} 1720 930 0 0 {name=l109 lab=VSS}
 C {devices/lab_pin.sym} 1720 900 0 0 {name=l110 lab=VSS}
 T {VIN low resets} 1660 950 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 900 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 900 0 0 {name=M24 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2060 870 0 0 {name=l111 lab=Q}
-C {devices/lab_pin.sym} 2020 900 0 0 {name=l112 lab=ENFB}
+C {devices/lab_pin.sym} 2020 900 0 0 {name=l112 lab=EN_OFF}
 C {devices/lab_pin.sym} 2060 930 0 0 {name=l113 lab=VSS}
 C {devices/lab_pin.sym} 2060 900 0 0 {name=l114 lab=VSS}
-T {EN low (filtered) resets} 2000 950 0 0 0.15 0.15 {}
+T {EN_OFF high (the bias has turned the regulator off) resets at once; hv, its gate swings to VIN} 2000 950 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 3060 900 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3080 870 0 0 {name=l123 lab=VDD}
@@ -226,48 +216,6 @@ C {devices/lab_pin.sym} 3380 900 0 0 {name=l128 lab=QB}
 C {devices/lab_pin.sym} 3420 930 0 0 {name=l129 lab=VSS}
 C {devices/lab_pin.sym} 3420 900 0 0 {name=l130 lab=VSS}
 T {RST_N driver} 3360 950 0 0 0.15 0.15 {}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M20 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 0 {name=l200 lab=VDD}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l201 lab=ENF}
-C {devices/lab_pin.sym} 20 1230 0 0 {name=l202 lab=EPM}
-C {devices/lab_pin.sym} 20 1200 0 0 {name=l203 lab=VDD}
-T {ENF Schmitt trigger: the 2.2 us RC edge crosses it once, with a clean ENFB edge} -40 1250 0 0 0.15 0.15 {}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 1200 0 0 {name=M21 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 360 1170 0 0 {name=l204 lab=EPM}
-C {devices/lab_pin.sym} 320 1200 0 0 {name=l205 lab=ENF}
-C {devices/lab_pin.sym} 360 1230 0 0 {name=l206 lab=ENFB}
-C {devices/lab_pin.sym} 360 1200 0 0 {name=l207 lab=VDD}
-T {Schmitt series PMOS; L 0.5u limits the crowbar on the slow edge} 300 1250 0 0 0.15 0.15 {}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 1200 0 0 {name=M29 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 700 1170 0 0 {name=l208 lab=EPM}
-C {devices/lab_pin.sym} 660 1200 0 0 {name=l209 lab=ENFB}
-C {devices/lab_pin.sym} 700 1230 0 0 {name=l210 lab=VSS}
-C {devices/lab_pin.sym} 700 1200 0 0 {name=l211 lab=VDD}
-T {Schmitt feedback PMOS: raises the falling threshold} 640 1250 0 0 0.15 0.15 {}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1200 0 0 {name=M30 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1040 1170 0 0 {name=l212 lab=ENFB}
-C {devices/lab_pin.sym} 1000 1200 0 0 {name=l213 lab=ENF}
-C {devices/lab_pin.sym} 1040 1230 0 0 {name=l214 lab=ENM}
-C {devices/lab_pin.sym} 1040 1200 0 0 {name=l215 lab=VSS}
-T {Schmitt series NMOS} 980 1250 0 0 0.15 0.15 {}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1200 0 0 {name=M31 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1380 1170 0 0 {name=l216 lab=ENM}
-C {devices/lab_pin.sym} 1340 1200 0 0 {name=l217 lab=ENF}
-C {devices/lab_pin.sym} 1380 1230 0 0 {name=l218 lab=VSS}
-C {devices/lab_pin.sym} 1380 1200 0 0 {name=l219 lab=VSS}
-T {Schmitt NMOS} 1320 1250 0 0 0.15 0.15 {}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1200 0 0 {name=M32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1170 0 0 {name=l220 lab=VDD}
-C {devices/lab_pin.sym} 1680 1200 0 0 {name=l221 lab=ENFB}
-C {devices/lab_pin.sym} 1720 1230 0 0 {name=l222 lab=ENM}
-C {devices/lab_pin.sym} 1720 1200 0 0 {name=l223 lab=VSS}
-T {Schmitt feedback NMOS: lowers the rising threshold} 1660 1250 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l224 lab=VDD}
