@@ -1,12 +1,16 @@
 #!/usr/bin/env python3
 """cal: the offset calibration replayed on DC operating points, one mismatch sample."""
+import functools
 import math
 import os
-import re
-import subprocess
+import resource
 import sys
 import time
 from pathlib import Path
+
+import ngspice_run
+# the shared runner's error and reader of 'name = number' lines; check_log for the tests
+from ngspice_run import BenchError, check_log, figures as parse_figures  # noqa: F401
 
 VOUT_NOMINAL = 1.2
 BITS = 7
@@ -15,36 +19,6 @@ TEMP_RANGE = (-20.0, 85.0)
 LOAD_CAL, LOAD_LIGHT, LOAD_HEAVY = 0.5e-3, 0.1e-3, 1e-3
 R_ON, R_OFF = "1k", "1e12"
 TEMP_STEP_MAX = 5.0
-
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-
-class BenchError(Exception):
-    """A simulation failed or printed something this bench can't read."""
-
-
-def parse_figures(text, names):
-    """The figures `names` from ngspice's 'name = number' lines; every one must be there once
-    and be a finite number."""
-    found = {}
-    for line in text.splitlines():
-        m = FIGURE.match(line)
-        if not m or m.group(1) not in names:
-            continue
-        name, value = m.groups()
-        if name in found:
-            raise BenchError(f"figure {name} printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise BenchError(f"figure {name} is not a number: {value!r}") from None
-        if number != number or number in (float("inf"), float("-inf")):
-            raise BenchError(f"figure {name} is not finite: {value!r}")
-        found[name] = number
-    missing = [n for n in names if n not in found]
-    if missing:
-        raise BenchError(f"figures not printed: {' '.join(missing)}")
-    return found
 
 
 def sar_search(fb_above_vref, bits=BITS, fb_rises_with_code=True):
@@ -258,32 +232,8 @@ def parse_sweep_end(text, t_to, points):
     return {"vo": last[1], "dfb": last[3] - last[5]}
 
 
-def run_ngspice(deck_text, path):
-    """Write the deck, run ngspice in batch mode, return its output; fail on any error."""
-    path.write_text(deck_text)
-    try:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent,
-                              capture_output=True, text=True, timeout=1800)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{path.name}: ngspice timed out") from None
-    out = proc.stdout + proc.stderr
-    path.with_suffix(".log").write_text(out)
-    if proc.returncode != 0:
-        raise BenchError(f"{path.name}: ngspice exited {proc.returncode}")
-    check_log(out, path.name)
-    return out
-
-
-def check_log(out, name):
-    """Fail on what ngspice prints when an analysis or a measure did not complete; warnings of
-    a homotopy step that a later step recovered from are not failures."""
-    for line in out.splitlines():
-        low = line.strip().lower()
-        if low.startswith("error") or "timestep too small" in low or "aborted" in low \
-                or low.endswith("failed!"):
-            raise BenchError(f"{name}: {line.strip()}")
+# each ngspice run of this bench: at most 30 minutes
+run_ngspice = functools.partial(ngspice_run.run_ngspice, timeout=1800)
 
 
 def comparator_offset_mv(header, netlist, stdcells, root, work):
@@ -367,6 +317,9 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"Total elapsed time (seconds) = {time.monotonic() - start:.3f}")
+    # CPU of this process and of the ngspice runs it waited for
+    ru = [resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(r.ru_utime + r.ru_stime for r in ru):.2f}")
     return 0
 
 

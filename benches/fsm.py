@@ -6,13 +6,15 @@
 
 Compiles the bench with rtl/sar_fsm.sv (iverilog -g2012) in $SIGNOFF_DIR (a temporary folder
 when unset), runs it with vvp, echoes its output behind '| ' (so that no line of it reads as a
-figure), then prints the figure, the number of checks and the elapsed time. Exits non-zero
-when iverilog or vvp is missing, the compile fails, the run crashes or times out, or the
-bench's closing lines ('checks = N', the figure, 'done') are missing, repeated or garbled.
+figure), then prints the figure, the number of checks, the elapsed time and cpu_s, the CPU
+seconds of this script and the tools it ran. Exits non-zero when iverilog or vvp is missing,
+the compile fails, the run crashes or times out, or the bench's closing lines ('checks = N',
+the figure, 'done') are missing, repeated or garbled.
 A figure above 0 is a result, not an error: the exit is 0 and the sign-off row judges it.
 """
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -125,6 +127,9 @@ def main(argv):
     print(f"checks = {checks}")
     print(f"{figure} = {value}")
     print(f"Total elapsed time (seconds) = {time.monotonic() - start:.3f}")
+    # CPU of this process and of the iverilog and vvp runs it waited for
+    ru = [resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(r.ru_utime + r.ru_stime for r in ru):.2f}")
     return 0
 
 

@@ -28,14 +28,19 @@ gives it: its extraction):
 Then 2000 fixed-seed draws through the FSM's search (model/kitreg_model.py) and the rational
 fit of the AC run (model/measure.py). Writes no cache and reads no other bench's results.
 """
+import functools
 import os
 import re
-import subprocess
+import resource
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
+
+import ngspice_run
+# the shared runner's error and reader of 'name = number' lines
+from ngspice_run import BenchError, figures as echoed
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -61,10 +66,6 @@ TEMP_RANGE = (-20.0, 85.0)
 # tt), which four poles can't follow; the fit is for 100 kHz.
 FIT_BAND = (1.0, 10e6)
 MISMATCH_LIBS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib")
-
-
-class BenchError(Exception):
-    """A simulation failed or printed something this bench can't read."""
 
 
 # ---------------------------------------------------------------- netlists
@@ -376,47 +377,8 @@ def mismatch_header(header_text, seed):
 
 # ---------------------------------------------------------------- running and reading
 
-def run_ngspice(text, path, timeout=900):
-    path.write_text(text)
-    try:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent,
-                              capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{path.name}: ngspice timed out after {timeout} s") from None
-    out = proc.stdout + proc.stderr
-    path.with_suffix(".log").write_text(out)
-    if proc.returncode != 0:
-        raise BenchError(f"{path.name}: ngspice exited {proc.returncode}")
-    for line in out.splitlines():
-        low = line.strip().lower()
-        if low.startswith("error") or "timestep too small" in low or "aborted" in low \
-                or low.endswith("failed!") or "no such vector" in low:
-            raise BenchError(f"{path.name}: {line.strip()}")
-    return out
-
-
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-
-def echoed(out, names):
-    found = {}
-    for line in out.splitlines():
-        m = FIGURE.match(line)
-        if m and m.group(1) in names:
-            if m.group(1) in found:
-                raise BenchError(f"{m.group(1)} printed twice")
-            try:
-                found[m.group(1)] = float(m.group(2))
-            except ValueError:
-                raise BenchError(f"{m.group(1)} is not a number: {m.group(2)!r}") from None
-    missing = [n for n in names if n not in found]
-    if missing:
-        raise BenchError(f"not printed: {' '.join(missing[:5])}")
-    if not all(np.isfinite(list(found.values()))):
-        raise BenchError("a printed value is not finite")
-    return found
+# each ngspice run of this bench: at most 15 minutes
+run_ngspice = functools.partial(ngspice_run.run_ngspice, timeout=900)
 
 
 def read_table(path, columns, rows=None):
@@ -588,6 +550,9 @@ def main():
           f"{SEED_AMP + AMP_COPIES - 1}, {SEED_DIV}, {SEED_CMP}); trim step errors from the "
           "kit's matching constants")
     print(f"Total elapsed time (seconds) = {time.monotonic() - start:.3f}")
+    # CPU of this process and of the ngspice runs it waited for
+    ru = [resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(r.ru_utime + r.ru_stime for r in ru):.2f}")
     return 0
 
 

@@ -3,6 +3,7 @@
 # prints lub_violations = N and wide_space_violations = N; exits 1 when a
 # measure can't run (unreadable file, missing top cell, missing LU.b layer)
 import math
+import resource
 import sys
 import time
 
@@ -195,6 +196,9 @@ def main(argv):
     print(f"lub_violations = {lub}")
     print(f"wide_space_violations = {wide}")
     print(f"Total elapsed time (seconds) = {time.monotonic() - start:.3f}")
+    # CPU of this process (KLayout runs in it) and of any child it waited for
+    ru = [resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(r.ru_utime + r.ru_stime for r in ru):.2f}")
     print(f"# LU.b: {lub_note}; wide space: {wide_note}", file=sys.stderr)
     return 0
 

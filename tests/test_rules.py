@@ -33,7 +33,7 @@ def run(path, capsys, top="TOP"):
     rc = rules.main(["rules.py", path, top])
     out = capsys.readouterr().out
     counts = dict(line.split(" = ") for line in out.splitlines()
-                  if not line.startswith("Total elapsed time"))
+                  if not line.startswith(("Total elapsed time", "cpu_s")))
     return rc, {k: int(v) for k, v in counts.items()}
 
 

@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # run.sh: sar_fsm through the kit's stock OpenROAD flow, then its routed figures.
 # From the project's root: bash flow/fsm/run.sh. Prints route_violations, setup_slack_ns and
-# hold_slack_ns (worst of the slow and fast corners, 5% derate) and the elapsed time; exits
-# non-zero when the flow fails or a figure can't be read. NUM_CORES (default 2) threads.
+# hold_slack_ns (worst of the slow and fast corners, 5% derate), the elapsed time and cpu_s
+# (CPU seconds of this script and the tools it ran); exits non-zero when the flow fails or a
+# figure can't be read. NUM_CORES (default 2) threads.
 set -euo pipefail
 start=$(date +%s.%N)
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -71,3 +72,16 @@ echo "route_violations = $violations"
 echo "setup_slack_ns = $worst_setup"
 echo "hold_slack_ns = $worst_hold"
 awk -v s="$start" -v e="$(date +%s.%N)" 'BEGIN { printf "Total elapsed time (seconds) = %.1f\n", e - s }'
+
+# CPU seconds, user + system, of this shell and of every child it waited for (the flow's tools):
+# bash's times prints two lines, the shell's and its children's, each 'XmY.YYYs XmY.YYYs' (the
+# decimal point the locale's). Written to a file, as times in $(...) would run in a subshell.
+times > "$work/times.txt"
+cpu=$(LC_ALL=C awk 'NF != 2 { bad = 1 }
+  { for (i = 1; i <= NF; i++) {
+      if ($i !~ /^[0-9]+m[0-9]+([.,][0-9]+)?s$/) { bad = 1; continue }
+      split($i, p, "m"); sec = substr(p[2], 1, length(p[2]) - 1); sub(",", ".", sec)
+      total += p[1] * 60 + sec } }
+  END { if (bad || NR != 2) exit 1; printf "%.2f\n", total }' "$work/times.txt") \
+  || die "times printed what this script can't read (build/flow/fsm/times.txt)"
+echo "cpu_s = $cpu"
