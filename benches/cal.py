@@ -1,5 +1,14 @@
 #!/usr/bin/env python3
-"""cal: the offset calibration replayed on DC operating points, one mismatch sample."""
+"""cal: the offset calibration replayed on DC operating points, one mismatch sample.
+
+Per sample: the comparator's offset from its own deck (benches/comp.sp); one DC sweep of the
+regulator (bias, core, divider, the comparator enabled with its clock low) over every code at
+0.5, 0.1 and 1 mA, continued from one operating point; the FSM's search replayed on that
+table with CMP = (FB - VREF > offset); then a DC sweep of temperature at the code found, from
+the corner's temperature to the other end(s) of -20 to 85 C. Where the sweep's operating
+point fails or leaves VOUT outside 1.0 to 1.4 V (the bias's dead state), a second try starts
+every point from a start-up transient (.nodeset), one operating point a run, and says so.
+"""
 import functools
 import math
 import os
@@ -14,11 +23,18 @@ from ngspice_run import BenchError, check_log, figures as parse_figures  # noqa:
 
 VOUT_NOMINAL = 1.2
 BITS = 7
+CODES = 1 << BITS
 MID_CODE = 1 << (BITS - 1)
 TEMP_RANGE = (-20.0, 85.0)
-LOAD_CAL, LOAD_LIGHT, LOAD_HEAVY = 0.5e-3, 0.1e-3, 1e-3
-R_ON, R_OFF = "1k", "1e12"
+# the load index that the decks sweep: 0.5 mA for the calibration, 0.1 and 1 mA after it
+LOADS = (0.5e-3, 0.1e-3, 1e-3)
+LOAD_CAL, LOAD_LIGHT, LOAD_HEAVY = 0, 1, 2
 TEMP_STEP_MAX = 5.0
+# VOUT at every point of the code sweep lies here when the bias runs (the live operating
+# point); the bias's dead state gives about 0 V
+LIVE_VOUT = (1.0, 1.4)
+# the sweep's first point against the code table, at the same code, load and temperature
+SAME_POINT_V = 50e-6
 
 
 def sar_search(fb_above_vref, bits=BITS, fb_rises_with_code=True):
@@ -55,15 +71,160 @@ def drift_temperatures(corner_temp, temp_range=TEMP_RANGE):
     return ends
 
 
-def trim_params(code, bits=BITS):
-    """.param lines that tie TRIMk to VOUT (bit set) or VSS, and TRIM_Nk the other way."""
+def check_code(code, bits=BITS):
     if not 0 <= code < (1 << bits):
         raise BenchError(f"code {code} out of range")
-    words = []
-    for k in range(bits):
-        on = (code >> k) & 1
-        words.append(f"rth{k}={R_ON if on else R_OFF} rtl{k}={R_OFF if on else R_ON}")
-    return ".param " + " ".join(words)
+    return code
+
+
+def code_drive(bits=BITS):
+    """The trim inputs as the FSM's registers drive them: TRIMk is bit k of the code source
+    at VOUT's level (the FSM runs from VOUT) or 0 V, TRIM_Nk its complement, each through
+    1 kOhm."""
+    lines = []
+    for k in range(bits - 1, -1, -1):
+        bit = f"(floor((v(code)+0.5)/{1 << k}) - 2*floor((v(code)+0.5)/{2 << k}))"
+        lines += [f"BT{k} t{k}_s 0 V = v(vout)*{bit}",
+                  f"BN{k} n{k}_s 0 V = v(vout)*(1 - {bit})",
+                  f"RT{k} t{k}_s t{k} 1k",
+                  f"RN{k} n{k}_s n{k} 1k"]
+    return "\n".join(lines)
+
+
+def load_current():
+    """The load current source's expression of the load index v(il) (LOADS), drawing only
+    once VOUT passes 1 V."""
+    mid = [(i + 0.5) for i in range(len(LOADS) - 1)]
+    expr = f"{LOADS[-1]:g}"
+    for m, i_load in reversed(list(zip(mid, LOADS[:-1]))):
+        expr = f"(v(il) < {m:g} ? {i_load:g} : {expr})"
+    return f"{expr}*0.5*(1+tanh((v(vout)-1)/0.02))"
+
+
+def regulator_deck(header, netlist, title, analysis, code=MID_CODE, load=LOAD_CAL,
+                   en_source="dc {vlogic}", nodesets=""):
+    """The regulator in calibration (bias, core, divider, the comparator enabled with its
+    clock low, the por's input diode on IB_POR, EN_OFF's next stage) at one code and load
+    index, with the analysis given."""
+    tnodes = " ".join(f"t{k}" for k in range(BITS - 1, -1, -1))
+    nnodes = " ".join(f"n{k}" for k in range(BITS - 1, -1, -1))
+    return f"""* cal: {title}
+.include {header}
+.include {netlist}
+* a shunt of 1 TOhm on every node: the operating point then converges without the singular
+* matrix at the rppd's inner nodes; FB - VREF within about 1 uV of operating points without
+* it, started from the start-up's state (two mismatch samples at ss, failure notes)
+.options rshunt=1e12
+* --- force: supply, reference and enables through source impedances; CLK low (reset phase)
+* VIN through 10 mOhm: with 0.1 Ohm or more ngspice stopped at node vin (failure notes)
+VINS  vin_s 0 dc {{vdd}}
+RVIN  vin_s vin 10m
+VREFS vref_s 0 dc 0.6
+RREF  vref_s vref 1k
+VENS  en_s 0 {en_source}
+REN   en_s en 1k
+RCEN  en_s cen 1k
+RCLK  clk 0 1k
+* --- the trim code and the load index: DC sources that the analysis sets or sweeps
+VCODE code 0 dc {check_code(code)}
+VIL   il 0 dc {load}
+{code_drive()}
+* --- the regulator in calibration: bias, core, divider, comparator (enabled)
+XBIAS vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por en_off bias
+* EN_OFF's next stage: the por's hv reset NMOS gate
+XLOFF 0 en_off 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XCORE vin 0 vout fb vref en_vin ib_ea ib_dac {tnodes} {nnodes} core
+XDIV  vout fb 0 divider
+XCMP  vout 0 fb vref clk cen ib_cmp cmp comparator
+* the por's input diode on VOUT, the next stage of IB_POR
+XLPOR ib_por ib_por vout vout sg13_lv_pmos w=1u l=2u ng=1 m=1
+* --- load: {", ".join(f"{i_load * 1e3:g} mA" for i_load in LOADS)} by the load index
+BLOAD vout 0 I = {load_current()}
+{nodesets}
+{analysis}
+.end
+"""
+
+
+def code_sweep_deck(header, netlist, table):
+    """Every code at every load index, continued from one operating point: the load index
+    the inner sweep, the code the outer; FB, VREF and VOUT at each point go to `table`."""
+    analysis = f""".control
+dc vil 0 {len(LOADS) - 1} 1 vcode 0 {CODES - 1} 1
+set wr_vecnames
+set wr_singlescale
+wrdata {table} v(fb) v(vref) v(vout) v(code) v(il)
+.endc"""
+    return regulator_deck(header, netlist, "every code at every load", analysis)
+
+
+def parse_code_table(text):
+    """{(code, load index): {'dfb': FB - VREF, 'vo': VOUT}} from the code sweep's table (a
+    header row, then the sweep scale and v(fb), v(vref), v(vout), v(code), v(il)); every code
+    at every load index must be there once."""
+    rows = [r.split() for r in text.splitlines() if r.strip()]
+    if len(rows) < 2:
+        raise BenchError("the code table has no rows")
+    points = {}
+    for row in rows[1:]:
+        if len(row) != 6:
+            raise BenchError(f"a code table row has {len(row)} of 6 columns")
+        try:
+            _, fb, vref, vout, code, load = (float(x) for x in row)
+        except ValueError:
+            raise BenchError(f"the code table holds a row that is not numbers: {row}") from None
+        if not all(math.isfinite(x) for x in (fb, vref, vout)):
+            raise BenchError(f"the code table holds a value that is not finite: {row}")
+        key = (int(round(code)), int(round(load)))
+        if abs(code - key[0]) > 1e-6 or abs(load - key[1]) > 1e-6 or key in points:
+            raise BenchError(f"the code table's code and load are off or repeated: {row}")
+        points[key] = {"dfb": fb - vref, "vo": vout}
+    missing = [(c, i) for c in range(CODES) for i in range(len(LOADS)) if (c, i) not in points]
+    if missing:
+        raise BenchError(f"the code table lacks {len(missing)} points, the first {missing[0]}")
+    if len(points) != CODES * len(LOADS):
+        raise BenchError(f"the code table has {len(points)} points, not {CODES * len(LOADS)}")
+    return points
+
+
+def check_live(points, what):
+    """Fail unless VOUT lies within LIVE_VOUT at every point: outside it the bias sits in its
+    dead state or the loop is broken, and no figure of the table means anything."""
+    lo, hi = LIVE_VOUT
+    off = [(k, p["vo"]) for k, p in sorted(points.items()) if not lo < p["vo"] < hi]
+    if off:
+        key, vo = off[0]
+        raise BenchError(f"{what}: VOUT {vo:.4g} V at code {key[0]}, load index {key[1]}, "
+                         f"outside {lo} to {hi} V ({len(off)} such points)")
+
+
+# The second try, where the code sweep fails: how the start-up finds its EN-low first point,
+# tried in this order. The start-up only gives the operating points their start (.nodeset);
+# the figures come from those points. Under KLU, ngspice's own gmin stepping gave NaN in some
+# samples, and a settling run with 100 ns steps failed in 18 of 20 samples at ff (failure
+# notes). Sparse 1.3 with ngspice's own homotopy is the last try.
+STARTUP_SOLVERS = (
+    ("KLU, 20 us settling run in 20 ns steps, sources ramped over 10 us", "klu",
+     "optran 0 0 0 20n 20u 10u\n"),
+    ("Sparse 1.3, ngspice's homotopy", "", ""),
+)
+
+
+def startup_deck(header, netlist, table, solver=STARTUP_SOLVERS[0]):
+    """Start-up at code 64 and 0.5 mA at the corner's temperature: EN rises at 0.2 us; every
+    node at the end (2.5 us; VOUT is in band about 1.5 us after EN in the whole circuit) is
+    written to `table`, the state that starts the operating points. Steps of at most 2 ns, as
+    in the whole-circuit bench."""
+    _, option, first_point = solver
+    analysis = f""".options interp {option}
+.control
+{first_point}tran 0.25u 2.5u 0 2n
+set wr_vecnames
+set wr_singlescale
+wrdata {table} all
+.endc"""
+    return regulator_deck(header, netlist, "start-up of kitreg at code 64, 0.5 mA", analysis,
+                          en_source="dc 0 pwl(0 0 0.2u 0 0.205u {vlogic})")
 
 
 def parse_final_state(text):
@@ -91,100 +252,24 @@ def parse_final_state(text):
 def nodeset_lines(volts):
     """.nodeset lines that start Newton at the started state: the bias has a second, dead
     operating point, and from ngspice's own initial guess the DC solution can fail or land
-    there."""
+    there. The sources' own nodes and the code and load sources are left out."""
     return "\n".join(f".nodeset v({n})={v:.6g}" for n, v in sorted(volts.items())
-                     if not n.endswith("_s"))
+                     if not n.endswith("_s") and n not in ("code", "il"))
 
 
-def regulator_deck(header, netlist, code, iload, title, analysis, en_source, nodesets=""):
-    """The regulator in calibration (bias, core, divider, the comparator enabled with its
-    clock low, the por's input diode on IB_POR) at one code and load, with the analysis given."""
-    trims = "\n".join(
-        f"RTH{k} t{k} vout {{rth{k}}}\nRTL{k} t{k} 0 {{rtl{k}}}\n"
-        f"RNH{k} n{k} vout {{rtl{k}}}\nRNL{k} n{k} 0 {{rth{k}}}" for k in range(BITS))
-    tnodes = " ".join(f"t{k}" for k in range(BITS - 1, -1, -1))
-    nnodes = " ".join(f"n{k}" for k in range(BITS - 1, -1, -1))
-    return f"""* cal: {title}
-.include {header}
-.include {netlist}
-{trim_params(code)}
-.param iload={iload}
-* --- force: supply, reference and enables through source impedances; CLK low (reset phase)
-* VIN through 10 mOhm: with 0.1 Ohm or more ngspice stopped at node vin (failure notes)
-VINS  vin_s 0 dc {{vdd}}
-RVIN  vin_s vin 10m
-VREFS vref_s 0 dc 0.6
-RREF  vref_s vref 1k
-VENS  en_s 0 {en_source}
-REN   en_s en 1k
-RCEN  en_s cen 1k
-RCLK  clk 0 1k
-* --- the regulator in calibration: bias, core, divider, comparator (enabled)
-XBIAS vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por en_off bias
-* EN_OFF's next stage: the por's hv reset NMOS gate
-XLOFF 0 en_off 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XCORE vin 0 vout fb vref en_vin ib_ea ib_dac {tnodes} {nnodes} core
-XDIV  vout fb 0 divider
-XCMP  vout 0 fb vref clk cen ib_cmp cmp comparator
-* the por's input diode on VOUT, the next stage of IB_POR
-XLPOR ib_por ib_por vout vout sg13_lv_pmos w=1u l=2u ng=1 m=1
-{trims}
-* --- load: drawing only once VOUT passes 1 V
-BLOAD vout 0 I = {{iload}}*0.5*(1+tanh((v(vout)-1)/0.02))
-{nodesets}
-{analysis}
-.end
-"""
-
-
-# How the start-up finds its EN-low first point, tried in this order. The start-up only
-# gives the operating points their start (.nodeset); the figures come from those points.
-# Under KLU, ngspice's own gmin stepping gave NaN in some samples, and a settling run with
-# 100 ns steps failed in 18 of 20 samples at ff (failure notes). A 20 us run in 20 ns steps
-# whose sources ramp over its first 10 us ended within 30 uV of the earlier 100 us run in
-# 10 ns steps (one sample at tt), in about half the start-up's time; over 20 samples at each
-# of tt, ss and ff, two needed the second try. Sparse 1.3 with ngspice's own homotopy is
-# the second try.
-STARTUP_SOLVERS = (
-    ("KLU, 20 us settling run in 20 ns steps, sources ramped over 10 us", "klu",
-     "optran 0 0 0 20n 20u 10u\n"),
-    ("Sparse 1.3, ngspice's homotopy", "", ""),
-)
-
-
-def startup_deck(header, netlist, table, solver=STARTUP_SOLVERS[0]):
-    """Start-up at code 64 and 0.5 mA at the corner's temperature: EN rises at 0.2 us; every
-    node at the end (2.5 us; VOUT is in band about 1.5 us after EN in the whole circuit) is
-    written to `table`, the state that starts the operating points. Steps of at most 2 ns,
-    as in the whole-circuit bench: with 10 ns one sample stopped at 0.7 us at ss (failure
-    notes). Ends at 4 us and at 2.5 us in place of 10 us gave the same operating points at
-    codes 64 and 32 (FB within 0.3 uV) in one sample at each of tt, ss and ff."""
-    _, option, first_point = solver
-    analysis = f""".options interp {option}
-.control
-{first_point}tran 0.25u 2.5u 0 2n
-set wr_vecnames
-set wr_singlescale
-wrdata {table} all
-.endc"""
-    return regulator_deck(header, netlist, MID_CODE, LOAD_CAL,
-                          "start-up of kitreg at code 64, 0.5 mA", analysis,
-                          "dc 0 pwl(0 0 0.2u 0 0.205u {vlogic})")
-
-
-def dc_deck(header, netlist, code, iload, nodesets=""):
-    """One DC operating point of the regulator at one code and load, at the corner's
-    temperature; `nodesets` are .nodeset lines from the started state."""
-    analysis = f""".control
+def dc_deck(header, netlist, code, load, nodesets=""):
+    """One DC operating point of the regulator at one code and load index, at the corner's
+    temperature (the second try); `nodesets` are .nodeset lines from the started state."""
+    analysis = """.control
 op
 let dfb = v(fb) - v(vref)
 let vo = v(vout)
 echo "dfb = $&dfb"
 echo "vo = $&vo"
 .endc"""
-    return regulator_deck(header, netlist, code, iload,
-                          f"one DC operating point of kitreg at code {code}, {iload * 1e3:g} mA",
-                          analysis, "dc {vlogic}", nodesets)
+    return regulator_deck(header, netlist,
+                          f"one DC operating point at code {code}, {LOADS[load] * 1e3:g} mA",
+                          analysis, code, load, nodesets=nodesets)
 
 
 def temp_sweep(t_from, t_to, step_max=TEMP_STEP_MAX):
@@ -199,37 +284,42 @@ def temp_sweep(t_from, t_to, step_max=TEMP_STEP_MAX):
     return span / n, n + 1
 
 
-def sweep_deck(header, netlist, code, iload, t_from, t_to, table, nodesets=""):
-    """The regulator at one code and load, swept in temperature from t_from (the corner's,
-    where `nodesets` start it) to t_to; VOUT, FB and VREF at every point go to `table`."""
+def sweep_deck(header, netlist, code, t_from, t_to, table, nodesets=""):
+    """The regulator at one code and 0.5 mA, swept in temperature from t_from (the corner's)
+    to t_to; VOUT, FB and VREF at every point go to `table`."""
     step, _ = temp_sweep(t_from, t_to)
     analysis = f""".control
 dc temp {t_from:g} {t_to:g} {step:.10g}
 wrdata {table} v(vout) v(fb) v(vref)
 .endc"""
-    return regulator_deck(header, netlist, code, iload,
-                          f"kitreg at code {code}, {iload * 1e3:g} mA, from {t_from:g} to "
-                          f"{t_to:g} C", analysis, "dc {vlogic}", nodesets)
+    return regulator_deck(header, netlist,
+                          f"kitreg at code {code}, 0.5 mA, from {t_from:g} to {t_to:g} C",
+                          analysis, code, LOAD_CAL, nodesets=nodesets)
 
 
-def parse_sweep_end(text, t_to, points):
-    """{'vo', 'dfb'} at the last point of a temperature sweep's table (wrdata of v(vout),
-    v(fb), v(vref): scale and value for each); the table must hold `points` rows and end at
-    t_to."""
+def parse_sweep(text, t_from, t_to, points):
+    """({'vo', 'dfb'} at the first point, the same at the last) of a temperature sweep's
+    table (wrdata of v(vout), v(fb), v(vref): scale and value for each); the table must hold
+    `points` rows, start at t_from and end at t_to."""
     rows = [r.split() for r in text.splitlines() if r.strip()]
     if len(rows) != points:
         raise BenchError(f"the temperature sweep has {len(rows)} of {points} points")
-    try:
-        last = [float(x) for x in rows[-1]]
-    except ValueError:
-        raise BenchError(f"the temperature sweep's last row is not numbers: {rows[-1]}") from None
-    if len(last) != 6:
-        raise BenchError(f"the temperature sweep's last row has {len(last)} of 6 columns")
-    if not all(math.isfinite(x) for x in last):
-        raise BenchError(f"the temperature sweep's last row is not finite: {rows[-1]}")
-    if abs(last[0] - t_to) > 1e-3:
-        raise BenchError(f"the temperature sweep ends at {last[0]:g} C, not {t_to:g} C")
-    return {"vo": last[1], "dfb": last[3] - last[5]}
+    ends = []
+    for row, t_want in ((rows[0], t_from), (rows[-1], t_to)):
+        try:
+            vals = [float(x) for x in row]
+        except ValueError:
+            raise BenchError(f"the temperature sweep holds a row that is not numbers: {row}") \
+                from None
+        if len(vals) != 6:
+            raise BenchError(f"the temperature sweep's row has {len(vals)} of 6 columns")
+        if not all(math.isfinite(x) for x in vals):
+            raise BenchError(f"the temperature sweep holds a value that is not finite: {row}")
+        if abs(vals[0] - t_want) > 1e-3:
+            raise BenchError(f"the temperature sweep is at {vals[0]:g} C where {t_want:g} C "
+                             "was swept")
+        ends.append({"vo": vals[1], "dfb": vals[3] - vals[5]})
+    return ends[0], ends[1]
 
 
 # each ngspice run of this bench: at most 30 minutes
@@ -237,12 +327,93 @@ run_ngspice = functools.partial(ngspice_run.run_ngspice, timeout=1800)
 
 
 def comparator_offset_mv(header, netlist, stdcells, root, work):
-    """The comparator's offset (mV) from its own deck, with this sample's header."""
-    body = (root / "benches" / "comp.sp").read_text().splitlines()
+    """The comparator's offset (mV) from its own deck, with this sample's header; the deck's
+    'shell' lines (its CPU print, which signoff's $ROOT serves) are left out."""
+    body = [ln for ln in (root / "benches" / "comp.sp").read_text().splitlines()
+            if not ln.lstrip().lower().startswith("shell ")]
     deck = "\n".join([body[0], f".include {header}", f".include {netlist}",
                       f".include {stdcells}"] + body[1:]) + "\n"
     out = run_ngspice(deck, work / "comp.sp")
     return parse_figures(out, ["offset_mv"])["offset_mv"]
+
+
+class Regulator:
+    """The regulator's DC points of one sample: from the code sweep, or (second try) from
+    one operating point a run started at the start-up's state."""
+
+    def __init__(self, header, netlist, work):
+        self.header, self.netlist, self.work = header, netlist, work
+        self.points = None
+        self.starts = []
+
+    def sweep_codes(self):
+        table = self.work / "codes.txt"
+        run_ngspice(code_sweep_deck(self.header, self.netlist, table.name),
+                    self.work / "codes.sp")
+        points = parse_code_table(table.read_text())
+        check_live(points, "the code sweep")
+        self.points = points
+
+    def nodesets(self):
+        """.nodeset lines from the start-up at the corner's temperature (second try)."""
+        if not self.starts:
+            for k, solver in enumerate(STARTUP_SOLVERS):
+                tag = f"startup{k}"
+                try:
+                    run_ngspice(startup_deck(self.header, self.netlist, f"{tag}.txt", solver),
+                                self.work / f"{tag}.sp")
+                except BenchError as e:
+                    if k == len(STARTUP_SOLVERS) - 1:
+                        raise
+                    print(f"cal: note: start-up with {solver[0]} failed ({e}); "
+                          f"trying {STARTUP_SOLVERS[k + 1][0]}", file=sys.stderr)
+                    continue
+                state = parse_final_state((self.work / f"{tag}.txt").read_text())
+                self.starts.append(nodeset_lines(state))
+                break
+        return self.starts[0]
+
+    def point(self, code, load=LOAD_CAL):
+        if self.points is None:
+            self.points = {}
+        key = (check_code(code), load)
+        if key not in self.points:
+            tag = f"op_c{code}_i{LOADS[load] * 1e6:g}u"
+            out = run_ngspice(dc_deck(self.header, self.netlist, code, load, self.nodesets()),
+                              self.work / f"{tag}.sp")
+            point = parse_figures(out, ["dfb", "vo"])
+            check_live({key: point}, tag)
+            self.points[key] = point
+        return self.points[key]
+
+    def drift(self, code, t_from, t_to, second_try):
+        """{'vo', 'dfb'} at t_to, code held, from a temperature sweep that starts at the
+        corner's temperature; its first point must equal the table's at the same code. The
+        sweep starts from ngspice's own operating point, or from the start-up's state where
+        that fails or the code sweep already needed it."""
+        tag = f"sweep_c{code}_t{t_to:g}"
+        tries = [True] if second_try else [False, True]
+        for k, with_start in enumerate(tries):
+            try:
+                run_ngspice(sweep_deck(self.header, self.netlist, code, t_from, t_to,
+                                       f"{tag}.txt", self.nodesets() if with_start else ""),
+                            self.work / f"{tag}.sp")
+                _, n = temp_sweep(t_from, t_to)
+                first, last = parse_sweep((self.work / f"{tag}.txt").read_text(), t_from,
+                                          t_to, n)
+                check_live({(code, LOAD_CAL): first, (code, -1): last}, tag)
+            except BenchError as e:
+                if k == len(tries) - 1:
+                    raise
+                print(f"cal: note: {tag} failed ({e}); second try from the start-up's state",
+                      file=sys.stderr)
+                continue
+            here = self.point(code)
+            if abs(first["vo"] - here["vo"]) > SAME_POINT_V:
+                raise BenchError(f"{tag}: VOUT {first['vo']:.6f} V at {t_from:g} C where the "
+                                 f"code table gives {here['vo']:.6f} V")
+            return last
+        raise BenchError(f"{tag}: no try left")
 
 
 def main():
@@ -260,56 +431,26 @@ def main():
     stdcells = Path(pdk_root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     try:
         offset_mv = comparator_offset_mv(header, netlist, stdcells, root, work)
-        starts = []
-
-        def nodesets():
-            """.nodeset lines from the start-up at the corner's temperature."""
-            if not starts:
-                for k, solver in enumerate(STARTUP_SOLVERS):
-                    tag = f"startup{k}"
-                    try:
-                        run_ngspice(startup_deck(header, netlist, f"{tag}.txt", solver),
-                                    work / f"{tag}.sp")
-                    except BenchError as e:
-                        if k == len(STARTUP_SOLVERS) - 1:
-                            raise
-                        print(f"cal: note: start-up with {solver[0]} failed ({e}); "
-                              f"trying {STARTUP_SOLVERS[k + 1][0]}", file=sys.stderr)
-                        continue
-                    state = parse_final_state((work / f"{tag}.txt").read_text())
-                    starts.append(nodeset_lines(state))
-                    break
-            return starts[0]
-
-        points = {}
-
-        def op(code, iload=LOAD_CAL):
-            key = (code, iload)
-            if key not in points:
-                tag = f"op_c{code}_i{iload * 1e6:g}u"
-                out = run_ngspice(dc_deck(header, netlist, code, iload, nodesets()),
-                                  work / f"{tag}.sp")
-                points[key] = parse_figures(out, ["dfb", "vo"])
-            return points[key]
-
-        def swept(code, temp, iload=LOAD_CAL):
-            tag = f"sweep_c{code}_i{iload * 1e6:g}u_t{temp:g}"
-            run_ngspice(sweep_deck(header, netlist, code, iload, corner_temp, temp,
-                                   f"{tag}.txt", nodesets()), work / f"{tag}.sp")
-            _, n = temp_sweep(corner_temp, temp)
-            return parse_sweep_end((work / f"{tag}.txt").read_text(), temp, n)
-
-        code, _ = sar_search(lambda c: op(c)["dfb"] > offset_mv * 1e-3)
+        reg = Regulator(header, netlist, work)
+        second_try = False
+        try:
+            reg.sweep_codes()
+        except BenchError as e:
+            print(f"cal: note: the code sweep failed ({e}); second try: one operating point "
+                  "a run from the start-up's state", file=sys.stderr)
+            reg.points, second_try = None, True
+        code, _ = sar_search(lambda c: reg.point(c)["dfb"] > offset_mv * 1e-3)
         err = lambda p: 1e3 * (p["vo"] - VOUT_NOMINAL)
         figures = {
             "comp_offset_mv": offset_mv,
-            "vout_err_uncal_mv": err(op(MID_CODE)),
-            "vout_err_mv": err(op(code)),
+            "vout_err_uncal_mv": err(reg.point(MID_CODE)),
+            "vout_err_mv": err(reg.point(code)),
             "code": code,
-            "vout_err_light_mv": err(op(code, LOAD_LIGHT)),
-            "vout_err_heavy_mv": err(op(code, LOAD_HEAVY)),
-            "vout_err_drift_mv": worst([err(swept(code, t))
+            "vout_err_light_mv": err(reg.point(code, LOAD_LIGHT)),
+            "vout_err_heavy_mv": err(reg.point(code, LOAD_HEAVY)),
+            "vout_err_drift_mv": worst([err(reg.drift(code, corner_temp, t, second_try))
                                         for t in drift_temperatures(corner_temp)]),
+            "second_try": int(second_try),
         }
     except BenchError as e:
         print(f"cal: {e}", file=sys.stderr)

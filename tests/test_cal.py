@@ -81,26 +81,85 @@ def test_drift_temperatures(temp, expected):
     assert cal.drift_temperatures(temp) == expected
 
 
-def test_trim_params_mid_code():
-    line = cal.trim_params(64)
-    assert "rth6=1k rtl6=1e12" in line
-    for k in range(6):
-        assert f"rth{k}=1e12 rtl{k}=1k" in line
+def bit_of(code, k):
+    """What the decks' bit decoder computes, in Python, from its own text."""
+    return (code + 0.5) // (1 << k) - 2 * ((code + 0.5) // (2 << k))
 
 
-def test_trim_params_lsb_and_range():
-    assert "rth0=1k" in cal.trim_params(1) and "rth1=1e12" in cal.trim_params(1)
-    with pytest.raises(cal.BenchError):
-        cal.trim_params(128)
-    with pytest.raises(cal.BenchError):
-        cal.trim_params(-1)
+@pytest.mark.parametrize("code", [0, 1, 37, 63, 64, 100, 127])
+def test_code_drive_decodes_every_bit(code):
+    drive = cal.code_drive()
+    for k in range(7):
+        line = next(ln for ln in drive.splitlines() if ln.startswith(f"BT{k} "))
+        assert f"/{1 << k}) - 2*floor((v(code)+0.5)/{2 << k}))" in line
+        assert bit_of(code, k) == (code >> k) & 1
+    assert "BN6 n6_s 0 V = v(vout)*(1 - (floor((v(code)+0.5)/64)" in drive
+    assert "RT0 t0_s t0 1k" in drive and "RN0 n0_s n0 1k" in drive
 
 
-def test_dc_deck_ties_each_bit_and_its_complement():
-    deck = cal.dc_deck("h.spice", "n.spice", 64, 0.5e-3)
-    assert "RTH6 t6 vout {rth6}" in deck and "RNH6 n6 vout {rtl6}" in deck
+def test_load_current_picks_each_load():
+    expr = cal.load_current()
+    assert expr.startswith("(v(il) < 0.5 ? 0.0005 : (v(il) < 1.5 ? 0.0001 : 0.001))")
+    assert cal.LOADS[cal.LOAD_LIGHT] == 0.1e-3 and cal.LOADS[cal.LOAD_HEAVY] == 1e-3
+
+
+def test_dc_deck_sets_the_code_and_load():
+    deck = cal.dc_deck("h.spice", "n.spice", 37, cal.LOAD_HEAVY, ".nodeset v(vout)=1.2")
+    assert "VCODE code 0 dc 37\nVIL   il 0 dc 2\n" in deck
     assert "XCORE vin 0 vout fb vref en_vin ib_ea ib_dac t6 t5 t4 t3 t2 t1 t0 n6 n5" in deck
-    assert "option temp" not in deck and "\nop\n" in deck
+    assert ".nodeset v(vout)=1.2" in deck and "\nop\n" in deck and "rshunt=1e12" in deck
+    with pytest.raises(cal.BenchError):
+        cal.dc_deck("h.spice", "n.spice", 128, 0)
+
+
+def test_code_sweep_deck_sweeps_loads_inside_codes():
+    deck = cal.code_sweep_deck("h.spice", "n.spice", "codes.txt")
+    assert "\ndc vil 0 2 1 vcode 0 127 1\n" in deck
+    assert "wrdata codes.txt v(fb) v(vref) v(vout) v(code) v(il)" in deck
+
+
+def code_table(vo=lambda c, i: 1.19 + c * 1e-4 + i * 1e-6, skip=None, extra=""):
+    rows = [" v-sweep v(fb) v(vref) v(vout) v(code) v(il)"]
+    for c in range(128):
+        for i in range(3):
+            if (c, i) == skip:
+                continue
+            v = vo(c, i)
+            rows.append(f" {i} {v / 2:.9e} 6.0e-01 {v:.9e} {c}.0 {i}.0")
+    return "\n".join(rows) + "\n" + extra
+
+
+def test_parse_code_table_known_answer():
+    points = cal.parse_code_table(code_table())
+    assert len(points) == 384
+    assert points[(64, 0)]["vo"] == pytest.approx(1.1964)
+    assert points[(64, 0)]["dfb"] == pytest.approx(1.1964 / 2 - 0.6)     # FB - VREF
+    assert points[(0, 2)]["vo"] == pytest.approx(1.190002)
+
+
+@pytest.mark.parametrize("text, match", [
+    (code_table(skip=(5, 1)), "lacks 1 points, the first \\(5, 1\\)"),
+    (code_table(extra=" 0 0.6 0.6 1.2 5.0 1.0\n"), "off or repeated"),
+    (code_table(extra=" 0 0.6 0.6 1.2 5.5 1.0\n"), "off or repeated"),
+    (code_table(extra=" 0 0.6 0.6 1.2 5.0\n"), "5 of 6 columns"),
+    (code_table(extra=" 0 0.6 0.6 1.2x 5.0 1.0\n"), "not numbers"),
+    (code_table(extra=" 0 0.6 0.6 nan 200.0 1.0\n"), "not finite"),
+    ("", "no rows"),
+])
+def test_parse_code_table_fails_on_a_bad_table(text, match):
+    with pytest.raises(cal.BenchError, match=match):
+        cal.parse_code_table(text)
+
+
+def test_check_live_refuses_the_dead_state():
+    points = cal.parse_code_table(code_table())
+    cal.check_live(points, "sweep")
+    points[(3, 1)]["vo"] = 2e-9
+    with pytest.raises(cal.BenchError, match="code 3, load index 1"):
+        cal.check_live(points, "sweep")
+    points[(3, 1)]["vo"] = 1.45
+    with pytest.raises(cal.BenchError, match="outside"):
+        cal.check_live(points, "sweep")
 
 
 @pytest.mark.parametrize("t_from, t_to, step, points", [
@@ -122,10 +181,10 @@ def test_temp_sweep_refuses_an_empty_span_or_step():
 
 
 def test_sweep_deck_sweeps_from_the_corner():
-    deck = cal.sweep_deck("h.spice", "n.spice", 62, 0.5e-3, 85.0, -20.0, "s.txt",
+    deck = cal.sweep_deck("h.spice", "n.spice", 62, 85.0, -20.0, "s.txt",
                           ".nodeset v(vout)=1.2")
     assert "\ndc temp 85 -20 -5\nwrdata s.txt v(vout) v(fb) v(vref)\n" in deck
-    assert ".nodeset v(vout)=1.2" in deck and "rth1=1k" in deck and "rth0=1e12" in deck
+    assert ".nodeset v(vout)=1.2" in deck and "VCODE code 0 dc 62\nVIL   il 0 dc 0\n" in deck
 
 
 SWEEP = """85 1.2011 85 0.60030 85 0.6
@@ -134,23 +193,25 @@ SWEEP = """85 1.2011 85 0.60030 85 0.6
 """
 
 
-def test_parse_sweep_end_takes_the_last_point():
-    end = cal.parse_sweep_end(SWEEP, -20.0, 3)
-    assert end["vo"] == pytest.approx(1.2005)
-    assert end["dfb"] == pytest.approx(0.60029 - 0.59999)   # FB - VREF, not VREF - FB
+def test_parse_sweep_takes_both_ends():
+    first, last = cal.parse_sweep(SWEEP, 85.0, -20.0, 3)
+    assert first["vo"] == pytest.approx(1.2011) and last["vo"] == pytest.approx(1.2005)
+    assert last["dfb"] == pytest.approx(0.60029 - 0.59999)   # FB - VREF, not VREF - FB
+    assert first["dfb"] == pytest.approx(0.60030 - 0.6)
 
 
-@pytest.mark.parametrize("text, t_to, points, match", [
-    (SWEEP, 85.0, 3, "ends at -20"),                       # swept the wrong way
-    (SWEEP, -20.0, 4, "3 of 4 points"),                    # cut short
-    (SWEEP.replace("-20 1.2005", "-20 nan?"), -20.0, 3, "not numbers"),
-    (SWEEP.replace("-20 1.2005", "-20 nan"), -20.0, 3, "not finite"),
-    ("\n".join(r.rsplit(" ", 2)[0] for r in SWEEP.splitlines()) + "\n", -20.0, 3, "4 of 6"),
-    ("", -20.0, 3, "0 of 3"),
+@pytest.mark.parametrize("text, t_from, t_to, points, match", [
+    (SWEEP, -20.0, 85.0, 3, "at 85 C where -20 C"),           # swept the wrong way
+    (SWEEP, 85.0, -20.0, 4, "3 of 4 points"),                   # cut short
+    (SWEEP.replace("-20 1.2005", "-20 nan?"), 85.0, -20.0, 3, "not numbers"),
+    (SWEEP.replace("-20 1.2005", "-20 nan"), 85.0, -20.0, 3, "not finite"),
+    ("\n".join(r.rsplit(" ", 2)[0] for r in SWEEP.splitlines()) + "\n", 85.0, -20.0, 3,
+     "4 of 6"),
+    ("", 85.0, -20.0, 3, "0 of 3"),
 ])
-def test_parse_sweep_end_fails_on_a_bad_table(text, t_to, points, match):
+def test_parse_sweep_fails_on_a_bad_table(text, t_from, t_to, points, match):
     with pytest.raises(cal.BenchError, match=match):
-        cal.parse_sweep_end(text, t_to, points)
+        cal.parse_sweep(text, t_from, t_to, points)
 
 
 def test_check_log_accepts_recovered_homotopy():
@@ -190,7 +251,7 @@ def test_parse_final_state_garbled_or_empty_fails():
 
 
 def test_nodeset_lines_leave_out_sources():
-    lines = cal.nodeset_lines({"vout": 1.2003, "en_s": 1.2, "fb": 0.6})
+    lines = cal.nodeset_lines({"vout": 1.2003, "en_s": 1.2, "fb": 0.6, "code": 64, "il": 0})
     assert lines == ".nodeset v(fb)=0.6\n.nodeset v(vout)=1.2003"
 
 
@@ -198,7 +259,7 @@ def test_startup_deck_raises_en_and_writes_the_table():
     deck = cal.startup_deck("h.spice", "n.spice", "startup.txt")
     assert "VENS  en_s 0 dc 0 pwl(0 0 0.2u 0 0.205u {vlogic})" in deck
     assert "wrdata startup.txt all" in deck and "\nop\n" not in deck
-    assert "rth6=1k rtl6=1e12" in deck and "option temp" not in deck
+    assert "VCODE code 0 dc 64\n" in deck and "option temp" not in deck
     assert ".options interp klu\n.control\noptran 0 0 0 20n 20u 10u\ntran 0.25u 2.5u 0 2n\n" in deck
     second = cal.startup_deck("h.spice", "n.spice", "startup1.txt", cal.STARTUP_SOLVERS[1])
     assert ".options interp \n.control\ntran 0.25u 2.5u 0 2n\n" in second
