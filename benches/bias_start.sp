@@ -45,5 +45,6 @@ end
 let ibias_ratio = vrs_end / $vrs_op
 echo "ibias_ratio = $&ibias_ratio"
 rusage totalcputime
+shell python3 $ROOT/tools/cpu_seconds.py
 .endc
 .end

@@ -11,8 +11,10 @@ RVIN  vin_s vin 10m
 VEN   en_s 0 dc {vlogic}
 REN   en_s en 1k
 RCEN  en_s cmp_en 1k
-* one evaluation: CMP_CLK rises at 0.25 us, falls at 0.5 us
-VCLK  clk_s 0 dc {vlogic} pulse({vlogic} 0 0.25u 5n 5n 245n 500n)
+* one evaluation from the operating point (the comparator settled in reset): CMP_CLK rises at
+* 20 ns; the decision is read 125 ns later (0.25 us and 230 ns later gave the same offsets at
+* tt and in an ss mismatch sample, at 30% more CPU)
+VCLK  clk_s 0 dc {vlogic} pulse({vlogic} 0 20n 5n 5n 245n 500n)
 RCLK  clk_s clk_r 1k
 VREF  vref_s 0 dc 0.6
 RREF  vref_s vref 1k
@@ -65,14 +67,14 @@ while $found = 0
   let t = $vbal + $half
   set hi = "$&t"
   alter @vinp[dc] = $lo
-  tran 1n 0.5u 0 1n
+  tran 1n 0.16u 0 1n
   let dlo = -1
-  meas tran dlo find v(cmp) at=0.48u
+  meas tran dlo find v(cmp) at=0.15u
   set dlo = "$&dlo"
   alter @vinp[dc] = $hi
-  tran 1n 0.5u 0 1n
+  tran 1n 0.16u 0 1n
   let dhi = -1
-  meas tran dhi find v(cmp) at=0.48u
+  meas tran dhi find v(cmp) at=0.15u
   set dhi = "$&dhi"
   if $dlo < 0 or $dhi < 0
     echo "comp: a decision was not read"
@@ -91,9 +93,9 @@ while $width > 0.1e-3
   let t = ($lo + $hi)/2
   set mid = "$&t"
   alter @vinp[dc] = $mid
-  tran 1n 0.5u 0 1n
+  tran 1n 0.16u 0 1n
   let dmid = -1
-  meas tran dmid find v(cmp) at=0.48u
+  meas tran dmid find v(cmp) at=0.15u
   set dmid = "$&dmid"
   if $dmid < 0
     echo "comp: a decision was not read"
@@ -112,5 +114,6 @@ let balance_mv = 1000*($vbal - 0.6)
 echo "offset_mv = $&offset_mv"
 echo "balance_mv = $&balance_mv"
 rusage totalcputime
+shell python3 $ROOT/tools/cpu_seconds.py
 .endc
 .end

@@ -49,5 +49,6 @@ ac dec 10 0.1 10
 let g = db(v(vout)/v(fb))
 meas ac core_gain_db find g at=0.1
 rusage totalcputime
+shell python3 $ROOT/tools/cpu_seconds.py
 .endc
 .end

@@ -59,5 +59,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata load_step.txt v(vout) v(ild)
 rusage totalcputime
+shell python3 $ROOT/tools/cpu_seconds.py
 .endc
 .end

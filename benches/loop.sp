@@ -125,5 +125,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata loop_gain.txt tdb tph
 rusage totalcputime
+shell python3 $ROOT/tools/cpu_seconds.py
 .endc
 .end

@@ -61,5 +61,6 @@ setplot noise2
 let vout_uvrms = onoise_total*1e6
 echo "vout_uvrms = $&vout_uvrms"
 rusage totalcputime
+shell python3 $ROOT/tools/cpu_seconds.py
 .endc
 .end

@@ -74,5 +74,6 @@ echo "por_en_reset_us = $&por_en_reset_us"
 * part B: VIN at which RST_N rises
 meas tran por_vin_ok_v find v(vinb) when v(rst_nb)=0.6 rise=1
 rusage totalcputime
+shell python3 $ROOT/tools/cpu_seconds.py
 .endc
 .end

@@ -58,5 +58,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata psrr_ac.txt hdb
 rusage totalcputime
+shell python3 $ROOT/tools/cpu_seconds.py
 .endc
 .end

@@ -84,5 +84,6 @@ echo "step_min_mv = $&step_min_mv"
 echo "dfb_dcode_sign = $&dfb_dcode_sign"
 echo "err_mid_mv = $&err_mid_mv"
 rusage totalcputime
+shell python3 $ROOT/tools/cpu_seconds.py
 .endc
 .end

@@ -44,5 +44,6 @@ meas ac ph_fu find tph when tmag=1 fall=1
 let vtoi_pm_deg = 180 + ph_fu
 echo "vtoi_pm_deg = $&vtoi_pm_deg"
 rusage totalcputime
+shell python3 $ROOT/tools/cpu_seconds.py
 .endc
 .end

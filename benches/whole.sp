@@ -2,8 +2,10 @@
 
 * --- solver: kit-cell edges need tight charge control and steps of at most 2 ns; KLU for speed.
 * chgtol 1e-16 gave the same figures as 1e-17 at tt, ss, ff and two tt mismatch samples (at
-* the crossing ss, 85 C, 3.6 V one sample stops with it: failure notes)
-.options chgtol=1e-16 klu
+* the crossing ss, 85 C, 3.6 V one sample stops with it); a 1 TOhm shunt on every node carried
+* ss past the clock edge that releases the FSM, where it stopped without; 1e-15 with the shunt
+* saved 32% at tt and ff with the same figures but stopped at ss (failure notes)
+.options chgtol=1e-16 klu rshunt=1e12
 
 * --- include: the top level; signoff supplies the leaf cells and the kit's models
 .include design/kitreg/kitreg.spice
@@ -16,7 +18,7 @@ VREFS vref_s 0 dc 0.6
 RREF  vref_s vref 1k
 VENS  en_s 0 dc 0 pwl(0 0 0.5u 0 0.505u {vlogic})
 REN   en_s en 1k
-VCLKS clk_s 0 dc 0 pulse(0 {vlogic} 0.5u 5n 5n 245n 500n 45)
+VCLKS clk_s 0 dc 0 pulse(0 {vlogic} 0.5u 5n 5n 245n 500n 37)
 RCLK  clk_s clk 1k
 
 * --- dut
@@ -33,7 +35,7 @@ XCL6 vout 0 cap_cmim w=81.6u l=81.6u m=1
 XCL7 vout 0 cap_cmim w=81.6u l=81.6u m=1
 XCL8 vout 0 cap_cmim w=81.6u l=81.6u m=1
 XCL9 vout 0 cap_cmim w=81.6u l=81.6u m=1
-VILP  iprof 0 pwl(0 0.5m 24u 0.5m 25u 0.1m 26u 0.1m 27u 1m 28u 1m 29u 0.5m)
+VILP  iprof 0 pwl(0 0.5m 20.5u 0.5m 21.5u 0.1m 22u 0.1m 23u 1m)
 RILP  iprof 0 1meg
 VLM   vout vout_l dc 0
 BLOAD vout_l 0 I = v(iprof)*0.5*(1+tanh((v(vout_l)-1)/0.02))
@@ -45,23 +47,23 @@ BLOAD vout_l 0 I = v(iprof)*0.5*(1+tanh((v(vout_l)-1)/0.02))
 .control
 * DC start with EN low: a 100 us settling run from the sources switched on
 optran 0 0 0 100n 100u 0
-tran 20n 30.5u 0 2n
+tran 20n 24.5u 0 2n
 let code_v = (v(xdut.trim6) gt 0.6)*64 + (v(xdut.trim5) gt 0.6)*32 + (v(xdut.trim4) gt 0.6)*16
 let code_v = code_v + (v(xdut.trim3) gt 0.6)*8 + (v(xdut.trim2) gt 0.6)*4
 let code_v = code_v + (v(xdut.trim1) gt 0.6)*2 + (v(xdut.trim0) gt 0.6)
 let err_v = abs(v(vout) - 1.2)
 meas tran vbefore find v(vout) at=0.45u
 meas tran tdone when v(done)=0.6 rise=1
-meas tran tout when err_v=0.012 cross=last from=0.5u to=23.9u
-meas tran vavg avg v(vout) from=23.1u to=23.9u
-meas tran ivin avg i(vins) from=23.1u to=23.9u
-meas tran iload avg i(vlm) from=23.1u to=23.9u
+meas tran tout when err_v=0.012 cross=last from=0.5u to=20.4u
+meas tran vavg avg v(vout) from=19.6u to=20.4u
+meas tran ivin avg i(vins) from=19.6u to=20.4u
+meas tran iload avg i(vlm) from=19.6u to=20.4u
 meas tran vpeak max v(vout)
-meas tran code1 find code_v at=23.9u
-meas tran code2 find code_v at=30.4u
-meas tran done1 find v(done) at=23.9u
-meas tran done2 find v(done) at=30.4u
-meas tran ibcmp max v(xdut.ib_cmp) from=23u to=30.5u
+meas tran code1 find code_v at=20.4u
+meas tran code2 find code_v at=24.4u
+meas tran done1 find v(done) at=20.4u
+meas tran done2 find v(done) at=24.4u
+meas tran ibcmp max v(xdut.ib_cmp) from=19.6u to=24.5u
 * VOUT in the 1 us after DONE, as the comparator's bias turns off
 let t_after = tdone + 1u
 meas tran vdmax max v(vout) from=$&tdone to=$&t_after
@@ -99,5 +101,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(vout) v(done) code_v v(en)
 rusage totalcputime
+shell python3 $ROOT/tools/cpu_seconds.py
 .endc
 .end

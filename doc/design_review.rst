@@ -2,7 +2,7 @@ Design review table
 ===================
 
 One row for each finding of the design review of the plan (R1 to R12, first round; R13 to
-R19, second round), for the two cases of the second reading of the plan (P1, P2), and for
+R19, second round; R20 to R25, third round), for the two cases of the second reading of the plan (P1, P2), and for
 each case that failed at the crossings of the ranges (X1). Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Severity: *high*, the regulator fails its function or a device its rating; *medium*, a
@@ -161,6 +161,56 @@ netlists; "extracted" a run on the drawn core's extraction.
        offsets at least 0.1 step from a threshold, and FB(code) < VREF + offset < FB(code + 1)
      - ``fsm`` with fault 4 (LSB decision skipped): 174 failures in CI; the one-step
        tolerance would have passed every one (each code one too high)
+   * - R20
+     - CI on a 2-core machine: the run-time table summed elapsed time under load, not CPU;
+       the configurations started with their own job counts (more jobs than cores), and a
+       clean clone held to 2 cores took 111.5 minutes of CI's 120
+     - high
+     - every deck prints its own ngspice process's CPU (``cpu_s``, ``tools/cpu_seconds.py``),
+       the Python benches and the flow theirs; ``make check`` holds all configurations'
+       jobs together to ``nproc``; the whole-circuit deck 24.5 us in place of 30.5 us,
+       the calibration bench one DC sweep a sample in place of nine operating points, the
+       comparator's decisions 0.16 us in place of 0.5 us
+     - the README's CPU table from the clean-clone run it names, and its 2-core run;
+       what is still over its aim stands in the pending list (``ci_time``)
+   * - R21
+     - calibration in 12 us at ss cannot come from a shorter wait alone; the por's EN filter
+       sets the release about 6 us after EN at ss
+     - low
+     - step 6 (modes and margins). Part of the lever came with R25: the por no longer
+       filters EN, so it releases as soon as VOUT passes 1.0 V and Q charges (DONE 14.5 us
+       after EN at tt, schematic blocks, extracted core)
+     - ``whole`` prints ``t_ready_us`` at tt, ss, ff (row ``cal_time``); the 12 us target
+       is step 6's
+   * - R22
+     - RECAL lost once DONE has stopped the clock; LOAD and RECAL left open
+     - medium
+     - step 6 (modes and margins): not built
+     - the FSM's bench and a whole-circuit run with RECAL, in step 6
+   * - R23
+     - quiescent current back to 65 uA collides with the gain-margin fix
+     - low
+     - step 6 (modes and margins): not built; 84.0 uA at tt as built (limit 100)
+     - row ``iq`` at tt with ``loop`` at 0.1 and 1 mA
+   * - R24
+     - the flow would run twice (in the build and in ``fsm_flow``) and the routed netlist
+       would not be what ``whole`` and the macro's LVS read
+     - medium
+     - step 5 (the macro): not built; ``fsm_flow`` still runs the flow itself
+     - the macro's configuration, in step 5
+   * - R25
+     - EN low for 2 us in mid-search: the bias followed EN at once, the por reset the FSM
+       only after 1.8 to 4.1 us; the search went on and ended at code 96 (VOUT +20.4 mV),
+       and the restart from VOUT 0.76 V peaked at 1.607 V on the lv devices
+     - high
+     - one EN filter, in the bias (3 MOhm rhigh into 1.2 pF from VIN, a Schmitt trigger):
+       EN must be low 1.5 us (ff) to 4.0 us (ss) before anything changes; its output
+       EN_OFF turns the bias off and resets the por at once; a soft start lets the ea's
+       pull-up on the pass gate go over about 0.5 us (failure notes)
+     - own rows on ``whole_modes`` at tt in CI (``en_short``, ``en_long``,
+       ``en_mid_search``, ``en_done``, ``en_vout``, ``en_code``, ``en_peak``): EN low 2 us
+       and 0.5 us (shorter than the filter) and 4 us and 3.5 us (longer), after DONE and in
+       mid-search; ``por_en_glitch`` and ``por_en_reset`` time the filter at tt, ss, ff
    * - P1
      - the comparator's bias node fed from the VIN domain could sit at VIN on lv devices
        after DONE

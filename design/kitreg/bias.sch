@@ -29,10 +29,10 @@ C {devices/lab_pin.sym} 360 30 0 0 {name=l5 lab=VSS}
 C {devices/lab_pin.sym} 360 0 0 0 {name=l6 lab=VSS}
 T {EN input: at 1.08 V, ss, -20 C it sinks over 20x the pull-up current} 300 50 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/rhigh.sym} 680 0 0 0 {name=R2 w=0.5e-6 l=676e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 680 0 0 0 {name=R2 w=0.5e-6 l=1014e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 680 -30 0 0 {name=l7 lab=VIN}
 C {devices/lab_pin.sym} 680 30 0 0 {name=l8 lab=ENB1}
-T {ENB1 pull-up, 2 MOhm rhigh: off by default; 1.65 uA only while EN is high; with CEN it sets how long EN must stay low to turn the regulator off} 640 50 0 0 0.15 0.15 {}
+T {ENB1 pull-up, 3 MOhm rhigh: off by default; 1.1 uA only while EN is high; with CEN it sets how long EN must stay low to turn the regulator off} 640 50 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1020 0 0 0 {name=M2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1040 -30 0 0 {name=l9 lab=SP}
@@ -374,8 +374,8 @@ T {R_u unit} 2680 1850 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/cap_cmim.sym} 2380 0 0 0 {name=CEN model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2380 -30 0 0 {name=l213 lab=ENB1}
-C {devices/lab_pin.sym} 2380 30 0 0 {name=l214 lab=VSS}
-T {EN filter, 1.2 pF: with R2 (2 MOhm) ENB1 reaches the Schmitt trigger's upper threshold 1.5 us (ff) to 4.2 us (ss) after EN falls; EN rising discharges it through M1 within ns} 2340 50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2380 30 0 0 {name=l214 lab=VIN}
+T {EN filter, 1.2 pF from VIN: with R2 (3 MOhm) ENB1 reaches the Schmitt trigger's upper threshold (about VIN / 2) 1.5 us (ff) to 4 us (ss) after EN falls; EN rising discharges it through M1 within ns. Bottom plate on VIN: ENB1 follows VIN up at power-up with EN low, so the filter does not start off (and a DC start from all supplies off converges, failure notes)} 2340 50 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 2720 0 0 0 {name=M2A l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2740 -30 0 0 {name=l215 lab=VIN}
@@ -384,12 +384,12 @@ C {devices/lab_pin.sym} 2740 30 0 0 {name=l217 lab=SP}
 C {devices/lab_pin.sym} 2740 0 0 0 {name=l218 lab=VIN}
 T {Schmitt PMOS to VIN} 2680 50 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 3060 0 0 0 {name=M2F l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3060 0 0 0 {name=M2F l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3080 -30 0 0 {name=l219 lab=SP}
 C {devices/lab_pin.sym} 3040 0 0 0 {name=l220 lab=EN1}
 C {devices/lab_pin.sym} 3080 30 0 0 {name=l221 lab=VSS}
 C {devices/lab_pin.sym} 3080 0 0 0 {name=l222 lab=VIN}
-T {Schmitt feedback PMOS: lowers the falling threshold} 3020 50 0 0 0.15 0.15 {}
+T {Schmitt feedback PMOS, weak (long L): a hysteresis of a few percent of VIN is enough on the slow ENB1 edge; a strong one snapped so fast that ngspice stopped there (failure notes)} 3020 50 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 3400 0 0 0 {name=M3A l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3420 -30 0 0 {name=l223 lab=SN}
@@ -398,19 +398,19 @@ C {devices/lab_pin.sym} 3420 30 0 0 {name=l225 lab=VSS}
 C {devices/lab_pin.sym} 3420 0 0 0 {name=l226 lab=VSS}
 T {Schmitt NMOS to VSS} 3360 50 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 3740 0 0 0 {name=M3F l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3740 0 0 0 {name=M3F l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3760 -30 0 0 {name=l227 lab=VIN}
 C {devices/lab_pin.sym} 3720 0 0 0 {name=l228 lab=EN1}
 C {devices/lab_pin.sym} 3760 30 0 0 {name=l229 lab=SN}
 C {devices/lab_pin.sym} 3760 0 0 0 {name=l230 lab=VSS}
-T {Schmitt feedback NMOS: raises the rising threshold to about 0.65 VIN} 3700 50 0 0 0.15 0.15 {}
+T {Schmitt feedback NMOS, weak as M2F: raises the rising threshold a little above VIN / 2} 3700 50 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/rhigh.sym} 1360 900 0 0 {name=RSS w=0.5e-6 l=400e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1360 870 0 0 {name=l231 lab=ENVP}
 C {devices/lab_pin.sym} 1360 930 0 0 {name=l232 lab=EN_VIN}
-T {soft start, 1.2 MOhm rhigh: EN_VIN rises over about 1.5 us, so the ea's pull-up on the pass gate (MPEN) lets go gradually and a restart from a charged VOUT does not overshoot} 1320 950 0 0 0.15 0.15 {}
+T {soft start, 1.2 MOhm rhigh: EN_VIN rises over about 0.5 us, so the ea's pull-up on the pass gate (MPEN) lets go gradually and a restart from a charged VOUT does not overshoot} 1320 950 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1700 900 0 0 {name=CSS model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 900 0 0 {name=CSS model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 870 0 0 {name=l233 lab=EN_VIN}
 C {devices/lab_pin.sym} 1700 930 0 0 {name=l234 lab=VSS}
-T {soft start, 0.6 pF on EN_VIN (tau 0.7 us with RSS); M21 and M22 discharge it at once} 1660 950 0 0 0.15 0.15 {}
+T {soft start, 0.22 pF on EN_VIN (tau 0.26 us with RSS): settled well before the por releases; M21 and M22 discharge it at once} 1660 950 0 0 0.15 0.15 {}

@@ -61,10 +61,10 @@ C {devices/lab_pin.sym} 2040 -30 0 0 {name=l25 lab=Q}
 C {devices/lab_pin.sym} 2040 30 0 0 {name=l26 lab=VSS}
 T {Q pull-down, 4 MOhm rhigh: resistor-defined reset when unbiased or unpowered} 2000 50 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/cap_cmim.sym} 2380 0 0 0 {name=C1 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2380 0 0 0 {name=C1 model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2380 -30 0 0 {name=l27 lab=Q}
 C {devices/lab_pin.sym} 2380 30 0 0 {name=l28 lab=VSS}
-T {0.4 pF: with the 0.5 uA pull-up, RST_N follows about 0.5 us after the last reset condition clears, past the VOUT comparator's settling; the EN filter is in bias} 2340 50 0 0 0.15 0.15 {}
+T {0.8 pF: with the 0.5 uA pull-up, RST_N follows about 1.4 us after the last reset condition clears (Q at about 0.6 V/us); a faster Q (0.4 pF) stopped ngspice at the Schmitt trigger's snap in the whole-circuit bench (failure notes)} 2340 50 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M7 l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l29 lab=A1}
@@ -231,12 +231,12 @@ C {devices/lab_pin.sym} 360 1530 0 0 {name=l230 lab=QB}
 C {devices/lab_pin.sym} 360 1500 0 0 {name=l231 lab=VDD}
 T {Schmitt series PMOS} 300 1550 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 1500 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 1500 0 0 {name=M33 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 1470 0 0 {name=l232 lab=QPM}
 C {devices/lab_pin.sym} 660 1500 0 0 {name=l233 lab=QB}
 C {devices/lab_pin.sym} 700 1530 0 0 {name=l234 lab=VSS}
 C {devices/lab_pin.sym} 700 1500 0 0 {name=l235 lab=VDD}
-T {Schmitt feedback PMOS} 640 1550 0 0 0.15 0.15 {}
+T {Schmitt feedback PMOS, weak (L 1 um): a few tens of mV of hysteresis on the slow Q is enough, and a strong snap stopped ngspice (failure notes)} 640 1550 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 1500 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1040 1470 0 0 {name=l236 lab=QB}
@@ -252,9 +252,9 @@ C {devices/lab_pin.sym} 1380 1530 0 0 {name=l242 lab=VSS}
 C {devices/lab_pin.sym} 1380 1500 0 0 {name=l243 lab=VSS}
 T {Schmitt NMOS} 1320 1550 0 0 0.15 0.15 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1500 0 0 {name=M36 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1500 0 0 {name=M36 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1470 0 0 {name=l244 lab=VDD}
 C {devices/lab_pin.sym} 1680 1500 0 0 {name=l245 lab=QB}
 C {devices/lab_pin.sym} 1720 1530 0 0 {name=l246 lab=QNM}
 C {devices/lab_pin.sym} 1720 1500 0 0 {name=l247 lab=VSS}
-T {Schmitt feedback NMOS} 1660 1550 0 0 0.15 0.15 {}
+T {Schmitt feedback NMOS, weak as M33} 1660 1550 0 0 0.15 0.15 {}

@@ -1,0 +1,170 @@
+* whole_modes: kitreg through a VIN ramp with EN high, then EN low pulses short and long
+
+* --- solver: kit-cell edges need tight charge control and short steps (tstepmax); KLU for speed.
+* chgtol 1e-16 gave the same figures as 1e-17 for the 10 us ramp at tt (with 1e-16 and 4 ns
+* steps together it stopped at node vin)
+.options chgtol=1e-15 klu rshunt=1e12
+
+* --- include: the top level; signoff supplies the leaf cells and the kit's models
+.include design/kitreg/kitreg.spice
+
+* --- force: VIN ramps over tramp from 0.5 us with EN high and the clock running throughout;
+* after the first calibration (DONE 11 us after the ramp's end at tt) EN falls four times. The
+* bias's EN filter turns the regulator off and resets the FSM only after EN has been low for
+* 1.5 to 4.2 us (2.6 us at tt):
+*   P1  2.0 us low at tramp + 14 us, after DONE: shorter than the filter, nothing may change
+*   P2  4.0 us low at tramp + 17 us, after DONE: the regulator off and the FSM reset, then a
+*       fresh search from a partly charged VOUT
+*   P3  3.5 us low at tramp + 30.5 us, in mid-search (about the second decision): off and
+*       reset again, then a fresh search
+*   P4  0.5 us low at tramp + 43.5 us, in mid-search of that last search: nothing may change
+.param tramp = 10u
+.param ta = {tramp + 0.5u}
+.param tend = {ta + 51.5u}
+* the same times for the measures
+.csparam ta = {ta}
+.csparam tend = {tend}
+.csparam vinmax = {vdd}
+* steps of at most 2 ns; a ramp of 100 us or longer (make ramp) at most 10 ns: about 1500 clock
+* edges come before the power-on reset releases, each a breakpoint of CLK's source
+.param tstepmax = {tramp < 100u ? 2n : 10n}
+VINS  vin_s 0 dc 0 pwl(0 0 0.5u 0 {ta} {vdd})
+RVIN  vin_s vin 10m
+VREFS vref_s 0 dc 0.6
+RREF  vref_s vref 1k
+VENS  en_s 0 dc {vlogic} pwl(0 {vlogic}
++ {ta + 13.5u} {vlogic} {ta + 13.505u} 0 {ta + 15.5u} 0 {ta + 15.505u} {vlogic}
++ {ta + 16.5u} {vlogic} {ta + 16.505u} 0 {ta + 20.5u} 0 {ta + 20.505u} {vlogic}
++ {ta + 30u} {vlogic} {ta + 30.005u} 0 {ta + 33.5u} 0 {ta + 33.505u} {vlogic}
++ {ta + 43u} {vlogic} {ta + 43.005u} 0 {ta + 43.5u} 0 {ta + 43.505u} {vlogic})
+REN   en_s en 1k
+VCLKS clk_s 0 dc 0 pulse(0 {vlogic} 0.5u 5n 5n 245n 500n)
+RCLK  clk_s clk 1k
+
+* --- dut
+XDUT vin 0 vout vref en clk done kitreg
+
+* --- load: 100 pF of cmim (10 x 10 pF) and 0.5 mA drawn once VOUT passes 1 V
+XCL0 vout 0 cap_cmim w=81.6u l=81.6u m=1
+XCL1 vout 0 cap_cmim w=81.6u l=81.6u m=1
+XCL2 vout 0 cap_cmim w=81.6u l=81.6u m=1
+XCL3 vout 0 cap_cmim w=81.6u l=81.6u m=1
+XCL4 vout 0 cap_cmim w=81.6u l=81.6u m=1
+XCL5 vout 0 cap_cmim w=81.6u l=81.6u m=1
+XCL6 vout 0 cap_cmim w=81.6u l=81.6u m=1
+XCL7 vout 0 cap_cmim w=81.6u l=81.6u m=1
+XCL8 vout 0 cap_cmim w=81.6u l=81.6u m=1
+XCL9 vout 0 cap_cmim w=81.6u l=81.6u m=1
+BLOAD vout 0 I = 0.5m*0.5*(1+tanh((v(vout)-1)/0.02))
+
+.save v(vout) v(done) v(vin) v(en) v(xdut.en_vin) v(xdut.rst_n)
++ v(xdut.trim6) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
+
+* --- measure
+.control
+* start with every supply at 0 V: a 10 us settling run
+optran 0 0 0 100n 10u 0
+run
+let code_v = (v(xdut.trim6) gt 0.6)*64 + (v(xdut.trim5) gt 0.6)*32 + (v(xdut.trim4) gt 0.6)*16
+let code_v = code_v + (v(xdut.trim3) gt 0.6)*8 + (v(xdut.trim2) gt 0.6)*4
+let code_v = code_v + (v(xdut.trim1) gt 0.6)*2 + (v(xdut.trim0) gt 0.6)
+* the ramp and the first search: DONE at least 1.5 us before the window (the comparator's
+* turn-off has settled), the fresh code read just before P1
+meas tran tdone when v(done)=0.6 rise=1
+let w1a = ta + 12.6u
+let w1b = ta + 13.4u
+meas tran vavg1 avg v(vout) from=$&w1a to=$&w1b
+meas tran code1 find code_v at=$&w1b
+meas tran done1 find v(done) at=$&w1b
+meas tran vpeak max v(vout)
+let ramp_done = (done1 gt 0.6) * (tdone lt w1a - 1.5u)
+let ramp_t_done_us = 1e6*(tdone - 0.5u)
+let ramp_len_us = 1e6*(ta - 0.5u)
+let ramp_vout_err_mv = 1000*(vavg1 - 1.2)
+let ramp_code = code1
+let ramp_vout_peak_v = vpeak
+echo "ramp_done = $&ramp_done"
+echo "ramp_t_done_us = $&ramp_t_done_us"
+echo "ramp_len_us = $&ramp_len_us"
+echo "ramp_vout_err_mv = $&ramp_vout_err_mv"
+echo "ramp_code = $&ramp_code"
+echo "ramp_vout_peak_v = $&ramp_vout_peak_v"
+* P1 (short, after DONE): EN_VIN stays high, RST_N and DONE stay high, the code stays; VOUT
+* in band from 0.2 to 1.0 us after EN's return
+let p1a = ta + 13.5u
+let p1b = ta + 16.5u
+meas tran p1_envin min v(xdut.en_vin) from=$&p1a to=$&p1b
+meas tran p1_rstn min v(xdut.rst_n) from=$&p1a to=$&p1b
+meas tran p1_done min v(done) from=$&p1a to=$&p1b
+meas tran p1_code find code_v at=$&p1b
+let p1wa = ta + 15.7u
+let p1wb = ta + 16.5u
+meas tran vavg2 avg v(vout) from=$&p1wa to=$&p1wb
+let p1_ok = (p1_envin gt 0.5*vinmax) * (p1_rstn gt 0.6) * (p1_done gt 0.6) * (p1_code eq code1)
+* P2 (long, after DONE) and P3 (long, mid-search): EN_VIN and RST_N fall below 0.1 V during
+* each (the regulator off and the FSM reset together), and DONE is low when P2 ends
+let p2a = ta + 16.5u
+let p2b = ta + 20.5u
+meas tran p2_envin min v(xdut.en_vin) from=$&p2a to=$&p2b
+meas tran p2_rstn min v(xdut.rst_n) from=$&p2a to=$&p2b
+meas tran p2_done find v(done) at=$&p2b
+let p3a = ta + 30u
+let p3b = ta + 33.5u
+meas tran p3_envin min v(xdut.en_vin) from=$&p3a to=$&p3b
+meas tran p3_rstn min v(xdut.rst_n) from=$&p3a to=$&p3b
+meas tran p3_code find code_v at=$&p3a
+meas tran p3_dn find v(done) at=$&p3a
+let en_long_reset = (p2_envin lt 0.1) * (p2_rstn lt 0.1) * (p2_done lt 0.6)
+let en_long_reset = en_long_reset * (p3_envin lt 0.1) * (p3_rstn lt 0.1)
+* P4 (short, mid-search): EN_VIN and RST_N stay high
+let p4a = ta + 43u
+let p4b = ta + 45u
+meas tran p4_envin min v(xdut.en_vin) from=$&p4a to=$&p4b
+meas tran p4_rstn min v(xdut.rst_n) from=$&p4a to=$&p4b
+meas tran p4_code find code_v at=$&p4a
+meas tran p4_dn find v(done) at=$&p4a
+let en_short_kept = p1_ok * (p4_envin gt 0.5*vinmax) * (p4_rstn gt 0.6)
+* mid-search: DONE low and the code away from the mid code's first trial when P3 and P4 begin
+let en_mid_search = (p3_dn lt 0.6) * (p4_dn lt 0.6) * (p3_code ne 64) * (p4_code ne 64)
+* the search after P3 (with P4 in it): DONE again before the window, VOUT in band, the fresh
+* code within 1 LSB
+meas tran tdone3 when v(done)=0.6 rise=1 from=$&p4b
+let w3a = tend - 1.0u
+let w3b = tend - 0.2u
+meas tran vavg3 avg v(vout) from=$&w3a to=$&w3b
+meas tran code3 find code_v at=$&w3b
+meas tran done3 find v(done) at=$&w3b
+let en_done = (done3 gt 0.6) * (p1_done gt 0.6) * (tdone3 lt w3a - 1u)
+let e2 = 1000*(vavg2 - 1.2)
+let e3 = 1000*(vavg3 - 1.2)
+let en_vout_err_mv = e2
+if abs(e3) > abs(e2)
+  let en_vout_err_mv = e3
+end
+let en_code_dev = abs(code3 - code1)
+if abs(p1_code - code1) > en_code_dev
+  let en_code_dev = abs(p1_code - code1)
+end
+meas tran en_vpeak max v(vout) from=$&p1a to=$&tend
+let en_vout_peak_v = en_vpeak
+let en_code = code3
+let en_t_done3_us = 1e6*(tdone3 - ta)
+echo "en_short_kept = $&en_short_kept"
+echo "en_long_reset = $&en_long_reset"
+echo "en_mid_search = $&en_mid_search"
+echo "en_done = $&en_done"
+echo "en_vout_err_mv = $&en_vout_err_mv"
+echo "en_code = $&en_code"
+echo "en_code_dev = $&en_code_dev"
+echo "en_vout_peak_v = $&en_vout_peak_v"
+echo "en_t_done3_us = $&en_t_done3_us"
+echo "en_p3_code = $&p3_code"
+echo "en_p4_code = $&p4_code"
+set wr_singlescale
+set wr_vecnames
+wrdata modes.txt v(vout) v(done) code_v v(en) v(xdut.en_vin) v(xdut.rst_n)
+rusage totalcputime
+shell python3 $ROOT/tools/cpu_seconds.py
+.endc
+.tran 20n {tend} 0 {tstepmax}
+.end

@@ -123,7 +123,7 @@ measurement within 0.008 to 0.026 dB at 100 kHz.
 | VSS | ground | 0 V | |
 | VOUT | supply out | 1.2 V | regulated output, 0.1 to 1 mA; also supplies the comparator, POR and FSM |
 | VREF | in | 0.6 V | reference from outside, high impedance (amplifier, comparator, V-to-I and POR inputs) |
-| EN | in | chip logic, 1.08 to 1.32 V | high runs the regulator; open or low is off (pulled down inside) |
+| EN | in | chip logic, 1.08 to 1.32 V | high runs the regulator and (re)starts a calibration; low for longer than the internal filter (1.5 to 4.0 us) turns the regulator off and resets the FSM together, a shorter low changes nothing; open is off (pulled down inside) |
 | CLK | in | chip logic, 1.08 to 1.32 V | 2 MHz calibration clock; may stop once DONE is high |
 | DONE | out | VOUT | high once calibration is over and the code is held |
 
@@ -195,22 +195,24 @@ bench; the first clean-clone CI with the model and the flow took 2317 s, the sec
 ## Benches
 
 Each bench is one ngspice deck in `benches/` (or a Python command), run by signoff at every
-corner of its rows; every figure is printed as `name = number`, and each deck prints its
-elapsed time last.
+corner of its rows; every figure is printed as `name = number`. Each deck ends with its
+elapsed time and `cpu_s`, the CPU seconds of its own ngspice process (`tools/cpu_seconds.py`:
+this ngspice's `rusage totalcputime` prints elapsed time); the Python benches and the flow
+print their own and their children's.
 
 | bench | what it runs | what it prints |
 |---|---|---|
-| `whole` | the whole circuit from a DC start with EN low (VIN = {vdd}, a 100 us settling run); EN rises at 0.5 us, CLK runs at 2 MHz until 23 us; 0.5 mA drawn once VOUT passes 1 V; after calibration, clock stopped, the load steps 0.5 to 0.1 mA at 24 us, 0.1 to 1 mA at 26 us and back to 0.5 mA at 28 us, 1 us edges | `vout_before_en_mv` (at 0.45 us), `t_ready_us` (EN to DONE with VOUT in band), `vout_err_mv` (mean over 23.1 to 23.9 us), `iq_ua` (VIN current less the load's, same window), `vout_peak_v`, `code`, `code_second_trial` (5.5 us before DONE), `code_kept` (code and DONE at 30.4 us as at 23.9 us), `ibcmp_peak_v` (IB_CMP after 23 us), `vout_done_dev_mv` (VOUT's largest excursion from 1.2 V in the 1 us after DONE, signed) |
-| `whole_ramp` | the whole circuit from every supply at 0 V (a 10 us settling run); VIN ramps to {vdd} over `tramp` (10 us; 1 ms in `make ramp`) from 0.5 us with EN high and CLK running until 17.5 us after the ramp; 0.5 mA once VOUT passes 1 V | `ramp_done`, `ramp_t_done_us`, `ramp_len_us`, `ramp_vout_err_mv` (mean over 0.8 us from 0.1 us after the clock stops), `ramp_code`, `ramp_vout_peak_v` |
-| `cal` (Python) | per mismatch sample: the comparator's offset from `comp.sp` with the sample's models; a start-up transient at the corner's temperature (code 64, 0.5 mA) whose end state starts every operating point; the FSM's search replayed on DC operating points of bias, core, divider and comparator at 0.5 mA, the trim inputs tied to VOUT or VSS through 1 kOhm, CMP = (FB - VREF > offset) | `vout_err_uncal_mv` (code 64), `vout_err_mv`, `code`, `vout_err_light_mv` (0.1 mA), `vout_err_heavy_mv` (1 mA), `vout_err_drift_mv` (code held, the worse end of -20 to 85 C, reached by a DC sweep of temperature in steps of at most 5 C), `comp_offset_mv` |
+| `whole` | the whole circuit from a DC start with EN low (VIN = {vdd}, a 100 us settling run); EN rises at 0.5 us, CLK runs at 2 MHz until 18.75 us; 0.5 mA drawn once VOUT passes 1 V; after calibration, clock stopped, the load steps 0.5 to 0.1 mA at 20.5 us and 0.1 to 1 mA at 22 us, 1 us edges; ends at 24.5 us | `vout_before_en_mv` (at 0.45 us), `t_ready_us` (EN to DONE with VOUT in band), `vout_err_mv` (mean over 19.6 to 20.4 us), `iq_ua` (VIN current less the load's, same window), `vout_peak_v`, `code`, `code_second_trial` (5.5 us before DONE), `code_kept` (code and DONE at 24.4 us as at 20.4 us), `ibcmp_peak_v` (IB_CMP after 19.6 us), `vout_done_dev_mv` (VOUT's largest excursion from 1.2 V in the 1 us after DONE, signed) |
+| `whole_modes` | the whole circuit from every supply at 0 V (a 10 us settling run); VIN ramps to {vdd} over `tramp` (10 us; 1 ms in `make ramp`) from 0.5 us with EN high and CLK running throughout; 0.5 mA once VOUT passes 1 V; after the first calibration EN falls four times (times after the ramp's end): 2 us at 13.5 us and 4 us at 16.5 us (after DONE), 3.5 us at 30 us and 0.5 us at 43 us (in mid-search); ends 51.5 us after the ramp | `ramp_done`, `ramp_t_done_us`, `ramp_len_us`, `ramp_vout_err_mv` (mean over 12.6 to 13.4 us after the ramp), `ramp_code`, `ramp_vout_peak_v`; `en_short_kept` (the short lows leave EN_VIN, RST_N, DONE and the code as they were), `en_long_reset` (the long lows take EN_VIN and RST_N below 0.1 V together), `en_mid_search` (the mid-search lows begin inside a search), `en_done`, `en_vout_err_mv` (after the short low after DONE and after the last search, the worse), `en_code_dev` (code against the ramp's fresh search, LSB), `en_vout_peak_v` (from the first EN low on) |
+| `cal` (Python) | per mismatch sample: the comparator's offset from `comp.sp` with the sample's models; one DC sweep of bias, core, divider and comparator over every code at 0.5, 0.1 and 1 mA, continued from one operating point (a 1 TOhm shunt on every node), the trim inputs at VOUT's level or 0 V through 1 kOhm; the FSM's search replayed on its table, CMP = (FB - VREF > offset); a DC sweep of temperature at the code found; where the sweep fails or leaves VOUT outside 1.0 to 1.4 V, a second try from a start-up transient's state, one operating point a run (`second_try` = 1) | `vout_err_uncal_mv` (code 64), `vout_err_mv`, `code`, `vout_err_light_mv` (0.1 mA), `vout_err_heavy_mv` (1 mA), `vout_err_drift_mv` (code held, the worse end of -20 to 85 C, reached by a DC sweep of temperature in steps of at most 5 C), `comp_offset_mv` |
 | `trim` | a DC sweep of the code 0 to 127 (the trim inputs from sources through 1 kOhm), closed loop at 0.5 mA | `range_mv` (from 64 to the nearer end code, input-referred), `step_max_mv`, `dfb_dcode_sign`, `err_mid_mv` |
-| `comp` | the comparator on VOUT = 1.2 V through 2 Ohm, IB from `bias` on VIN = {vdd}, CMP_CLK from a kit inverter, OUT into a kit flip-flop, INN at VREF through 1 kOhm, INP through 30 kOhm (the divider); a DC sweep finds the preamplifier's balance, then single clocked decisions, each a 0.5 us transient from the operating point, bracket the threshold within 1 mV of the balance (widened up to 8 mV) and bisect it to 0.0625 mV | `offset_mv` (above 0: INP must sit above INN for OUT to rise), `balance_mv` |
+| `comp` | the comparator on VOUT = 1.2 V through 2 Ohm, IB from `bias` on VIN = {vdd}, CMP_CLK from a kit inverter, OUT into a kit flip-flop, INN at VREF through 1 kOhm, INP through 30 kOhm (the divider); a DC sweep finds the preamplifier's balance, then single clocked decisions, each a 0.16 us transient from the operating point (the clock edge at 20 ns), bracket the threshold within 1 mV of the balance (widened up to 8 mV) and bisect it to 0.0625 mV | `offset_mv` (above 0: INP must sit above INN for OUT to rise), `balance_mv` |
 | `psrr` | AC of 1 V on the VIN source (0.5 Ohm), 1 mA, mid code; DC from a transfer-function analysis | `psrr_dc_db`, `psrr_100k_db`, `psrr_1m_db` |
 | `load_step` | from the operating point at 0.1 mA, 1 mA from 20 us and 0.1 mA again from 60 us, 1 us edges, 100 pF of cmim | `undershoot_mv`, `overshoot_mv` (each from the value before its edge), `vout_peak_v` |
 | `loop` | a probe at FB between the divider and the amplifier's input (double injection), at 0.1 and 1 mA, 100 pF of cmim, mid code | `pm_deg` (worst over every unity-gain crossing), `gm_db` (worst -\|T\| at every -180 degree crossing above the first unity crossing), `ugf_hz`, `gain_db`, `dc_phase_deg`, `vout_dc_err_mv` |
 | `bias_start` | the operating point of the started bias, then VIN from 0 to {vdd} in 10 us with EN high, outputs loaded by kit devices standing for the blocks' input diodes | `ibias_ratio` (branch current 10 us after the ramp over its operating-point value) |
 | `noise` | `.noise` at VOUT, 1 mA, 10 Hz to 1 MHz, comparator off | `vout_uvrms`, densities at 100 Hz, 10 kHz and 100 kHz, the least density |
-| `por` | part A (VIN = {vdd}): VOUT ramps 0 to 1.3 V at 26 mV/us through 100 Ohm, down to 0.3 V and up again, then EN low for 0.5 us and later for 5 us; part B: VOUT at 1.2 V, EN high, VIN from 0 to {vdd} in 200 us; RST_N into two kit flip-flops; from a 40 us settling run | `por_rise_v`, `por_fall_v` (VOUT where RST_N crosses VOUT / 2), `por_en_glitch_ok`, `por_en_reset_us`, `por_vin_ok_v` |
+| `por` | part A (VIN = {vdd}): VOUT ramps 0 to 1.3 V at 26 mV/us through 100 Ohm, down to 0.3 V and up again, then EN low for 0.5 us and later for 5 us, EN entering the bias, whose EN_OFF resets the por; part B: VOUT at 1.2 V, EN high, VIN from 0 to {vdd} in 200 us; RST_N into two kit flip-flops; from a 40 us settling run | `por_rise_v`, `por_fall_v` (VOUT where RST_N crosses VOUT / 2), `por_en_glitch_ok`, `por_en_reset_us`, `por_vin_ok_v` |
 | `vtoi` | the V-to-I loop of `bias`: its closed-loop response H = VR / VREF, loop gain T = H / (1 - H) (a Tian probe in a scratch copy of the cell agreed within 0.1 degree at crossover) | `vtoi_pm_deg`, `vtoi_fu_hz`, `vtoi_dc_gain_db` |
 | `core_gain` (core) | the extracted core alone at 1 mA, its bias currents from sources beside 20 MOhm, feedback at DC only (1 GH), 100 pF of cmim | `core_gain_db` (at 0.1 Hz), `core_vout_v` |
 | `rules` (core) | `layout/rules.py` on the built GDS of the core, after checking that every port of the extracted netlist is a label in it | `lub_violations`, `wide_space_violations` |

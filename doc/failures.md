@@ -413,3 +413,83 @@ vin as in the earlier notes, now shown to depend on the charge tolerance. Fix: n
 deck; CI's corners and samples finish with 1e-16, and the crossing stays open in the
 pending list. Run: signoff sim of scratch configurations at ss_hot_high with two samples
 (build/scratch/shh2 with 1e-17, shh3 with 1e-16, shh4 with 1e-16 and 1 nF).
+
+## 2026-12-26 whole: EN low in mid-search corrupted the calibration and put 1.6 V on VOUT (R25)
+Symptom: a review run of `whole` at tt on aafff19 with EN low from 8 to 10 us: the search went
+on through the outage, DONE rose at code 96 with VOUT +20.4 mV, and VOUT peaked at 1.607 V at
+the restart. Reproduced here without the FSM (bias, core, divider, por and comparator at code
+64, the bench's load, EN low 8 to 10 us): VOUT sagged to 0.80 V and peaked at 1.631 V 0.24 us
+after EN returned. Cause: two meanings of EN: the bias followed EN at once, the por reset
+the FSM only after its own filter (1.8 to 4.1 us); and at the restart the ea's cascode gate
+NC came back within 0.1 us while the fold sinks' gate NB lagged and FOLDB sat at 0.12 V
+(Cc still held VOUT's charge), so MN6 pulled the pass gate to 2.38 V, below its 2.51 V
+operating point, and VOUT overshot before the loop caught it. Fix: one EN filter, in the
+bias: EN's input NMOS discharges ENB1 at once, ENB1 recharges through 3 MOhm of rhigh into
+1.2 pF of cmim and a Schmitt trigger turns the regulator off only after EN has been low 1.5
+us (ff) to 4.0 us (ss); its output EN_OFF also resets the por at once (an hv NMOS on Q), and
+the por's own EN filter is gone. A soft start releases the ea's pull-up on the pass gate
+gradually: EN_VIN rises through 1.2 MOhm into 0.22 pF. A restart after EN low just longer
+than the filter then peaked at 1.2018 V (tt, 0.5 mA), 1.2020 V (ss, 0.1 mA) and 1.2081 V (ff,
+no load); EN low 0.5 us changed nothing. Run: scratch decks of bias, core, divider, por and
+comparator at tt, ss and ff (build/scratch/en1), `signoff sim signoff/kitreg.toml por
+--corner tt,ss,ff`, `signoff sim signoff/kitreg_modes.toml whole_modes --corner tt` (every
+EN row met; code 63 after each search).
+
+## 2026-12-26 whole: no first point from the EN-low start with the EN filter's capacitor on VSS
+Symptom: the whole-circuit deck's settling run with EN low stopped ('Transient op failed',
+trouble with node vin), with the sources switched on (100 ns steps over 100 us) and ramped
+(20 ns steps over 20 us); only 10 ns steps over 20 us finished, in 108 s. Without the
+filter's capacitor, or without the Schmitt trigger's feedback, the 100 us run finished.
+Cause: with VIN switched on, ENB1 rose through the 2 MOhm pull-up into the capacitor and the
+Schmitt trigger snapped inside the settling run. Fix: the capacitor's bottom plate on VIN:
+ENB1 follows VIN up with EN low (also the right behaviour at power-up: the filter does not
+start in the on state), and both settling runs finish (about 27 s with 0.5 us of transient).
+Run: scratch copies of the whole deck at tt (build/scratch/opt).
+
+## 2026-12-26 whole, por: 'timestep too small' where a Schmitt trigger snaps
+Symptom: with the new EN path, ngspice stopped (timestep 2.5e-21, trouble named at node vin
+or vina, the first node of the list) at the snap of the por's Q Schmitt trigger at the reset's
+release: `whole` at tt at 2.89 us (Q's capacitor 0.4 pF) and at 3.59 us (0.8 pF), `whole_modes`
+at 31.5 us (the release after a long EN low), `por` at tt at 141.4 us; and at the snap of the
+bias's EN-filter Schmitt trigger at ss (9.22 us in a scratch deck). Any small change moved or
+removed a stop: Q's capacitor, the soft start's time constant (0.72 us, still settling at the
+release), a device added to the por's divider foot. Cause: not found; every stop was at a
+fast regenerative edge. Fix: weak feedback devices in both Schmitt triggers (por 0.3u/1u in
+place of 0.3u/0.13u, bias 0.3u/4u in place of 0.5u/0.45u: hysteresis of tens of mV, enough on
+edges of 0.6 V/us and slower), the soft start at 0.26 us (settled 2 us before the release),
+Q's capacitor back at 0.8 pF; `por` then finished at tt, ss and ff. Run: scratch copies of the
+whole deck (build/scratch/sv, build/scratch/ss) and of the por bench (build/scratch/porv,
+four por variants at three corners each).
+
+## 2026-12-26 whole at ss: 'timestep too small' at the clock edge that releases the FSM
+Symptom: `whole` at ss stopped at 5.50 us, the second clock edge after the reset's release
+(the synchroniser releasing the FSM's registers), trouble named at node vin; the same stop with
+VIN fed straight from its source (then named at node vref). Fix: `.options rshunt=1e12` (1
+TOhm from every node to ground) in the whole-circuit decks: the same deck then ran past it.
+A charge tolerance of 1e-15 with the shunt (32% less CPU at tt and ff, the same figures) stopped
+at ss at clock edges (2.5, 4.5, 4.75 us, with three versions of the por's Schmitt trigger), so
+the decks keep 1e-16. Run: scratch copies of the ss deck (build/scratch/ss).
+
+## 2026-12-26 cal: one operating point at 1 mA 0.56 mV off, and 100 s a sample
+Symptom: the calibration bench took 100 to 135 s a sample at ss with mismatch (nine operating
+points of 6 to 7 s, each through gmin stepping from the start-up's state, plus the start-up
+and the comparator); in ss sample 1 its point at code 58 and 1 mA read 1.19881 V where 0.5 and
+0.1 mA read 1.19827 and 1.19829 V: a load step that raised VOUT by 0.54 mV. Cause: each
+operating point's gmin stepping can end on a slightly different solution within the
+tolerances. Fix: one DC sweep of every code at 0.5, 0.1 and 1 mA, continued point to point
+from one operating point (the load index inside, the code outside), with a 1 TOhm shunt on
+every node (without it: a singular matrix at the rppd's inner nodes); the search is replayed
+on its table. At code 58 it gives 1.198269, 1.198293 and 1.198253 V (0.5, 0.1, 1 mA); every
+other figure of both ss samples and of tt within 10 uV of the old bench. 35 to 40 s a sample.
+The start-up and one operating point a run stay as a second try, taken when the sweep fails
+or leaves VOUT outside 1.0 to 1.4 V (printed as `second_try`). Run: `signoff sim
+signoff/kitreg.toml cal --corner ss --samples 2` before and after, and --corner tt.
+
+## 2026-12-26 CI: ngspice's 'rusage totalcputime' prints wall time
+Symptom: two copies of one deck pinned to one core each printed 'Total elapsed time (seconds)
+= 15.2' for 7.55 s of CPU; the README's CPU table, built from that line, summed elapsed time
+under load. Cause: this ngspice's `rusage totalcputime` prints elapsed time. Fix: every deck
+also runs `tools/cpu_seconds.py`, which prints the CPU time of the ngspice process that runs
+it (`cpu_s`); the Python benches and the flow print their own and their children's; the
+table (`tools/run_times.py`) sums `cpu_s`. Run: the two pinned copies by hand, then the
+benches' `cpu_s` against `/usr/bin/time`.
