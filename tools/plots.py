@@ -37,8 +37,8 @@ VNOM = 1.2
 LOADS = (1e-4, 1e-3)                    # the loop bench's two loads (signoff's `at`)
 # the load step bench's edges (benches/load_step.sp: 20 to 21 us up, 60 to 61 us down)
 LOAD_EDGES = ((19.5e-6, 23e-6, "0.1 to 1 mA at 20 µs"), (59.5e-6, 63e-6, "1 to 0.1 mA at 60 µs"))
-# the whole bench's load: 0.5 mA, stepped to 0.1 then 1 mA from 24 us (benches/whole.sp)
-WHOLE_STEPS = 24e-6
+# the whole bench's load: 0.5 mA, stepped to 0.1 then 1 mA from 20.5 us (benches/whole.sp)
+WHOLE_STEPS = 20.5e-6
 INSET_FROM = 8.0                        # us after EN: the start-up's inset of VOUT in mV
 TRANSISTORS = "transistors, extracted core, tt"
 MODEL = "model, tt"
@@ -182,7 +182,7 @@ def load_all(runs):
     p = d / "startup.txt"
     a, _ = read_table(p, ["time", "v(vout)", "v(done)", "code_v", "v(en)"], min_rows=1000)
     rising(a[:, 0], p, "time")
-    spans(a[:, 0], 0.0, 30.5e-6, p, "time")
+    spans(a[:, 0], 0.0, 24.5e-6, p, "time")
     if not np.any(a[:, 4] > 0.6):
         raise TableError(f"{p}: EN never rises")
     t["startup"] = (d, a)

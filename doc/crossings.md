@@ -8,11 +8,15 @@ and passives against transistors (`ss_bcs`: ss MOS, -20 C, 2.7 V, bcs resistors 
 `ff_wcs`: ff MOS, 85 C, 3.6 V, wcs resistors and caps). The corners are in
 `crossings/kitreg_crossings.toml`, which includes the sign-off configuration; `make -C work
 crossings` and `make -C work crossings-whole` run them (`signoff sim`, nominal devices; the
-comparator with its 30 mismatch samples). The blocks' figures below are from the
-core's extracted layout and the other blocks' xschem netlists (`signoff sim` with `--out
-build/crossings_x`, sources of commit 5aa2817); the whole circuit's are from the schematic
-core (`--out build/crossings_whole`, sources of commit 5d1a000, before the extraction was put
-back: the core's netlist and the blocks' were the same circuits). Limits are the rows of the sign-off
+comparator with its 30 mismatch samples). The blocks' figures below, but the comparator's,
+are from the core's extracted layout and the other blocks' xschem netlists (`signoff sim`
+with `--out build/crossings`, sources of commit c22259f: the bias with its EN filter and
+soft start, the por without its own EN filter). The comparator's are from the sources of
+commit 5aa2817 (`--out build/crossings_x`): the comparator has not changed since, and the
+bias that feeds it differs only in its EN path, which is static with EN high; they were not
+run again. The whole circuit's are from the schematic core (`--out build/crossings_whole`,
+sources of commit 5d1a000, before the extraction was put back) and were not run again on
+the new EN path (next section). Limits are the rows of the sign-off
 configuration; "met" means every crossing corner holds the row.
 
 ## Blocks
@@ -45,12 +49,12 @@ All rows of the blocks' benches are met at every crossing corner.
 
 | corner | `por_rise_v` | `por_fall_v` | `por_vin_ok_v` | `por_en_glitch_ok` | `por_en_reset_us` |
 |---|---|---|---|---|---|
-| ss | 1.04 | 0.568 | 2.512 | 1 | 4.108 |
-| ff_hot_low | 0.9832 | 0.4753 | 2.441 | 1 | 1.749 |
-| ss_hot_high | 0.9781 | 0.5273 | 2.414 | 1 | 3.897 |
-| ff_cold_high | 1.034 | 0.5589 | 2.563 | 1 | 2.438 |
-| ss_bcs | 1.018 | 0.5662 | 2.486 | 1 | 2.059 |
-| ff_wcs | 1 | 0.4705 | 2.483 | 1 | 3.508 |
+| ss | 1.041 | 0.5678 | 2.511 | 1 | 3.956 |
+| ff_hot_low | 0.9828 | 0.4756 | 2.44 | 1 | 1.546 |
+| ss_hot_high | 0.978 | 0.5273 | 2.412 | 1 | 3.046 |
+| ff_cold_high | 1.033 | 0.559 | 2.561 | 1 | 1.835 |
+| ss_bcs | 1.018 | 0.5661 | 2.485 | 1 | 1.969 |
+| ff_wcs | 0.9978 | 0.4709 | 2.48 | 1 | 3.011 |
 
 ### trim
 
@@ -67,29 +71,29 @@ All rows of the blocks' benches are met at every crossing corner.
 
 | corner | `pm_deg` | `gm_db` | `ugf_hz` | `vout_dc_err_mv` |
 |---|---|---|---|---|
-| ss, 0.1 mA | 90.41 | 22.02 | 1.821e+06 | 0.3638 |
-| ss, 1 mA | 94.07 | 14.06 | 1.771e+06 | 0.3231 |
+| ss, 0.1 mA | 90.41 | 22.01 | 1.821e+06 | 0.3638 |
+| ss, 1 mA | 94.08 | 14.06 | 1.771e+06 | 0.3231 |
 | ff_hot_low, 0.1 mA | 84.23 | 22.66 | 2.578e+06 | 0.9055 |
 | ff_hot_low, 1 mA | 91.47 | 15.1 | 2.486e+06 | 0.473 |
-| ss_hot_high, 0.1 mA | 89.2 | 22.94 | 1.841e+06 | 0.4626 |
+| ss_hot_high, 0.1 mA | 89.2 | 22.94 | 1.84e+06 | 0.4626 |
 | ss_hot_high, 1 mA | 93.87 | 14.64 | 1.781e+06 | 0.3426 |
 | ff_cold_high, 0.1 mA | 85.59 | 21.24 | 2.942e+06 | 0.4065 |
-| ff_cold_high, 1 mA | 91.47 | 14.33 | 2.841e+06 | 0.324 |
+| ff_cold_high, 1 mA | 91.48 | 14.32 | 2.841e+06 | 0.3241 |
 | ss_bcs, 0.1 mA | 86.55 | 21.65 | 2.616e+06 | 0.3787 |
-| ss_bcs, 1 mA | 91.93 | 14.62 | 2.526e+06 | 0.3376 |
+| ss_bcs, 1 mA | 91.94 | 14.62 | 2.526e+06 | 0.3376 |
 | ff_wcs, 0.1 mA | 88.67 | 22.86 | 1.904e+06 | 0.6998 |
-| ff_wcs, 1 mA | 93.68 | 14.43 | 1.849e+06 | 0.3932 |
+| ff_wcs, 1 mA | 93.69 | 14.43 | 1.849e+06 | 0.3932 |
 
 ### psrr
 
 | corner | `psrr_dc_db` | `psrr_100k_db` |
 |---|---|---|
-| ss | 92.71 | 50.02 |
-| ff_hot_low | 81.12 | 52.49 |
-| ss_hot_high | 101.6 | 49.4 |
-| ff_cold_high | 91.85 | 54.17 |
-| ss_bcs | 92.77 | 52.84 |
-| ff_wcs | 83.29 | 49.9 |
+| ss | 92.71 | 49.92 |
+| ff_hot_low | 81.12 | 52.47 |
+| ss_hot_high | 101.6 | 49.34 |
+| ff_cold_high | 91.85 | 54.13 |
+| ss_bcs | 92.77 | 52.8 |
+| ff_wcs | 83.29 | 49.84 |
 
 ### load_step
 
@@ -128,6 +132,12 @@ The row `comp_offset` (sigma at most 1 mV) is met at every crossing corner (sour
 commit 5aa2817).
 
 ## The whole circuit
+
+Not run again since the EN path changed (commit c22259f, `whole` now 24.5 us with a 1 TOhm
+shunt on every node, `whole_ramp` now `whole_modes` with the EN pulses after the ramp): the
+figures below are of the circuit before it, and the crossing runs of the whole circuit stand
+in the pending list (`crossings_whole`). At the sign-off corners the new circuit meets every
+row (README).
 
 `whole` and `whole_ramp` (10 us VIN ramp with EN high), schematic core, nominal devices
 (`--out build/crossings_whole`, sources of commit 5d1a000).
