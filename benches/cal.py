@@ -33,8 +33,16 @@ TEMP_STEP_MAX = 5.0
 # VOUT at every point of the code sweep lies here when the bias runs (the live operating
 # point); the bias's dead state gives about 0 V
 LIVE_VOUT = (1.0, 1.4)
-# the sweep's first point against the code table, at the same code, load and temperature
-SAME_POINT_V = 50e-6
+# the temperature sweep's first point against the code table, at the same code, load and
+# temperature: a first operating point is converged only to ngspice's tolerances (up to
+# 0.4 mV at VOUT seen at ss), the points continued from it far closer; further apart, the
+# sweep started from another state
+SAME_STATE_V = 2e-3
+# the solver settings tried in turn for a sweep's first operating point: with a 1 TOhm shunt
+# on every node it converges without the singular matrix at the rppd's inner nodes; in one
+# sample of 60 at ss it failed with the shunt and converged without (failure notes)
+SOLVERS = (("a 1 TOhm shunt on every node", ".options rshunt=1e12"),
+           ("no shunt", ""))
 
 
 def sar_search(fb_above_vref, bits=BITS, fb_rises_with_code=True):
@@ -102,7 +110,7 @@ def load_current():
 
 
 def regulator_deck(header, netlist, title, analysis, code=MID_CODE, load=LOAD_CAL,
-                   en_source="dc {vlogic}", nodesets=""):
+                   en_source="dc {vlogic}", nodesets="", solver=SOLVERS[0]):
     """The regulator in calibration (bias, core, divider, the comparator enabled with its
     clock low, the por's input diode on IB_POR, EN_OFF's next stage) at one code and load
     index, with the analysis given."""
@@ -111,10 +119,8 @@ def regulator_deck(header, netlist, title, analysis, code=MID_CODE, load=LOAD_CA
     return f"""* cal: {title}
 .include {header}
 .include {netlist}
-* a shunt of 1 TOhm on every node: the operating point then converges without the singular
-* matrix at the rppd's inner nodes; FB - VREF within about 1 uV of operating points without
-* it, started from the start-up's state (two mismatch samples at ss, failure notes)
-.options rshunt=1e12
+* solver: {solver[0]}
+{solver[1]}
 * --- force: supply, reference and enables through source impedances; CLK low (reset phase)
 * VIN through 10 mOhm: with 0.1 Ohm or more ngspice stopped at node vin (failure notes)
 VINS  vin_s 0 dc {{vdd}}
@@ -146,7 +152,7 @@ BLOAD vout 0 I = {load_current()}
 """
 
 
-def code_sweep_deck(header, netlist, table):
+def code_sweep_deck(header, netlist, table, solver=SOLVERS[0]):
     """Every code at every load index, continued from one operating point: the load index
     the inner sweep, the code the outer; FB, VREF and VOUT at each point go to `table`."""
     analysis = f""".control
@@ -155,7 +161,8 @@ set wr_vecnames
 set wr_singlescale
 wrdata {table} v(fb) v(vref) v(vout) v(code) v(il)
 .endc"""
-    return regulator_deck(header, netlist, "every code at every load", analysis)
+    return regulator_deck(header, netlist, "every code at every load", analysis,
+                          solver=solver)
 
 
 def parse_code_table(text):
@@ -284,7 +291,7 @@ def temp_sweep(t_from, t_to, step_max=TEMP_STEP_MAX):
     return span / n, n + 1
 
 
-def sweep_deck(header, netlist, code, t_from, t_to, table, nodesets=""):
+def sweep_deck(header, netlist, code, t_from, t_to, table, nodesets="", solver=SOLVERS[0]):
     """The regulator at one code and 0.5 mA, swept in temperature from t_from (the corner's)
     to t_to; VOUT, FB and VREF at every point go to `table`."""
     step, _ = temp_sweep(t_from, t_to)
@@ -294,7 +301,7 @@ wrdata {table} v(vout) v(fb) v(vref)
 .endc"""
     return regulator_deck(header, netlist,
                           f"kitreg at code {code}, 0.5 mA, from {t_from:g} to {t_to:g} C",
-                          analysis, code, LOAD_CAL, nodesets=nodesets)
+                          analysis, code, LOAD_CAL, nodesets=nodesets, solver=solver)
 
 
 def parse_sweep(text, t_from, t_to, points):
@@ -347,12 +354,23 @@ class Regulator:
         self.starts = []
 
     def sweep_codes(self):
-        table = self.work / "codes.txt"
-        run_ngspice(code_sweep_deck(self.header, self.netlist, table.name),
-                    self.work / "codes.sp")
-        points = parse_code_table(table.read_text())
-        check_live(points, "the code sweep")
-        self.points = points
+        """The code table, from the first of SOLVERS whose sweep finishes with the bias
+        live at every point."""
+        for k, solver in enumerate(SOLVERS):
+            table = self.work / f"codes{k}.txt"
+            try:
+                run_ngspice(code_sweep_deck(self.header, self.netlist, table.name, solver),
+                            self.work / f"codes{k}.sp")
+                points = parse_code_table(table.read_text())
+                check_live(points, "the code sweep")
+            except BenchError as e:
+                if k == len(SOLVERS) - 1:
+                    raise
+                print(f"cal: note: the code sweep with {solver[0]} failed ({e}); trying "
+                      f"{SOLVERS[k + 1][0]}", file=sys.stderr)
+                continue
+            self.points = points
+            return
 
     def nodesets(self):
         """.nodeset lines from the start-up at the corner's temperature (second try)."""
@@ -387,31 +405,33 @@ class Regulator:
         return self.points[key]
 
     def drift(self, code, t_from, t_to, second_try):
-        """{'vo', 'dfb'} at t_to, code held, from a temperature sweep that starts at the
-        corner's temperature; its first point must equal the table's at the same code. The
-        sweep starts from ngspice's own operating point, or from the start-up's state where
-        that fails or the code sweep already needed it."""
+        """{'vo', 'dfb'} at t_to, code held: the last point of a temperature sweep that
+        starts at the corner's temperature, whose first point must be in the same state as
+        the table's at that code (SAME_STATE_V). The sweep starts from ngspice's own
+        operating point with each of SOLVERS, then from the start-up's state; with the
+        start-up's state at once where the code sweep already needed it."""
         tag = f"sweep_c{code}_t{t_to:g}"
-        tries = [True] if second_try else [False, True]
-        for k, with_start in enumerate(tries):
+        tries = [(s, False) for s in SOLVERS if not second_try] + [(SOLVERS[0], True)]
+        for k, (solver, with_start) in enumerate(tries):
             try:
                 run_ngspice(sweep_deck(self.header, self.netlist, code, t_from, t_to,
-                                       f"{tag}.txt", self.nodesets() if with_start else ""),
-                            self.work / f"{tag}.sp")
+                                       f"{tag}_{k}.txt",
+                                       self.nodesets() if with_start else "", solver),
+                            self.work / f"{tag}_{k}.sp")
                 _, n = temp_sweep(t_from, t_to)
-                first, last = parse_sweep((self.work / f"{tag}.txt").read_text(), t_from,
-                                          t_to, n)
+                first, last = parse_sweep((self.work / f"{tag}_{k}.txt").read_text(),
+                                          t_from, t_to, n)
                 check_live({(code, LOAD_CAL): first, (code, -1): last}, tag)
+                here = self.point(code)
+                if abs(first["vo"] - here["vo"]) > SAME_STATE_V:
+                    raise BenchError(f"{tag}: VOUT {first['vo']:.6f} V at {t_from:g} C where "
+                                     f"the code table gives {here['vo']:.6f} V")
             except BenchError as e:
                 if k == len(tries) - 1:
                     raise
-                print(f"cal: note: {tag} failed ({e}); second try from the start-up's state",
+                print(f"cal: note: {tag} try {k + 1} failed ({e}); trying again",
                       file=sys.stderr)
                 continue
-            here = self.point(code)
-            if abs(first["vo"] - here["vo"]) > SAME_POINT_V:
-                raise BenchError(f"{tag}: VOUT {first['vo']:.6f} V at {t_from:g} C where the "
-                                 f"code table gives {here['vo']:.6f} V")
             return last
         raise BenchError(f"{tag}: no try left")
 

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {bias: weak-inversion beta multiplier (2.5 uA a branch, gm = ln K / R), latched start-up, filtered EN input, soft start and V-to-I IB_DAC = VREF / R_u} -400 -200 0 0 0.4 0.4 {}
-T {Rows: EN input and filter | beta multiplier | start-up latch | EN_VIN with soft start | output mirror | V-to-I amplifier | R_u string | EN filter Schmitt trigger. EN has one meaning: EN low for longer than the filter (1.5 to 4.2 us) turns everything off and raises EN_OFF, which resets the por at once; a shorter low changes nothing. About 11 uA from VIN at tt besides the delivered currents; with EN low no static current.} -400 -150 0 0 0.25 0.25 {}
+T {Rows: EN input and filter | beta multiplier | start-up latch | EN_VIN with soft start | output mirror | V-to-I amplifier | R_u string | EN filter Schmitt trigger. EN has one meaning: EN low for longer than the filter (1.5 to 4.0 us) turns everything off and raises EN_OFF, which resets the por at once; a shorter low changes nothing. About 11 uA from VIN at tt besides the delivered currents; with EN low no static current.} -400 -150 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VIN}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=VREF}

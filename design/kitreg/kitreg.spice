@@ -1,7 +1,7 @@
 * kitreg: capacitor-less 1.2 V LDO with start-up offset calibration
 .subckt kitreg VIN VSS VOUT VREF EN CLK DONE
 * VIN domain: bias, the EN filter and the currents for every block. EN has one meaning: an EN
-* low longer than the bias's filter (1.5 to 4.2 us) turns the regulator off (EN_VIN low) and
+* low longer than the bias's filter (1.5 to 4.0 us) turns the regulator off (EN_VIN low) and
 * resets the FSM (EN_OFF into the por) together; a shorter one changes nothing
 XBIAS  VIN VSS VREF EN EN_VIN IB_EA IB_DAC IB_CMP IB_POR EN_OFF bias
 * the regulator: error amplifier, trim DAC, pass device and Cc

@@ -5,7 +5,9 @@ a small mixed-signal chip. It runs from the 2.7 to 3.6 V I/O rail, holds VOUT wi
 ±12 mV at 0.1 to 1 mA from -20 to 85 C into 100 pF of on-chip cap_cmim, and removes its error
 amplifier's offset at start-up: a successive-approximation search on a 7-bit current trim in
 the amplifier's folded nodes, run by a small FSM of the kit's standard cells, which stops its
-clock when it is done.
+clock when it is done. EN has one meaning: a low that outlasts the bias's EN filter (1.5 to
+4.0 us) turns the regulator off and resets the FSM together, and the next rise runs a fresh
+search from a soft start; a shorter low changes nothing.
 
 ## Block diagram
 
@@ -13,16 +15,16 @@ clock when it is done.
                  VIN 2.7-3.6 V
                   │
  EN ──► bias ─────┼── EN_VIN, IB_EA, IB_DAC ──► core ─────────────────────────────┐
-        beta-mult │                              ea ──gate──► passfet ──► VOUT ───┼──► load
-        V-to-I    │                              ▲ fold nodes ◄── Cc ── VOUT      │    100 pF cmim
-        start-up  │                            trimdac ◄── TRIM, TRIM_N           │    + 0.1..1 mA
-                  │                                           ▲           divider (rppd 1:1)
+        EN filter │                              ea ──gate──► passfet ──► VOUT ───┼──► load
+        beta-mult │                              ▲ fold nodes ◄── Cc ── VOUT      │    100 pF cmim
+        V-to-I    │                            trimdac ◄── TRIM, TRIM_N           │    + 0.1..1 mA
+        soft start│                                           ▲           divider (rppd 1:1)
  VREF 0.6 V ──────┼──► ea.INN, comparator, bias V-to-I, por   │                   │
                   │    ea.INP, comparator ◄────────── FB 0.6 V┼───────────────────┘
                   └── IB_CMP, IB_POR (sunk) ◄── VOUT domain (1.2 V, lv devices):
                                           comparator ──CMP──► sar_fsm ──► TRIM, TRIM_N, DONE
  CLK 2 MHz ─────────────────────────────────────────────────► sar_fsm (clocks gated after DONE)
-                                          por (VOUT, VIN, EN) ──RST_N──► sar_fsm
+                  bias ──EN_OFF──► por (VOUT, VIN, EN_OFF) ──RST_N──► sar_fsm
 ```
 
 Sign chain: FB drives the amplifier's INP and VREF its INN (the pass device inverts); a higher
@@ -132,16 +134,19 @@ measurement within 0.008 to 0.026 dB at 100 kHz.
 - `make -C work whole` runs the main job: the whole circuit, the core as its extracted layout,
   the other blocks as transistors and the FSM as kit-cell transistors, from EN to a
   calibrated output at the typical corner.
-- `make -C work check` runs the tests (what CI runs through `.ci/run`): pytest on the
-  project's own code, `signoff run` on each configuration in `signoff/`, a table of the
-  seconds each bench took, then the list of open items, `signoff/pending`.
+- `make -C work check` runs the tests (what CI runs through `.ci/run`): `setup` (the Python
+  packages the project imports, pytest, numpy and klayout, from PyPI where python3 lacks
+  them, and a check of the machine's tools), pytest on the project's own code, `signoff run`
+  on each configuration in `signoff/` with all their jobs together held to the machine's
+  cores (`nproc`), a table of the CPU seconds each bench took, then the list of open items,
+  `signoff/pending`. `make -C work whole` runs `setup` too.
 
 Other targets, run from `work/`: `xsch` (netlists from the schematics), `fsm` (the FSM from
 SystemVerilog through Yosys to a SPICE subcircuit of kit cells), `layout` (the core drawn by
 Magic), `drc`, `lvs`, `pex`, `png` (the layout picture), `psrr CORNER=tt|ss|ff`, `model
 CORNER=tt|ss|ff` (the model: block runs, 2000 draws, PSRR fit, noise), `logic` (the FSM's
 bench and reset test in Icarus), `flow` (the FSM through the kit's stock OpenROAD flow),
-`cal SEED=n` (one calibration sample at tt), `sim BENCH=name CORNER=name`, `plots` (the
+`cal SEED=n` (two calibration samples at tt from that seed's draw), `sim BENCH=name CORNER=name`, `plots` (the
 datasheet's curves, about 20 minutes; needs matplotlib), `ramp` (the 1 ms VIN ramp),
 `crossings` and `crossings-whole` (the crossings of the ranges, outside CI).
 
@@ -237,11 +242,16 @@ print their own and their children's.
 - `flow/fsm/`: the FSM's OpenROAD flow (design config, SDC, the script and its slack script);
   its output goes to `build/flow/fsm/`.
 - `rtl/sar_fsm.sv`: the FSM; `tools/`: its Yosys script, the script that types the
-  synthesised netlist out as a SPICE subcircuit, and `run_times.py` (the table of seconds a
-  run from a signoff run's logs).
-- `benches/`: one ngspice deck a bench, and `cal.py`, the calibration bench.
-- `signoff/`: the regulator's configuration (`kitreg.toml`, kind models), the core's
-  (`core.toml`, kind analog), the locked limits (an equal copy) and `pending`.
+  synthesised netlist out as a SPICE subcircuit, `cpu_seconds.py` (a deck's own CPU time,
+  run from its `.control` section), `run_times.py` (the table of CPU seconds a run from
+  signoff runs' logs) and `plots.py` (the datasheet's curves).
+- `benches/`: one ngspice deck a bench; the Python benches `cal.py` (the calibration),
+  `model_run.py` (the model's block runs) and `fsm.py` (the logic's benches), and
+  `ngspice_run.py`, the ngspice runner and figure reader that the first two share.
+- `signoff/`: the regulator's configurations (`kitreg.toml`, kind models; `kitreg_modes.toml`,
+  its mismatch samples of the whole circuit and the VIN ramp with the EN pulses, run beside
+  it; shared parts in `signoff/parts/`), the core's (`core.toml`, kind analog), the locked
+  limits (an equal copy) and `pending`.
 - `crossings/`: the configuration of the crossings of the ranges (outside CI).
 - `tests/`: pytest for the project's own code; `tests/cases/` its inputs; `tests/faults/` the
   planted faults.
@@ -255,16 +265,19 @@ Everything not met or not built yet stands in `signoff/pending`, one line each w
 reason, and CI prints it after the sign-off runs. Every row of the specification is built
 and met at its corners. Open:
 
-- The 1 ms VIN ramp (`make ramp`) has not been run to its end (hours of one core); the
-  10 us ramp runs in CI and ran at the six crossing corners.
-- At the crossing ss_hot_high (ss MOS, 85 C, 3.6 V), outside CI, mismatch sample 1 of the
-  whole-circuit bench stops in ngspice at a comparator evaluation edge with the deck's
-  charge tolerance (chgtol 1e-16); with 1e-17 the nominal run and both samples finished and
-  met every row (failure notes, crossings document).
+- CI's cost: the clean-clone run named above took more than the aims of 150 CPU-minutes and
+  of 30 minutes on 8 cores (figures above); it fits a 2-core machine within CI's 120 minutes.
+  The six whole-circuit runs are most of it; the steps taken are in the failure notes.
+- The whole circuit at the six crossing corners (`make crossings-whole`) has not been run on
+  the new EN path; the blocks' short benches were, and met every row (crossings document).
+- The 1 ms VIN ramp (`make ramp`) has not been run to its end (hours of one core); the 10 us
+  ramp runs in CI.
 - Only the core (amplifier, trim DAC, pass device, Cc) is drawn; bias, POR, divider,
-  comparator and the FSM are simulated as schematics, as the specification plans. Placing
-  the FSM with the core and the full macro with its LEF are later work.
+  comparator and the FSM are simulated as schematics, as the specification plans. Drawing
+  them, placing the FSM with the core and the full macro with its LEF are the plan's next
+  steps.
 
 The whole-circuit, comparator and calibration benches pass the kit cells' fast edges only with
-short time steps, KLU for the larger matrices and a settled start from EN low; how each
+short time steps, tight charge control, a 1 TOhm shunt on every node in the whole-circuit and
+calibration decks, KLU for the larger matrices and a settled start from EN low; how each
 setting was found is in `doc/failures.md`.

@@ -29,8 +29,16 @@ figures are copied from; the plots come from `make plots`.
 3. Treat VOUT as in band from DONE on: during the search it follows each trial code, down
    to about -23 mV at the code-32 trial at tt (figure "Start-up", `make plots`).
 4. CLK may stop once DONE is high; the code is held in the FSM's registers while VOUT is up.
-   EN low for more than 1 us, or VOUT below about 0.5 V, resets the FSM; the next rise of
-   the reset runs a new search.
+   Keep CLK running, or start it again, whenever EN may rise: without a clock the
+   regulator stays at the mid code with DONE low.
+5. EN has one meaning. EN low for longer than the bias's EN filter (1.5 us at ff to 4.0 us
+   at ss; design for at least 4.5 us) turns the regulator off and resets the FSM at the same
+   moment: DONE falls, VOUT decays with the load, and the next rise of EN starts the
+   regulator from a soft start (the amplifier's hold on the pass gate lets go over about
+   0.5 us, so a restart from a partly charged VOUT stays below 1.21 V) and runs a fresh
+   search. EN low for less than 1.5 us changes nothing: the regulator stays on, the reset
+   stays released, and a search in progress or the code held goes on. VOUT below about
+   0.5 V also resets the FSM.
 
 The calibration runs at whatever load is drawn; its figure (`vout_cal`) is at 0.5 mA, and
 the code found there holds at 0.1 and 1 mA and across -20 to 85 C (rows `vout_light`,
@@ -44,7 +52,7 @@ the code found there holds at 0.1 and 1 mA and across -20 to 85 C (rows `vout_li
 | VSS | ground | 0 V | |
 | VOUT | supply out | 1.2 V | regulated output, 0.1 to 1 mA; also supplies the comparator, power-on reset and FSM |
 | VREF | in | 0.6 V | reference, gates only (amplifier, comparator, bias V-to-I, power-on reset) |
-| EN | in | chip logic, 1.08 to 1.32 V | high runs the regulator; low is off (pulled down inside) |
+| EN | in | chip logic, 1.08 to 1.32 V | high runs the regulator and (re)starts a calibration; low for longer than the internal filter (1.5 to 4.0 us) is off and resets the calibration, a shorter low changes nothing; open is off (pulled down inside) |
 | CLK | in | chip logic, 1.08 to 1.32 V | 2 MHz calibration clock; may stop once DONE is high |
 | DONE | out | VOUT level | high once the search is over and the code is held |
 
@@ -118,8 +126,9 @@ crossings document (six crossings of VIN, temperature and process, on an earlier
 1. **EN rises.** The bias starts (a beta multiplier with a start-up leg, from VIN) and
    enables the amplifier; VOUT rises to 1.2 V in about 1.5 us with the trim at its reset
    code 64 (figure "Start-up").
-2. **Reset release.** The power-on reset (on VOUT, VIN and EN) releases the FSM once VOUT is
-   above its rising threshold (0.98 to 1.04 V) with VIN above 2.45 to 2.51 V and EN high. The
+2. **Reset release.** The power-on reset (on VOUT, VIN and the bias's EN_OFF) releases the
+   FSM once VOUT is above its rising threshold (0.98 to 1.04 V) with VIN above 2.44 to 2.51 V
+   and the bias on (EN_OFF low). The
    FSM's synchroniser takes the release on the second rising CLK edge.
 3. **Wait.** Eight CLK periods (4 us) with the comparator biased (CMP_EN high) and the code
    at 64, so the comparator's bias and the loop settle.

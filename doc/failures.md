@@ -493,3 +493,19 @@ also runs `tools/cpu_seconds.py`, which prints the CPU time of the ngspice proce
 it (`cpu_s`); the Python benches and the flow print their own and their children's; the
 table (`tools/run_times.py`) sums `cpu_s`. Run: the two pinned copies by hand, then the
 benches' `cpu_s` against `/usr/bin/time`.
+
+## 2026-12-26 cal: the temperature sweep's first point off the code table at ss
+Symptom: in the clean-clone CI of fccd75c, 4 of 20 calibration samples at ss stopped at the
+bench's own check that the temperature sweep starts where the code table is (within 50 uV):
+the first point read 54 to 383 uV off; in one more, every operating point of the code sweep
+failed (gmin and source stepping, then ngspice's transient operating point) with the 1 TOhm
+shunt. Cause: a first operating point is converged only to the options' tolerances (reltol
+1e-4): in ss sample 15 it read 1.200320 V where the points continued from it, and the same
+first point with reltol 1e-6, read 1.200703 and 1.200702 V; the table's points did not move
+with reltol. The failed sample's code sweep converged without the shunt (through ngspice's
+transient operating point). Fix: the drift figure is the sweep's last point, continued from
+the first; the first need only be in the same state as the table (within 2 mV); a sweep
+whose first point fails is tried again without the shunt, then from the start-up's state.
+60 of 60 samples at tt, ss and ff then finished, two through a second try. Run: the failed
+samples' decks rerun by hand; `signoff sim signoff/kitreg.toml cal --corner tt,ss,ff`
+(build/scratch/cal60).
