@@ -35,87 +35,99 @@ the trial bit.
 
 The rows below are the `spec/table.md` files of `signoff run` on `signoff/kitreg.toml`,
 `signoff/kitreg_modes.toml` and `signoff/core.toml`, from `.ci/run` on a clean clone of
-commit 185a8a1 (2026-12-26, an empty HOME, the project's specification beside it): exit 0,
-SIGNOFF PASS for all three, every row of the specification met at its corners and faults 1
-to 4 caught (1 by `phase_margin`, 2 by `lub`, 3 by `yield`, 4 by `fsm_bench`). The Netlists
-column says what each row simulated: the core (error amplifier, trim DAC, pass device, Cc)
-as the capacitance extracted from its drawn layout, every other block as its xschem
-netlist and the FSM as kit-cell transistors; the model's rows take their parameters from
-block runs on the extracted core at the same corner; the FSM's rows are its RTL in Icarus and
-its run through the kit's stock OpenROAD flow. signoff words the status of any row that
-simulates a schematic block "on the schematic"; the column replaces that wording here. The
-datasheet in `doc/` gives the same figures as a user's guide, with the typical curves.
+commit 8a23851 (2026-12-26, an empty HOME, the project's specification beside it, 8 cores):
+exit 0, SIGNOFF PASS for all three, every row of the specification met at its corners and
+faults 1 to 4 caught (1 by `phase_margin`, -12.8 degrees; 2 by `lub`, 3 pieces; 3 by
+`yield`, 0%; 4 by `fsm_bench`, 174 failures). The Netlists column says what each row
+simulated: the core (error amplifier, trim DAC, pass device, Cc) as the capacitance
+extracted from its drawn layout, every other block as its xschem netlist and the FSM as
+kit-cell transistors; the model's rows take their parameters from block runs on the
+extracted core at the same corner; the FSM's rows are its RTL in Icarus and its run through
+the kit's stock OpenROAD flow. signoff words the status of any row that simulates a
+schematic block "on the schematic"; the column replaces that wording here. The datasheet in
+`doc/` gives the same figures as a user's guide, with the typical curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
-| VOUT - 1.2 V after the whole circuit's own calibration, 0.5 mA load, typical corner (transistors) (`vout_tt`) | at least -12, at most 12 | -0.273 | mV | tt | -0.273 | -0.273 | met | extracted core, other blocks schematic |
-| VOUT - 1.2 V after the whole circuit's own calibration, 0.5 mA load (transistors) (`vout`) | at least -12, at most 12 | -0.396 | mV | ff | -0.396 | -0.273 | met | extracted core, other blocks schematic |
-| from EN rising to calibration done with VOUT in band (whole circuit, transistors) (`cal_time`) | at most 40 | 18.004 | us | ss | 13.503 | 18.004 | met | extracted core, other blocks schematic |
-| quiescent current from VIN after calibration, comparator and FSM stopped (transistors) (`iq`) | at most 100 | 84.526 | uA | tt | 84.526 | 84.526 | met | extracted core, other blocks schematic |
-| VOUT - 1.2 V after calibration at 0.5 mA, 20 fixed-seed mismatch samples at each corner (transistors, extracted core) (`vout_cal`) | at least -12, at most 12 | -2.87 | mV | tt sample 9 | -2.87 | 0.72 | met | extracted core, other blocks schematic |
-| VOUT - 1.2 V at the mid trim code, before calibration; printed beside vout_cal, no limit (`vout_uncal`) | no limit | 2.43 |  | tt sample 1 | -4.8 | 5.03 | measured (stretch) | extracted core, other blocks schematic |
+| VOUT - 1.2 V after the whole circuit's own calibration, 0.5 mA load, typical corner (transistors) (`vout_tt`) | at least -12, at most 12 | -0.279 | mV | tt | -0.279 | -0.279 | met | extracted core, other blocks schematic |
+| VOUT - 1.2 V after the whole circuit's own calibration, 0.5 mA load (transistors) (`vout`) | at least -12, at most 12 | -0.389 | mV | ff | -0.389 | -0.279 | met | extracted core, other blocks schematic |
+| from EN rising to calibration done with VOUT in band (whole circuit, transistors) (`cal_time`) | at most 40 | 16.004 | us | ss | 14.003 | 16.004 | met | extracted core, other blocks schematic |
+| quiescent current from VIN after calibration, comparator and FSM stopped (transistors) (`iq`) | at most 100 | 84.014 | uA | tt | 84.014 | 84.014 | met | extracted core, other blocks schematic |
+| VOUT - 1.2 V after calibration at 0.5 mA, 20 fixed-seed mismatch samples at each corner (transistors, extracted core) (`vout_cal`) | at least -12, at most 12 | 2.2768 | mV | ss sample 8 | -2.2731 | 2.2768 | met | extracted core, other blocks schematic |
+| VOUT - 1.2 V at the mid trim code, before calibration; printed beside vout_cal, no limit (`vout_uncal`) | no limit | 2.5532 |  | tt sample 1 | -4.7419 | 4.9453 | measured (stretch) | extracted core, other blocks schematic |
 | input-referred trim from the mid code to the nearer end code (each side at least 15 mV) (`trim_range`) | at least 15 | 19.864 | mV | tt | 19.864 | 20.736 | met | extracted core, other blocks schematic |
-| largest input-referred change between adjacent trim codes (`trim_step`) | at most 0.5 | 0.34111 | mV | ss | 0.32302 | 0.34111 | met | extracted core, other blocks schematic |
-| input offset sigma of preamplifier and StrongARM comparator, 30 mismatch samples a corner (`comp_offset`) | at most 1 | 0.50063 | mV | ff, sigma of 30 samples | 0.47258 | 0.50063 | met | schematic |
+| largest input-referred change between adjacent trim codes (`trim_step`) | at most 0.5 | 0.34111 | mV | ss | 0.32303 | 0.34111 | met | extracted core, other blocks schematic |
+| input offset sigma of preamplifier and StrongARM comparator, 30 mismatch samples a corner (`comp_offset`) | at most 1 | 0.4244 | mV | ff, sigma of 30 samples | 0.39483 | 0.4244 | met | schematic |
 | PSRR at DC, 1 mA load (transistors, extracted core) (`psrr_dc`) | at least 45 | 68.207 | dB | ff | 68.207 | 98.803 | met | extracted core, other blocks schematic |
-| PSRR at 100 kHz, 1 mA load (transistors, extracted core) (`psrr_100k`) | at least 20 | 50.018 | dB | ss | 50.018 | 52.448 | met | extracted core, other blocks schematic |
-| PSRR at 100 kHz, 1 mA load: the stretch goal (`psrr_100k_stretch`) | at least 26 | 50.018 | dB | ss | 50.018 | 52.448 | met (stretch) | extracted core, other blocks schematic |
+| PSRR at 100 kHz, 1 mA load (transistors, extracted core) (`psrr_100k`) | at least 20 | 49.925 | dB | ss | 49.925 | 52.433 | met | extracted core, other blocks schematic |
+| PSRR at 100 kHz, 1 mA load: the stretch goal (`psrr_100k_stretch`) | at least 26 | 49.925 | dB | ss | 49.925 | 52.433 | met (stretch) | extracted core, other blocks schematic |
 | VOUT dip for a 0.1 to 1 mA load step with a 1 us edge, 100 pF cap_cmim load (transistors, extracted core) (`undershoot`) | at most 300 | 4.218 | mV | ff | 3.504 | 4.218 | met | extracted core, other blocks schematic |
-| loop phase margin at 0.1 and 1 mA, 100 pF cap_cmim load (transistors) (`phase_margin`) | at least 45 | 83.57 | deg | ff iload=0.0001 | 83.57 | 94.074 | met | extracted core, other blocks schematic |
+| loop phase margin at 0.1 and 1 mA, 100 pF cap_cmim load (transistors) (`phase_margin`) | at least 45 | 83.572 | deg | ff iload=0.0001 | 83.572 | 94.076 | met | extracted core, other blocks schematic |
 | bias branch current 10 us after a 10 us supply ramp, over its operating-point value (transistors) (`bias_startup`) | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met | schematic |
 | output noise 10 Hz to 1 MHz at 1 mA, an estimate from .noise (ngspice has no periodic noise analysis) (`noise`) | at most 150 | 85.851 | uV | ss | 83.311 | 85.851 | met (stretch) | extracted core, other blocks schematic |
 | share of 2000 draws of amplifier offset, divider ratio, comparator offset and trim-step error in band after the SAR search (model) (`yield`) | at least 99 | 100 | % | tt | 100 | 100 | met | model, parameters from runs on the extracted core |
-| \|model - transistors\| PSRR at 100 kHz, 1 mA (model against a transistor-level run at the same corner) (`model_psrr`) | at most 3 | 0.025542 | dB | ff | 0.0077095 | 0.025542 | met | model, parameters from runs on the extracted core |
+| \|model - transistors\| PSRR at 100 kHz, 1 mA (model against a transistor-level run at the same corner) (`model_psrr`) | at most 3 | 0.037403 | dB | ss | 0.016904 | 0.037403 | met | model, parameters from runs on the extracted core |
 | failed checks of the FSM's self-checking bench (`fsm_bench`) | at most 0 | 0 |  | tt | 0 | 0 | met | RTL (Icarus) |
 | FSM outputs unknown after reset (Icarus) (`fsm_reset`) | at most 0 | 0 |  | tt | 0 | 0 | met | RTL (Icarus) |
 | detailed-route violations of the FSM in the kit's stock OpenROAD flow (`fsm_route`) | at most 0 | 0 |  | tt | 0 | 0 | met | RTL through the OpenROAD flow |
 | worst setup slack of the routed FSM, slow and fast corners, 5% derate (`fsm_setup`) | at least 0 | 49.63 | ns | tt | 49.63 | 49.63 | met | RTL through the OpenROAD flow |
 | worst hold slack of the routed FSM, slow and fast corners, 5% derate (`fsm_hold`) | at least 0 | 0.1378 | ns | tt | 0.1378 | 0.1378 | met | RTL through the OpenROAD flow |
-| highest VOUT from EN through calibration and the load steps: the rating of the lv devices on VOUT (R6, R13) (`vout_peak`) | at most 1.32 | 1.2071 | V | ff | 1.2042 | 1.2071 | met | extracted core, other blocks schematic |
-| VOUT from a DC start with EN low, before EN rises (R3) (`vout_before_en`) | at least -50, at most 50 | 0.70395 | mV | ff | 0.065017 | 0.70395 | met | extracted core, other blocks schematic |
+| highest VOUT from EN through calibration and the load steps: the rating of the lv devices on VOUT (R6, R13) (`vout_peak`) | at most 1.32 | 1.2071 | V | ff | 1.2041 | 1.2071 | met | extracted core, other blocks schematic |
+| VOUT from a DC start with EN low, before EN rises (R3) (`vout_before_en`) | at least -50, at most 50 | 0.56611 | mV | ff | 0.02412 | 0.56611 | met | extracted core, other blocks schematic |
 | 1 when the code and DONE stay through a 0.1 to 1 mA load step after calibration, clock stopped (R5) (`code_kept`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic |
-| VOUT's largest excursion from 1.2 V in the 1 us after DONE, as the comparator turns off (R13) (`vout_after_done`) | at least -12, at most 12 | -7.908 | mV | ff | -7.908 | -4.538 | met | extracted core, other blocks schematic |
-| highest voltage on the comparator's bias node IB_CMP after DONE: it feeds lv devices (second plan review, case 1) (`ibcmp_peak`) | at most 1.32 | 0.0004138 | V | ff | 4.8733e-06 | 0.0004138 | met | extracted core, other blocks schematic |
+| VOUT's largest excursion from 1.2 V in the 1 us after DONE, as the comparator turns off (R13) (`vout_after_done`) | at least -12, at most 12 | -7.909 | mV | ff | -7.909 | -4.534 | met | extracted core, other blocks schematic |
+| highest voltage on the comparator's bias node IB_CMP after DONE: it feeds lv devices (second plan review, case 1) (`ibcmp_peak`) | at most 1.32 | 0.0004138 | V | ff | 4.8737e-06 | 0.0004138 | met | extracted core, other blocks schematic |
 | highest VOUT through the 0.1 to 1 mA load steps: the rating of the lv devices on VOUT (R6, R13) (`load_step_peak`) | at most 1.32 | 1.2054 | V | ff | 1.204 | 1.2054 | met | extracted core, other blocks schematic |
 | VOUT - 1.2 V at DC, mid code, at 0.1 and 1 mA: the ea's output reaches what the pass device needs at both ends (R6) (`loop_dc_err`) | at least -12, at most 12 | 1.4643 | mV | ff iload=0.0001 | 0.32305 | 1.4643 | met | extracted core, other blocks schematic |
-| loop gain margin, worst over every -180 degree crossing above the first unity crossing (second plan review, case 2) (`gain_margin`) | at least 10 | 14.061 | dB | ss iload=0.001 | 14.061 | 22.669 | met | extracted core, other blocks schematic |
-| VOUT - 1.2 V at 0.1 mA with the code found at 0.5 mA (transistors) (`vout_light`) | at least -12, at most 12 | -2.83 | mV | tt sample 9 | -2.83 | 1.2 | met | extracted core, other blocks schematic |
-| VOUT - 1.2 V at 1 mA with the code found at 0.5 mA (transistors) (`vout_heavy`) | at least -12, at most 12 | -3.14 | mV | ff sample 9 | -3.14 | 0.7 | met | extracted core, other blocks schematic |
-| VOUT - 1.2 V at the far end of -20 to 85 C from the calibration temperature, code held (R7) (`vout_drift`) | at least -12, at most 12 | -3.3888 | mV | ff sample 9 | -3.3888 | 0.7703 | met | extracted core, other blocks schematic |
+| loop gain margin, worst over every -180 degree crossing above the first unity crossing (second plan review, case 2) (`gain_margin`) | at least 10 | 14.06 | dB | ss iload=0.001 | 14.06 | 22.668 | met | extracted core, other blocks schematic |
+| VOUT - 1.2 V at 0.1 mA with the code found at 0.5 mA (transistors) (`vout_light`) | at least -12, at most 12 | 2.3007 | mV | ss sample 8 | -2.2377 | 2.3007 | met | extracted core, other blocks schematic |
+| VOUT - 1.2 V at 1 mA with the code found at 0.5 mA (transistors) (`vout_heavy`) | at least -12, at most 12 | -2.3849 | mV | ff sample 2 | -2.3849 | 2.2605 | met | extracted core, other blocks schematic |
+| VOUT - 1.2 V at the far end of -20 to 85 C from the calibration temperature, code held (R7) (`vout_drift`) | at least -12, at most 12 | -2.943 | mV | ff sample 2 | -2.943 | 2.3564 | met | extracted core, other blocks schematic |
 | phase margin of the bias's V-to-I loop that sets IB_DAC = VREF / R_u (R7) (`vtoi_margin`) | at least 60 | 83.57 | deg | ff | 83.57 | 84.497 | met | schematic |
-| VOUT at which the power-on reset releases (R4) (`por_rise`) | at least 0.95, at most 1.05 | 1.0403 | V | ss | 0.97967 | 1.0403 | met | schematic |
-| VOUT at which the power-on reset asserts again: below the undershoot limit's dip (R5) (`por_fall`) | at least 0.45, at most 0.65 | 0.47636 | V | ff | 0.47636 | 0.56798 | met | schematic |
-| VIN above which the power-on reset may release (R4) (`por_vin_ok`) | at least 2.35, at most 2.6 | 2.512 | V | ss | 2.4483 | 2.512 | met | schematic |
+| VOUT at which the power-on reset releases (R4) (`por_rise`) | at least 0.95, at most 1.05 | 1.041 | V | ss | 0.97796 | 1.041 | met | schematic |
+| VOUT at which the power-on reset asserts again: below the undershoot limit's dip (R5) (`por_fall`) | at least 0.45, at most 0.65 | 0.4767 | V | ff | 0.4767 | 0.56782 | met | schematic |
+| VIN above which the power-on reset may release (R4) (`por_vin_ok`) | at least 2.35, at most 2.6 | 2.5112 | V | ss | 2.446 | 2.5112 | met | schematic |
 | 1 when a 0.5 us EN low pulse leaves the reset released (R5: reset only on EN low for 1 us) (`por_en_glitch`) | at least 1 | 1 |  | tt | 1 | 1 | met | schematic |
-| EN-low time after which the power-on reset asserts: at least 1 us (R5) (`por_en_reset`) | at least 1 | 1.7564 | us | ff | 1.7564 | 4.108 | met | schematic |
-| VOUT - 1.2 V after the whole circuit's own calibration with fixed-seed mismatch: the search deciding bits both ways; the code is printed (`vout_mismatch`) | at least -12, at most 12 | -1.464 | mV | tt sample 1 | -1.464 | 0.958 | met | extracted core, other blocks schematic |
+| EN-low time after which the power-on reset asserts: at least 1 us (R5) (`por_en_reset`) | at least 1 | 1.5006 | us | ff | 1.5006 | 3.9557 | met | schematic |
+| VOUT - 1.2 V after the whole circuit's own calibration with fixed-seed mismatch: the search deciding bits both ways; the code is printed (`vout_mismatch`) | at least -12, at most 12 | 1.389 | mV | tt sample 2 | 1.258 | 1.389 | met | extracted core, other blocks schematic |
 | 1 when DONE rises after a 10 us VIN ramp with EN high and the clock running (R4) (`ramp_done`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic |
-| VOUT - 1.2 V after calibration that followed a 10 us VIN ramp with EN high (R4) (`ramp_vout`) | at least -12, at most 12 | -0.274 | mV | tt | -0.274 | -0.274 | met | extracted core, other blocks schematic |
+| VOUT - 1.2 V after calibration that followed a 10 us VIN ramp with EN high (R4) (`ramp_vout`) | at least -12, at most 12 | -0.353 | mV | tt | -0.353 | -0.353 | met | extracted core, other blocks schematic |
 | code found after a 10 us VIN ramp, within 1 LSB of the code 63 that whole finds with VIN steady at tt (R4) (`ramp_code`) | at least 62, at most 64 | 63 |  | tt | 63 | 63 | met | extracted core, other blocks schematic |
 | highest VOUT through a 10 us VIN ramp with EN high and the calibration after it: the lv rating (R4, R13) (`ramp_peak`) | at most 1.32 | 1.2052 | V | tt | 1.2052 | 1.2052 | met | extracted core, other blocks schematic |
+| 1 when EN low for 2 us after DONE and for 0.5 us in mid-search (both shorter than the EN filter) leave the regulator on, the reset released, DONE and the code as they were (R25) (`en_short`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic |
+| 1 when EN low for 4 us after DONE and for 3.5 us in mid-search (both longer than the EN filter) each turn the regulator off and reset the FSM together (R25) (`en_long`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic |
+| 1 when the two mid-search EN pulses begin with DONE low and a trial code other than the first (the pulses land inside a search, R25) (`en_mid_search`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic |
+| 1 when DONE is high after the short EN low and again, at least 1 us before the last window, after the search that follows the long ones (R25) (`en_done`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic |
+| VOUT - 1.2 V after the short EN low after DONE and after the search that follows the long ones, the worse of the two (R25) (`en_vout`) | at least -12, at most 12 | -0.298 | mV | tt | -0.298 | -0.298 | met | extracted core, other blocks schematic |
+| code after the EN pulses against the fresh search's after the ramp, in LSB, the larger of the two (R25) (`en_code`) | at most 1 | 0 |  | tt | 0 | 0 | met | extracted core, other blocks schematic |
+| highest VOUT from the first EN pulse to the end, restarts from a partly charged VOUT included: the lv rating (R25, R13) (`en_peak`) | at most 1.32 | 1.2052 | V | tt | 1.2052 | 1.2052 | met | extracted core, other blocks schematic |
 | open-loop gain of the core from the amplifier's input to VOUT at 1 mA, bias currents from 20 MOhm mirrors (loop gain at least 74 dB through the divider) (`core_gain`) | at least 80 | 115.82 | dB | ff | 115.82 | 125.32 | met | extracted core |
 | pieces of N+ outside an n-well farther than 20 um from a substrate tie (LU.b as the specification words it) (`lub`) | at most 0 | 0 |  | tt | 0 | 0 | met | layout (drawn core) |
 | spaces beside wide lines below the kit's wide-line rules (Metal1 to Metal5, TopMetal2) (`wide_space`) | at most 0 | 0 |  | tt | 0 | 0 | met | layout (drawn core) |
 
 The whole-circuit runs of the same CI (the corners nominal; two fixed-seed mismatch samples
-at tt in `kitreg_modes`):
+at tt in `kitreg_modes`; `cpu_s` is the run's own CPU seconds):
 
-| run | t_ready_us | vout_err_mv | iq_ua | vout_peak_v | vout_before_en_mv | code | code_second_trial | code_kept | ibcmp_peak_v | vout_done_dev_mv |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 15.50 | -0.273 | 84.5 | 1.205 | 0.065 | 63 | 32 | 1 | 1e-05 | -5.80 |
-| ss | 18.00 | -0.316 | 65.4 | 1.204 | 0.114 | 63 | 32 | 1 | 5e-06 | -4.54 |
-| ff | 13.50 | -0.396 | 109.2 | 1.207 | 0.704 | 62 | 32 | 1 | 0.00041 | -7.91 |
-| tt sample 1 | 15.50 | -1.464 | 85.4 | 1.207 | 0.068 | 58 | 32 | 1 | 9e-06 | -6.89 |
-| tt sample 2 | 15.50 | +0.958 | 86.9 | 1.220 | 0.065 | 68 | 96 | 1 | 9e-06 | -4.72 |
+| run | t_ready_us | vout_err_mv | iq_ua | vout_peak_v | vout_before_en_mv | code | code_second_trial | code_kept | ibcmp_peak_v | vout_done_dev_mv | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 14.50 | -0.279 | 84.0 | 1.205 | 0.024 | 63 | 32 | 1 | 9.7e-06 | -5.80 | 923 |
+| ss | 16.00 | -0.326 | 65.1 | 1.204 | 0.105 | 63 | 32 | 1 | 4.9e-06 | -4.53 | 947 |
+| ff | 14.00 | -0.389 | 108.3 | 1.207 | 0.566 | 62 | 32 | 1 | 0.00041 | -7.91 | 913 |
+| tt sample 1 | 14.50 | +1.258 | 84.6 | 1.220 | 0.024 | 68 | 96 | 1 | 9.1e-06 | -4.36 | 935 |
+| tt sample 2 | 14.50 | +1.389 | 86.1 | 1.208 | 0.023 | 61 | 32 | 1 | 9.3e-06 | -4.11 | 928 |
 
 The search decides bits both ways in the whole circuit: at nominal devices it clears bit 6
-and keeps bits 5 to 0 (63 at tt); sample 1 ends at 58 (bits 5, 4, 3 and 1 kept) and sample 2
-keeps bit 6 and ends at 68. `iq` is a row at the typical corner alone, as the specification
-states it; the 109.2 uA at ff (85 C, 3.6 V) is printed and not judged. The 10 us VIN ramp with
-EN high (`whole_ramp`, tt) raised DONE 21.0 us after the ramp began, ended at code 63 and
--0.274 mV, and VOUT peaked at 1.205 V. The model put all of its 2000 draws in band at every
-corner (worst -4.21 to -4.26 mV, sigma 1.16 mV), and its PSRR fit met the transient
-measurement within 0.008 to 0.026 dB at 100 kHz.
+and keeps bits 5 to 0 (63 at tt); sample 1 keeps bit 6 and ends at 68, sample 2 clears it
+and ends at 61. `iq` is a row at the typical corner alone, as the specification states it;
+the 108.3 uA at ff (85 C, 3.6 V) is printed and not judged. The VIN ramp with EN high and
+the EN pulses after it (`whole_modes`, tt, 1999 CPU seconds): DONE 21.0 us after the ramp
+began, code 63, -0.353 mV, VOUT at most 1.205 V; EN low 2 us after DONE and 0.5 us in
+mid-search (during the trial of code 48) changed nothing; EN low 4 us after DONE and 3.5 us
+in mid-search (code 48 again) each turned the regulator off and reset the FSM together, and
+the search after them ended at code 63 with VOUT -0.298 mV, peaking at 1.205 V through the
+restarts. The model put all of its 2000 draws in band at every corner (worst -3.69 to -4.20
+mV, sigma 1.07 to 1.09 mV), and its PSRR fit met the transient measurement within 0.017 to
+0.037 dB at 100 kHz.
 
 ## Signals
 
@@ -153,39 +165,54 @@ datasheet's curves, about 20 minutes; needs matplotlib), `ramp` (the 1 ms VIN ra
 The user's guide with the electrical characteristics and the typical curves is the
 datasheet in `doc/`.
 
-A clean-clone run of `.ci/run` on this 8-core machine took 32.5 minutes (1949 s) in `make -C
-work check` (commit 185a8a1), over the specification's aim of 30 minutes: the CI time stands
-in the pending list. The three configurations run side by side (core with 2 cores,
-kitreg_modes with 3, kitreg with all), so the six long whole-circuit runs start at once and
-end last; under the load of about 13 runs on 8 cores each took 26 to 28 minutes where one
-takes about 13 alone. Seconds a run of each bench in that CI, from the elapsed time each
-run log ends with (every core busy):
+CI's cost, from the clean-clone run of commit 8a23851 named under Results. `make -C work
+check` held all its signoff jobs together to the machine's 8 cores (the core's configuration
+first with 8, then kitreg with 5 and kitreg_modes with 3) and took 2141 s (35.7 minutes);
+`/usr/bin/time` gave `.ci/run` 11,220 s of user and 66 s of system CPU time, 188.1
+CPU-minutes, in 35:41 of wall time. Both are over the aims (150 CPU-minutes, 30 minutes on 8
+cores; the pending list, `ci_time`); the run of commit aafff19 that the previous figures
+came from had used 259 CPU-minutes and 35.2 minutes. CPU seconds a run of each bench, from
+the `cpu_s` line each run's log ends with (the CPU of that run's own process and its
+children, not elapsed time), for the rows' runs:
 
-| configuration | bench | runs | s a run (mean) | s a run (longest) | CPU-minutes |
+| configuration | bench | runs | CPU s a run (mean) | CPU s a run (longest) | CPU s in all |
 |---|---|---|---|---|---|
-| kitreg | cal | 60 | 119 | 170 | 118.9 |
-| kitreg | whole | 3 | 1617 | 1675 | 80.9 |
-| kitreg | comp | 90 | 16 | 26 | 24.4 |
-| kitreg | model | 3 | 64 | 69 | 3.2 |
-| kitreg | por | 3 | 60 | 61 | 3.0 |
-| kitreg | load_step | 3 | 35 | 36 | 1.8 |
-| kitreg | loop | 6 | 14 | 16 | 1.4 |
-| kitreg | fsm_flow | 1 | 57 | 57 | 0.9 |
-| kitreg | trim | 3 | 12 | 13 | 0.6 |
-| kitreg | psrr | 3 | 8 | 9 | 0.4 |
-| kitreg | noise | 3 | 4 | 5 | 0.2 |
-| kitreg | bias_start | 3 | 2 | 2 | 0.1 |
-| kitreg | vtoi, fsm, fsm_reset | 5 | 0 | 0 | 0.0 |
-| kitreg_modes | whole | 2 | 1648 | 1650 | 54.9 |
-| kitreg_modes | whole_ramp | 1 | 1546 | 1546 | 25.8 |
-| core | rules, core_gain | 4 | 7 | 16 | 0.5 |
-| all | | 193 | | | 317.0 |
+| kitreg | whole | 3 | 927.59 | 946.61 | 2782.78 |
+| kitreg | cal | 60 | 38.29 | 133.20 | 2297.19 |
+| kitreg_modes | whole_modes | 1 | 1999.47 | 1999.47 | 1999.47 |
+| kitreg_modes | whole | 2 | 931.50 | 934.63 | 1863.00 |
+| kitreg | comp | 90 | 9.26 | 11.08 | 833.08 |
+| kitreg | model | 3 | 85.55 | 93.41 | 256.66 |
+| kitreg | por | 3 | 55.91 | 57.89 | 167.74 |
+| kitreg | loop | 6 | 16.52 | 23.38 | 99.12 |
+| kitreg | load_step | 3 | 30.03 | 30.44 | 90.08 |
+| kitreg | fsm_flow | 1 | 65.76 | 65.76 | 65.76 |
+| kitreg | psrr | 3 | 14.28 | 17.36 | 42.83 |
+| kitreg | trim | 3 | 11.06 | 13.78 | 33.18 |
+| kitreg | noise | 3 | 5.42 | 6.66 | 16.27 |
+| core | core_gain | 3 | 3.54 | 3.83 | 10.62 |
+| core | rules | 1 | 9.81 | 9.81 | 9.81 |
+| kitreg | bias_start | 3 | 1.51 | 1.60 | 4.53 |
+| kitreg | vtoi | 3 | 0.36 | 0.38 | 1.07 |
+| kitreg | fsm | 1 | 0.42 | 0.42 | 0.42 |
+| kitreg | fsm_reset | 1 | 0.23 | 0.23 | 0.23 |
+| all | | 193 | | | 10573.84 |
 
-kitreg's fault stage (faults 1, 3 and 4 rerun their rows) took 135 s after its rows, the
-core's (fault 2) 60 s. The steps taken this session against the time, each checked to give
-the same figures, are in the failure notes: the calibration's start-up transient cut from
-10 us to 2.5 us, the whole-circuit and VIN-ramp decks at chgtol 1e-16, a lighter model
-bench; the first clean-clone CI with the model and the flow took 2317 s, the second 1914 s.
+The rows' runs make 176.2 of the 188.1 CPU-minutes; the rest is the fault stages (faults 1,
+3 and 4 rerun their rows in kitreg, 347 s of elapsed time on 5 cores; fault 2 in core), the
+core's DRC, LVS and extraction, synthesis, the flow's own threads and pytest. The six
+whole-circuit runs are 111 of the 176 minutes, the calibration bench 38: every row, corner and sample of them stays,
+and each is a fixed stretch of the circuit's own time (a search is 24 clocks of 2 MHz). The
+steps taken against the cost are in the failure notes: the whole-circuit deck cut from 30.5
+to 24.5 us (the load steps after DONE closer together, the release of the reset earlier now
+that the por no longer filters EN), the calibration bench one DC sweep a sample in place of
+nine operating points (100 to 135 s a sample, now 38 s on average), the comparator's
+decisions 0.16 us in place of 0.5 us, and a looser charge tolerance in the whole-circuit
+deck that ran 32% faster at tt and ff but stopped at ss (kept only in `whole_modes`, which
+runs at tt).
+
+A clean clone of the same commit held to two cores (`taskset -c 0,1 bash .ci/run`, run after
+the full CI and beside no other run) was started at 16:39; its figures are not recorded yet.
 
 ## Tools
 
@@ -266,7 +293,7 @@ reason, and CI prints it after the sign-off runs. Every row of the specification
 and met at its corners. Open:
 
 - CI's cost: the clean-clone run named above took more than the aims of 150 CPU-minutes and
-  of 30 minutes on 8 cores (figures above); it fits a 2-core machine within CI's 120 minutes.
+  of 30 minutes on 8 cores (figures above).
   The six whole-circuit runs are most of it; the steps taken are in the failure notes.
 - The whole circuit at the six crossing corners (`make crossings-whole`) has not been run on
   the new EN path; the blocks' short benches were, and met every row (crossings document).

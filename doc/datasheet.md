@@ -24,10 +24,10 @@ figures are copied from; the plots come from `make plots`.
    clock of chip-logic level, EN to chip logic.
 2. With VIN up, raise EN. The bias starts, VOUT rises to 1.2 V within about 1.5 us, the
    power-on reset releases the FSM once VOUT is above 1.0 V and VIN above about 2.5 V, and
-   the search runs: DONE rises 24 clock periods after the reset is released, 15.5 us after
+   the search runs: DONE rises 24 clock periods after the reset is released, 14.5 us after
    EN at the typical corner.
 3. Treat VOUT as in band from DONE on: during the search it follows each trial code, down
-   to about -23 mV at the code-32 trial at tt (figure "Start-up", `make plots`).
+   to about -22 mV at the code-32 and code-48 trials at tt (figure "Start-up", `make plots`).
 4. CLK may stop once DONE is high; the code is held in the FSM's registers while VOUT is up.
    Keep CLK running, or start it again, whenever EN may rise: without a clock the
    regulator stays at the mid code with DONE low.
@@ -80,27 +80,29 @@ from CI (the run named under "Runs cited") unless the row says otherwise.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| VOUT - 1.2 V after calibration, whole circuit | 0.5 mA; own search from EN | -0.396 | -0.273 | -0.273 | mV | ±12 | extracted (`whole`) |
-| VOUT - 1.2 V after calibration, whole circuit, mismatch | 0.5 mA, tt, 2 samples | -1.464 | | +0.958 | mV | ±12 | extracted (`whole`, kitreg_modes) |
-| VOUT - 1.2 V after calibration, 20 mismatch samples a corner | 0.5 mA; search replayed on DC points | -2.87 | | +0.72 | mV | ±12 | extracted (`cal`) |
-| VOUT - 1.2 V at the mid code, before calibration (for comparison) | 0.5 mA, 20 samples a corner | -4.80 | | +5.03 | mV | none | extracted (`cal`) |
-| VOUT - 1.2 V at 0.1 mA, code found at 0.5 mA | 20 samples a corner | -2.83 | | +1.20 | mV | ±12 | extracted (`cal`) |
-| VOUT - 1.2 V at 1 mA, code found at 0.5 mA | 20 samples a corner | -3.14 | | +0.70 | mV | ±12 | extracted (`cal`) |
-| VOUT - 1.2 V at the far end of -20 to 85 C, code held | 20 samples a corner | -3.39 | | +0.77 | mV | ±12 | extracted (`cal`) |
-| VOUT - 1.2 V after calibration, 2000 draws a corner | 0.5 mA | -4.26 | mean -0.28, sigma 1.17 | +4.12 | mV | 99% in ±12 | model (`model`) |
+| VOUT - 1.2 V after calibration, whole circuit | 0.5 mA; own search from EN | -0.389 | -0.279 | -0.279 | mV | ±12 | extracted (`whole`) |
+| VOUT - 1.2 V after calibration, whole circuit, mismatch | 0.5 mA, tt, 2 samples | +1.258 | | +1.389 | mV | ±12 | extracted (`whole`, kitreg_modes) |
+| VOUT - 1.2 V after calibration, 20 mismatch samples a corner | 0.5 mA; search replayed on a DC sweep of the codes | -2.27 | | +2.28 | mV | ±12 | extracted (`cal`) |
+| VOUT - 1.2 V at the mid code, before calibration (for comparison) | 0.5 mA, 20 samples a corner | -4.74 | | +4.95 | mV | none | extracted (`cal`) |
+| VOUT - 1.2 V at 0.1 mA, code found at 0.5 mA | 20 samples a corner | -2.24 | | +2.30 | mV | ±12 | extracted (`cal`) |
+| VOUT - 1.2 V at 1 mA, code found at 0.5 mA | 20 samples a corner | -2.38 | | +2.26 | mV | ±12 | extracted (`cal`) |
+| VOUT - 1.2 V at the far end of -20 to 85 C, code held | 20 samples a corner | -2.94 | | +2.36 | mV | ±12 | extracted (`cal`) |
+| VOUT - 1.2 V after calibration, 2000 draws a corner | 0.5 mA | -4.20 | mean -0.29, sigma 1.08 | | mV | 99% in ±12 | model (`model`) |
 | Share of the 2000 draws in band | | 100 | 100 | 100 | % | at least 99 | model (`model`) |
-| Calibration time, EN to DONE with VOUT in band | 2 MHz clock | 13.5 | 15.5 | 18.0 | us | at most 40 | extracted (`whole`) |
-| Quiescent current from VIN after calibration | 0.5 mA load, clock stopped | 65.4 (ss) | 84.5 | 109.2 (ff, not judged) | uA | at most 100 at tt | extracted (`whole`) |
+| Calibration time, EN to DONE with VOUT in band | 2 MHz clock | 14.0 | 14.5 | 16.0 | us | at most 40 | extracted (`whole`) |
+| Quiescent current from VIN after calibration | 0.5 mA load, clock stopped | 65.1 (ss) | 84.0 | 108.3 (ff, not judged) | uA | at most 100 at tt | extracted (`whole`) |
 | VOUT peak, EN through calibration and load steps | | 1.204 | 1.205 | 1.207 | V | own row: at most 1.32 | extracted (`whole`) |
-| VOUT before EN | EN low, VIN up | 0.06 | 0.06 | 0.70 | mV | own row: ±50 | extracted (`whole`) |
-| VOUT excursion in the 1 us after DONE | comparator turning off | -7.91 | -5.80 | -4.54 | mV | own row: ±12 | extracted (`whole`) |
+| VOUT peak through EN lows and restarts | EN low 0.5 to 4 us, after DONE and in mid-search, 0.5 mA | | 1.205 | | V | own row: at most 1.32 | extracted (`whole_modes`, tt) |
+| VOUT - 1.2 V and code after EN lows | the same; code against the search after the VIN ramp | | -0.298 mV, code 63 (0 LSB) | | | own rows: ±12 mV, 1 LSB | extracted (`whole_modes`, tt) |
+| VOUT before EN | EN low, VIN up | 0.02 | 0.02 | 0.57 | mV | own row: ±50 | extracted (`whole`) |
+| VOUT excursion in the 1 us after DONE | comparator turning off | -7.91 | -5.80 | -4.53 | mV | own row: ±12 | extracted (`whole`) |
 | Trim range, mid code to the nearer end, input-referred | | 19.86 | 19.86 | 20.74 | mV | at least 15 | extracted (`trim`) |
 | Largest trim step, input-referred | | 0.323 | 0.323 | 0.341 | mV | at most 0.5 | extracted (`trim`) |
-| Comparator offset sigma | 30 samples a corner | 0.473 | 0.481 | 0.501 | mV | at most 1 | schematic (`comp`) |
+| Comparator offset sigma | 30 samples a corner | 0.395 | 0.413 | 0.424 | mV | at most 1 | schematic (`comp`) |
 | PSRR at DC | 1 mA | 68.2 | 98.8 | 98.8 | dB | at least 45 | extracted (`psrr`) |
-| PSRR at 100 kHz | 1 mA | 50.0 | 52.0 | 52.4 | dB | at least 20 (stretch 26) | extracted (`psrr`) |
-| PSRR at 100 kHz, transient 50 mV sine on VIN | 1 mA | 50.0 | 52.0 | 52.4 | dB | none | extracted (`model`) |
-| Model PSRR at 100 kHz against the transient | 1 mA | 0.008 | 0.008 | 0.026 | dB | at most 3 | model (`model`) |
+| PSRR at 100 kHz | 1 mA | 49.9 | 51.9 | 52.4 | dB | at least 20 (stretch 26) | extracted (`psrr`) |
+| PSRR at 100 kHz, transient 50 mV sine on VIN | 1 mA | 49.9 | 51.9 | 52.4 | dB | none | extracted (`model`) |
+| Model PSRR at 100 kHz against the transient | 1 mA | 0.017 | 0.017 | 0.037 | dB | at most 3 | model (`model`) |
 | Load-step undershoot, 0.1 to 1 mA, 1 us edge | 100 pF | 3.50 | 3.55 | 4.22 | mV | at most 300 | extracted (`load_step`) |
 | Loop phase margin | 0.1 and 1 mA, 100 pF | 83.6 | 87.8 / 92.9 | 94.1 | deg | at least 45 | extracted (`loop`) |
 | Loop gain margin | 0.1 and 1 mA | 14.1 | 22.1 / 14.4 | 22.7 | dB | own row: at least 10 | extracted (`loop`) |
@@ -108,10 +110,10 @@ from CI (the run named under "Runs cited") unless the row says otherwise.
 | Core open-loop gain, amplifier input to VOUT | 1 mA | 115.8 | 124.1 | 125.3 | dB | own row: at least 80 | extracted (`core_gain`, core) |
 | Output noise, 10 Hz to 1 MHz, an estimate from .noise | 1 mA | 83.3 | 83.3 | 85.9 | uVrms | at most 150 (stretch) | extracted (`noise`; the model's integral agrees within 0.1 uV) |
 | Bias start-up, 10 us VIN ramp | current after / operating point | 1.00 | 1.00 | 1.00 | | 0.95 to 1.05 | schematic (`bias_start`) |
-| Power-on reset: VOUT rising threshold | | 0.980 | 1.012 | 1.040 | V | own row: 0.95 to 1.05 | schematic (`por`) |
-| Power-on reset: VOUT falling threshold | | 0.476 | 0.551 | 0.568 | V | own row: 0.45 to 0.65 | schematic (`por`) |
-| Power-on reset: VIN threshold | | 2.448 | 2.496 | 2.512 | V | own row: 2.35 to 2.6 | schematic (`por`) |
-| Power-on reset: EN low time that resets | a 0.5 us pulse does not | 1.76 | 3.16 | 4.11 | us | own row: at least 1 | schematic (`por`) |
+| Power-on reset: VOUT rising threshold | | 0.978 | 1.012 | 1.041 | V | own row: 0.95 to 1.05 | schematic (`por`) |
+| Power-on reset: VOUT falling threshold | | 0.477 | 0.551 | 0.568 | V | own row: 0.45 to 0.65 | schematic (`por`) |
+| Power-on reset: VIN threshold | | 2.446 | 2.494 | 2.511 | V | own row: 2.35 to 2.6 | schematic (`por`) |
+| EN filter: EN low time that turns the regulator off and resets | a 0.5 us pulse does not | 1.50 | 2.51 | 3.96 | us | own row: at least 1 | schematic (`por`, the bias's filter into the por) |
 
 "Extracted" rows simulate the core (error amplifier, trim DAC, pass device, Cc) as the
 capacitance extracted from its drawn layout and every other block (bias, power-on reset,
@@ -138,11 +140,11 @@ crossings document (six crossings of VIN, temperature and process, on an earlier
    VREF) or clears it (FB above VREF). A higher code raises FB.
 5. **DONE.** On the 24th rising CLK edge after the reset is released (2 + 8 + 7 x 2), DONE
    rises, CMP_EN falls (the comparator's bias is off), the comparator's clock and the FSM's
-   own clock are gated off; the code is held. From EN, DONE came at 15.5 us (tt), 13.5 us
-   (ff) and 18.0 us (ss) in CI, with VOUT in band from then on.
+   own clock are gated off; the code is held. From EN, DONE came at 14.5 us (tt), 14.0 us
+   (ff) and 16.0 us (ss) in CI, with VOUT in band from then on.
 
-While the search runs, VOUT follows each trial code: up to about -23 mV at the code-32
-trial at tt (figure "Start-up"). After DONE, VOUT moved by at most -7.9 mV (ff) in the 1 us
+While the search runs, VOUT follows each trial code: down to about -22 mV at the code-32 and
+code-48 trials at tt (figure "Start-up"). After DONE, VOUT moved by at most -7.9 mV (ff) in the 1 us
 the comparator takes to turn off, and the code and DONE held through the 0.1 to 1 mA load
 steps with the clock stopped (own row `code_kept`, every corner).
 
@@ -152,7 +154,8 @@ checks DONE's clock count exactly (24 edges).
 ## Typical curves
 
 Each plot was made by `make -C work plots` (`signoff sim` of the benches at tt, then
-`tools/plots.py`), on commit d8df729 (the whole-circuit deck then still with chgtol 1e-17); its footer names the run folder it was drawn from.
+`tools/plots.py`), on commit c22259f (the new EN path and the 24.5 us whole-circuit deck);
+its footer names the run folder it was drawn from.
 
 ![Loop gain](loop_gain.png)
 
@@ -200,23 +203,28 @@ is given, on the extracted core, and writes no cache:
 | trim reach below / above code 64 | same sweep | 20.17 / 19.86 mV | 21.05 / 20.74 mV | 20.48 / 20.01 mV |
 | largest departure of FB(code) from the sum of the bits' weights | same sweep | -0.26 mV | -0.40 mV | -0.39 mV |
 | e_amp, nominal (FB - VREF at code 64) | same sweep | 0.17 mV | 0.17 mV | 0.44 mV |
-| sigma of e_amp | 14 runs of bias, core and divider on the mismatch sections (seeds 201 to 214) | 1.51 mV | 1.49 mV | 1.56 mV |
+| sigma of e_amp | 14 runs of bias, core and divider on the mismatch sections (seeds 201 to 214) | 0.63 mV | 0.63 mV | 0.67 mV |
 | beta and its relative sigma | nominal sweep; 100 dividers on the mismatch sections (seed 103) | 0.5, 432 ppm | 0.5, 432 ppm | 0.5, 431 ppm |
-| e_cmp nominal and sigma | the preamplifier's balance: 1 comparator nominal, 30 on the mismatch sections (seed 102) | 0, 0.503 mV | 0, 0.504 mV | 0, 0.504 mV |
+| e_cmp nominal and sigma | the preamplifier's balance: 1 comparator nominal, 30 on the mismatch sections (seed 102) | 0, 0.453 mV | 0, 0.457 mV | 0, 0.451 mV |
 | eps_b: a DAC unit's relative current sigma | the kit's matching constants (its ngspice mismatch parameters for lv NMOS) times gm / Id of one unit simulated at the nominal operating point's bias; bit b has 2^b units, all share one 96-unit reference | 0.98% | 1.04% | 0.93% |
 | r_settle | 64 -> 32 code step in a 1.2 us transient at 0.5 mA, 100 pF | 2.5e-4 | 5.3e-4 | 2.9e-4 |
 
 Each of the 2000 draws (seed 2026) takes e_amp, beta and e_cmp from normal distributions
 with those means and sigmas and the weights' errors from a normal with the covariance that
 the unit count gives. In CI every draw landed in the band at every corner (row `yield`,
-100%): worst draw -4.24 (tt), -4.21 (ss), -4.26 mV (ff); mean -0.28 to -0.30 mV, sigma 1.16
-to 1.17 mV. With the nominal drift to the far end of -20 to 85 C added (code held; at most -0.52 mV,
+100%): worst draw -3.69 (tt), -4.20 (ss), -3.97 mV (ff); mean -0.29 to -0.30 mV, sigma 1.07
+to 1.09 mV. With the nominal drift to the far end of -20 to 85 C added (code held; at most -0.52 mV,
 ff), still 100%. The transistor runs agree: 20 mismatch samples a corner calibrated to
--2.87 to +0.72 mV (`cal`), and the whole circuit's own search to -1.46 and +0.96 mV at tt.
+-2.27 to +2.28 mV (`cal`), and the whole circuit's own search to +1.26 and +1.39 mV at tt.
 
 What the model leaves out, stated so: the comparator's offset is its preamplifier's DC
 balance; the latch adds 0.1 to 0.3 mV a sample in the comparator's own clocked bench (its
-sigma there, 0.47 to 0.50 mV, is the same). The sigmas come from 14, 30 and 100 samples, so
+sigma there, 0.39 to 0.42 mV, is close). The amplifier's spread from its 14 runs (0.63 to
+0.67 mV) is about half of what the calibration bench's 60 samples show before calibration
+(VOUT at code 64 spreads by 2.3 mV, 1.1 mV at the amplifier's input once the divider's
+0.5 mV is taken out), and the 14 runs of an earlier commit gave 1.51 mV; the search removes
+the amplifier's offset within the trim's ±20 mV, so the yield does not move with it, but the
+figure is known only that well. The sigmas come from 14, 30 and 100 samples, so
 each is known to about 20%, 13% and 7%. The trim steps' errors come from the kit's
 constants, not from mismatch runs of the DAC.
 
@@ -225,7 +233,7 @@ VIN at 1 mA from 1 Hz to 10 MHz (`model/measure.py`; order 4, 0.13 to 0.15 dB rm
 band). Above 10 MHz the supply gain has the pass device's and the load's resonances (figure
 "PSRR"), which the fit does not follow. Against an independent transistor measurement, a
 30 us transient with a 50 mV, 100 kHz sine on VIN whose VOUT is fitted with a sine over the
-last two periods, the fit is within 0.008 (tt), 0.016 (ss) and 0.026 dB (ff) at 100 kHz
+last two periods, the fit is within 0.017 (tt), 0.037 (ss) and 0.025 dB (ff) at 100 kHz
 (row `model_psrr`, at most 3 dB). The `.noise` spectrum integrated from 10 Hz to 1 MHz gives
 83.3 (tt), 85.9 (ss) and 85.1 uVrms (ff), an estimate: ngspice has no periodic noise
 analysis, and the comparator and FSM are off after calibration.
@@ -259,14 +267,17 @@ it is the Yosys netlist typed out as kit-cell transistors.
 ## What is not characterised
 
 - The 1 ms VIN ramp with EN high (`make ramp`) has not been run to its end; the 10 us ramp
-  is in CI (tt) and was run at the six crossing corners on an earlier commit.
-- At the crossing ss MOS, 85 C, 3.6 V, mismatch sample 1 of the whole-circuit bench stops
-  in ngspice at a comparator evaluation edge with the deck's charge tolerance (chgtol
-  1e-16); with 1e-17 the nominal run and both samples there finished and met every row
-  (crossings document, failure notes).
+  is in CI (tt).
+- The whole circuit at the six crossing corners of the ranges has not been run on the EN
+  path of this release (the bias's EN filter and soft start); on the commit before it, at
+  ss MOS, 85 C, 3.6 V, mismatch sample 1 stopped in ngspice at a comparator evaluation edge
+  (crossings document, failure notes). The blocks' short benches were run there and met
+  every row.
+- EN pulses are characterised at tt only (`whole_modes`); the EN filter's time is measured
+  at tt, ss and ff (`por`).
 - The FSM is not placed with the core: only the core is drawn. The full macro with its LEF
   is later work, as the specification plans.
-- While VOUT rises through about 1 V, 0.23 us after EN, DONE rose to 0.31 V for about 70 ns
+- While VOUT rises through about 0.6 V, 1.1 us after EN, DONE rose to 0.33 V for about 70 ns
   at tt (the FSM's registers held in reset as their supply comes up; below the 0.6 V
   threshold; figure "Start-up", `make plots`); logic that samples DONE asynchronously should
   ignore it until VOUT is up. Not characterised at the other corners.
@@ -275,15 +286,14 @@ it is the Yosys netlist typed out as kit-cell transistors.
 
 ## Runs cited
 
-- **CI**: `.ci/run` on a clean clone of commit 185a8a1 with the specification beside it and
-  an empty HOME, 2026-12-26: exit 0; SIGNOFF PASS on `signoff/kitreg.toml`,
+- **CI**: `.ci/run` on a clean clone of commit 8a23851 with the specification beside it and
+  an empty HOME, 8 cores, 2026-12-26: exit 0; SIGNOFF PASS on `signoff/kitreg.toml`,
   `signoff/kitreg_modes.toml` and `signoff/core.toml`; faults 1 to 4 caught; `make -C work
-  check` 1949 s. The figures are from its `spec/table.md` and `spec/values.csv` files and its
-  run logs. The two clean-clone CI runs before it (commits 244fc1d and 7de6a9c) gave the
-  same figures but for the model's amplifier spread (20 samples there), the transient PSRR's
-  last digits and a few whole-circuit figures in their fourth or fifth digit.
-- **make plots**: `make -C work plots` on commit d8df729 (`signoff sim` of loop, psrr,
+  check` 2141 s. The figures are from its `spec/table.md` and `spec/values.csv` files and its
+  run logs.
+- **make plots**: `make -C work plots` on commit c22259f (`signoff sim` of loop, psrr,
   load_step, model and whole at tt into `build/plots`, then `tools/plots.py`); the plots'
-  figures agree with CI's at tt (loop 87.8 / 92.9 degrees, PSRR 52.0 dB at 100 kHz, DONE at
-  15.5 us with code 63).
-- **Scratch runs** named in the failure notes for the crossing ss MOS, 85 C, 3.6 V.
+  figures agree with CI's at tt (loop 87.8 / 92.9 degrees, PSRR 51.9 dB at 100 kHz, DONE at
+  14.5 us with code 63).
+- **Scratch runs** named in the failure notes for the EN filter and soft start at tt, ss and
+  ff, and for the crossing ss MOS, 85 C, 3.6 V.
