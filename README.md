@@ -158,8 +158,9 @@ SystemVerilog through Yosys to a SPICE subcircuit of kit cells), `layout` (the c
 Magic), `drc`, `lvs`, `pex`, `png` (the layout picture), `psrr CORNER=tt|ss|ff`, `model
 CORNER=tt|ss|ff` (the model: block runs, 2000 draws, PSRR fit, noise), `logic` (the FSM's
 bench and reset test in Icarus), `flow` (the FSM through the kit's stock OpenROAD flow),
-`cal SEED=n` (two calibration samples at tt from that seed's draw), `sim BENCH=name CORNER=name`, `plots` (the
-datasheet's curves, about 20 minutes; needs matplotlib), `ramp` (the 1 ms VIN ramp),
+`cal SEED=n` (two calibration samples at tt from that seed's draw), `sim BENCH=name
+CORNER=name`, `plots` (the datasheet's curves, about 20 minutes; needs matplotlib), `ramp`
+(the 1 ms VIN ramp),
 `crossings` and `crossings-whole` (the crossings of the ranges, outside CI).
 
 The user's guide with the electrical characteristics and the typical curves is the
@@ -170,8 +171,9 @@ check` held all its signoff jobs together to the machine's 8 cores (the core's c
 first with 8, then kitreg with 5 and kitreg_modes with 3) and took 2141 s (35.7 minutes);
 `/usr/bin/time` gave `.ci/run` 11,220 s of user and 66 s of system CPU time, 188.1
 CPU-minutes, in 35:41 of wall time. Both are over the aims (150 CPU-minutes, 30 minutes on 8
-cores; the pending list, `ci_time`); the run of commit aafff19 that the previous figures
-came from had used 259 CPU-minutes and 35.2 minutes. CPU seconds a run of each bench, from
+cores; the pending list, `ci_time`); the clean-clone run of commit aafff19 measured for the
+third round of the design review had used 259 CPU-minutes and 35.2 minutes (111.5 minutes
+held to two cores). CPU seconds a run of each bench, from
 the `cpu_s` line each run's log ends with (the CPU of that run's own process and its
 children, not elapsed time), for the rows' runs:
 
@@ -200,9 +202,10 @@ children, not elapsed time), for the rows' runs:
 
 The rows' runs make 176.2 of the 188.1 CPU-minutes; the rest is the fault stages (faults 1,
 3 and 4 rerun their rows in kitreg, 347 s of elapsed time on 5 cores; fault 2 in core), the
-core's DRC, LVS and extraction, synthesis, the flow's own threads and pytest. The six
-whole-circuit runs are 111 of the 176 minutes, the calibration bench 38: every row, corner and sample of them stays,
-and each is a fixed stretch of the circuit's own time (a search is 24 clocks of 2 MHz). The
+core's DRC, LVS and extraction, synthesis and pytest. The six whole-circuit runs are 111 of
+the 176 minutes and the calibration bench 38: every row, corner and sample of them stays,
+and each whole-circuit run is a fixed stretch of the circuit's own time (a search is 24
+clocks of 2 MHz). The
 steps taken against the cost are in the failure notes: the whole-circuit deck cut from 30.5
 to 24.5 us (the load steps after DONE closer together, the release of the reset earlier now
 that the por no longer filters EN), the calibration bench one DC sweep a sample in place of
