@@ -150,8 +150,10 @@ mV, sigma 1.07 to 1.09 mV), and its PSRR fit met the transient measurement withi
   packages the project imports, pytest, numpy and klayout, from PyPI where python3 lacks
   them, and a check of the machine's tools), pytest on the project's own code, `signoff run`
   on each configuration in `signoff/` with all their jobs together held to the machine's
-  cores (`nproc`), a table of the CPU seconds each bench took, then the list of open items,
-  `signoff/pending`. `make -C work whole` runs `setup` too.
+  cores (`nproc`: the drawn core's configuration first with every core, then on 4 cores or
+  more kitreg and kitreg_modes side by side, 3 of 8 cores for kitreg_modes, on fewer
+  kitreg_modes and then kitreg with every core), a table of the CPU seconds each bench took,
+  then the list of open items, `signoff/pending`. `make -C work whole` runs `setup` too.
 
 Other targets, run from `work/`: `xsch` (netlists from the schematics), `fsm` (the FSM from
 SystemVerilog through Yosys to a SPICE subcircuit of kit cells), `layout` (the core drawn by

@@ -509,3 +509,14 @@ whose first point fails is tried again without the shunt, then from the start-up
 60 of 60 samples at tt, ss and ff then finished, two through a second try. Run: the failed
 samples' decks rerun by hand; `signoff sim signoff/kitreg.toml cal --corner tt,ss,ff`
 (build/scratch/cal60).
+
+## 2026-12-26 CI on 2 cores: one core idle for the last hour
+Symptom: the two-core run of 8a23851 (`taskset -c 0,1 bash .ci/run`) gave kitreg and
+kitreg_modes one core each after the core's configuration. From the 8-core run's CPU seconds,
+kitreg needs about 7,200 s and kitreg_modes about 3,900: kitreg_modes would end after about
+65 minutes and kitreg would run alone on one core for about an hour more, about 125 minutes
+in all, past CI's 120. The run was stopped after 13 minutes once this was seen. Fix: on
+fewer than 4 cores `make check` runs the configurations one after the other with every core,
+kitreg_modes before kitreg, and kitreg_modes lists whole_modes' rows first so that its
+longest run (33 minutes) starts first and its two shorter runs share the other core. Run:
+the CPU table of the 8-core CI of 8a23851 (README); the two-core run of 10bf8c2.
