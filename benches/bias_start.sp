@@ -11,8 +11,9 @@ RREF  vref_s vref 1k
 VOUT  vout_s 0 dc 1.2 pwl(0 0 1u 0 11u 1.2)
 RVOUT vout_s vout 10
 
-* --- dut
-XDUT vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por en_off bias
+* --- dut: bias with its estimated wire loads (wrapper bias_wl, made by make xsch)
+.include work/xsch/wireloads.spice
+XDUT vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por en_off bias_wl
 * EN_OFF's next stage: the por's hv reset NMOS gate
 XLOFF 0 en_off 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
@@ -22,14 +23,14 @@ XLCMP ib_cmp ib_cmp vout vout sg13_lv_pmos w=4u  l=2u ng=1 m=1
 XLPOR ib_por ib_por vout vout sg13_lv_pmos w=1u  l=2u ng=1 m=1
 XLDAC ib_dac ib_dac 0    0    sg13_lv_nmos w=2u  l=4u ng=1 m=1
 
-.save v(xdut.rs) v(xdut.x) v(en_vin) v(vin)
+.save v(xdut.xi.rs) v(xdut.xi.x) v(en_vin) v(vin)
 
 * --- measure
 .control
 * operating point of the started state, at VIN = {vdd} and EN high
 op
-let vrs_op = v(xdut.rs)
-let x_op = v(xdut.x)
+let vrs_op = v(xdut.xi.rs)
+let x_op = v(xdut.xi.x)
 echo "op: V(RS) = $&vrs_op V, X = $&x_op V"
 set vrs_op = "$&vrs_op"
 if vrs_op < 0.02
@@ -38,7 +39,7 @@ if vrs_op < 0.02
 end
 * start-up: VIN 0 to {vdd} in 10 us from 1 us, EN high throughout
 tran 10n 21u
-meas tran vrs_end find v(xdut.rs) at=21u
+meas tran vrs_end find v(xdut.xi.rs) at=21u
 if vrs_end < 0
   quit 1
 end

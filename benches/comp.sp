@@ -22,8 +22,10 @@ RREF  vref_s vref 1k
 VINP  inp_s 0 dc 0.6
 RINP  inp_s fb 30k
 
+* --- bias and comparator with their estimated wire loads (wrappers <block>_wl, make xsch)
+.include work/xsch/wireloads.spice
 * --- bias on VIN, its other outputs loaded as in the regulator
-XBIAS vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por en_off bias
+XBIAS vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por en_off bias_wl
 * EN_OFF's next stage: the por's hv reset NMOS gate
 XLOFF 0 en_off 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XLEA  ib_ea  ib_ea  vin vin sg13_hv_pmos w=10u l=2u ng=2 m=1
@@ -35,15 +37,15 @@ XCKD  cmp_clk clk_r vdd 0 sg13g2_inv_1
 XFF   ff_q ff_qn 0 cmp vdd vdd 0 sg13g2_dfrbp_1
 
 * --- dut
-XDUT vdd 0 fb vref cmp_clk cmp_en ib_cmp cmp comparator
+XDUT vdd 0 fb vref cmp_clk cmp_en ib_cmp cmp comparator_wl
 
-.save v(cmp) v(xdut.pn) v(xdut.pp)
+.save v(cmp) v(xdut.xi.pn) v(xdut.xi.pp)
 
 * --- measure
 .control
 * preamplifier balance: DC sweep of the input, clock low
 dc vinp 0.59 0.61 0.1m
-let pdiff = v(xdut.pn) - v(xdut.pp)
+let pdiff = v(xdut.xi.pn) - v(xdut.xi.pp)
 let vbal = -1
 meas dc vbal when pdiff=0
 if vbal < 0

@@ -16,8 +16,10 @@ XCREFA vrefa 0 cparasitic C=200f
 VOUTA  vouta_s 0 pwl(0 0 1u 0 51u 1.3 61u 1.3 111u 0.3 112u 0.3 115u 1.2)
 ROUTA  vouta_s vouta 100
 
-XBA vina 0 vrefa ena en_vina ib_eaa ib_daca ib_cmpa ib_pora en_offa bias
-XPA vouta 0 vina vrefa en_offa ib_pora rst_na por
+* bias and por with their estimated wire loads (wrappers <block>_wl, made by make xsch)
+.include work/xsch/wireloads.spice
+XBA vina 0 vrefa ena en_vina ib_eaa ib_daca ib_cmpa ib_pora en_offa bias_wl
+XPA vouta 0 vina vrefa en_offa ib_pora rst_na por_wl
 * loads of the other bias outputs: kit devices standing for the blocks' input diodes
 XLEAA  ib_eaa  ib_eaa  vina  vina  sg13_hv_pmos w=10u l=2u ng=2 m=1
 XLCMPA ib_cmpa ib_cmpa vouta vouta sg13_lv_pmos w=4u  l=2u ng=1 m=1
@@ -37,8 +39,8 @@ XCREFB vrefb 0 cparasitic C=200f
 VOUTB  voutb_s 0 dc 1.2
 ROUTB  voutb_s voutb 100
 
-XBB vinb 0 vrefb enb en_vinb ib_eab ib_dacb ib_cmpb ib_porb en_offb bias
-XPB voutb 0 vinb vrefb en_offb ib_porb rst_nb por
+XBB vinb 0 vrefb enb en_vinb ib_eab ib_dacb ib_cmpb ib_porb en_offb bias_wl
+XPB voutb 0 vinb vrefb en_offb ib_porb rst_nb por_wl
 XLEAB  ib_eab  ib_eab  vinb  vinb  sg13_hv_pmos w=10u l=2u ng=2 m=1
 XLCMPB ib_cmpb ib_cmpb voutb voutb sg13_lv_pmos w=4u  l=2u ng=1 m=1
 XLDACB ib_dacb ib_dacb 0     0     sg13_lv_nmos w=2u  l=4u ng=1 m=1

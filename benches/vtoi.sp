@@ -10,8 +10,9 @@ RREF  vref_s vref 1k
 VOUT  vout_s 0 dc 1.2
 RVOUT vout_s vout 10
 
-* --- dut
-XDUT vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por en_off bias
+* --- dut: bias with its estimated wire loads (wrapper bias_wl, made by make xsch)
+.include work/xsch/wireloads.spice
+XDUT vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por en_off bias_wl
 * EN_OFF's next stage: the por's hv reset NMOS gate
 XLOFF 0 en_off 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
@@ -21,19 +22,19 @@ XLCMP ib_cmp ib_cmp vout vout sg13_lv_pmos w=4u  l=2u ng=1 m=1
 XLPOR ib_por ib_por vout vout sg13_lv_pmos w=1u  l=2u ng=1 m=1
 XLDAC ib_dac ib_dac 0    0    sg13_lv_nmos w=2u  l=4u ng=1 m=1
 
-.save v(xdut.vr) v(vref) v(xdut.rs)
+.save v(xdut.xi.vr) v(vref) v(xdut.xi.rs)
 
 * --- measure
 .control
 op
-let vr_op = v(xdut.vr)
+let vr_op = v(xdut.xi.vr)
 echo "op: VR = $&vr_op V"
 if vr_op < 0.5
   echo "vtoi: the V-to-I is not running"
   quit 1
 end
 ac dec 50 1k 1g
-let h = v(xdut.vr) / v(vref)
+let h = v(xdut.xi.vr) / v(vref)
 let t = h / (1 - h)
 let tmag = mag(t)
 let tph = 180 / PI * cph(t)
