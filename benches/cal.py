@@ -3,11 +3,15 @@
 
 Per sample: the comparator's offset from its own deck (benches/comp.sp); one DC sweep of the
 regulator (bias, core, divider, the comparator enabled with its clock low) over every code at
-0.5, 0.1 and 1 mA, continued from one operating point; the FSM's search replayed on that
-table with CMP = (FB - VREF > offset); then a DC sweep of temperature at the code found, from
-the corner's temperature to the other end(s) of -20 to 85 C. Where the sweep's operating
-point fails or leaves VOUT outside 1.0 to 1.4 V (the bias's dead state), a second try starts
-every point from a start-up transient (.nodeset), one operating point a run, and says so.
+0.5 mA (sweep_path: down from the mid code to 0, then up from the mid code to 127), continued
+from one operating point, which also keeps every node's voltage at every code; the FSM's
+search replayed on that table with CMP = (FB - VREF > offset); then one run at the code
+found, started from the sweep's own state there (.nodeset): a DC sweep of the load over 0.5,
+0.1 and 1 mA, and a DC sweep of temperature from the corner's temperature to the other
+end(s) of -20 to 85 C. Where the sweep's operating point fails or leaves VOUT outside 1.0
+to 1.4 V (the bias's dead state), a second try starts the search's points from a start-up
+transient (.nodeset), one operating point a run, and the run at the code found from the same
+state, and says so.
 """
 import functools
 import math
@@ -33,11 +37,19 @@ TEMP_STEP_MAX = 5.0
 # VOUT at every point of the code sweep lies here when the bias runs (the live operating
 # point); the bias's dead state gives about 0 V
 LIVE_VOUT = (1.0, 1.4)
-# the temperature sweep's first point against the code table, at the same code, load and
-# temperature: a first operating point is converged only to ngspice's tolerances (up to
-# 0.4 mV at VOUT seen at ss), the points continued from it far closer; further apart, the
-# sweep started from another state
+# the first point of the load and temperature sweeps at the code found against the code
+# table, at the same code, load and temperature: a first operating point is converged only to
+# ngspice's tolerances (up to 0.4 mV at VOUT seen at ss), the points continued from it far
+# closer; further apart, the sweep started from another state
 SAME_STATE_V = 2e-3
+# the code sweep leaves code 0 in this many steps of the MSB's drive: at code 0 (and 127) one
+# side of the trim DAC carries no current, and a step out of it at once failed Newton, so
+# that ngspice fell back to gmin stepping from zero, as costly as the first operating point
+# and at ss up to 7 mV off the points around it; at ss 8 steps were too few (failure notes)
+LEAD_STEPS = 16
+# bias, divider and comparator are simulated in wrappers <block>_wl with their estimated wire
+# loads (make xsch); every deck includes them after the cells, from the project's root
+WIRELOADS = Path(__file__).resolve().parent.parent / "work" / "xsch" / "wireloads.spice"
 # the solver settings tried in turn for a sweep's first operating point: with a 1 TOhm shunt
 # on every node it converges without the singular matrix at the rppd's inner nodes; in one
 # sample of 60 at ss it failed with the shunt and converged without (failure notes)
@@ -85,18 +97,38 @@ def check_code(code, bits=BITS):
     return code
 
 
-def code_drive(bits=BITS):
+def code_drive(bits=BITS, path=None):
     """The trim inputs as the FSM's registers drive them: TRIMk is bit k of the code source
     at VOUT's level (the FSM runs from VOUT) or 0 V, TRIM_Nk its complement, each through
-    1 kOhm."""
+    1 kOhm. Along a sweep `path` (sweep_path) bit k's drive is that of the path's point
+    v(p) instead, a fraction of VOUT between whole codes."""
     lines = []
     for k in range(bits - 1, -1, -1):
-        bit = f"(floor((v(code)+0.5)/{1 << k}) - 2*floor((v(code)+0.5)/{2 << k}))"
+        if path is None:
+            bit = f"(floor((v(code)+0.5)/{1 << k}) - 2*floor((v(code)+0.5)/{2 << k}))"
+        else:
+            bit = pwl_of_path([drives[k] for _, drives in path])
         lines += [f"BT{k} t{k}_s 0 V = v(vout)*{bit}",
                   f"BN{k} n{k}_s 0 V = v(vout)*(1 - {bit})",
                   f"RT{k} t{k}_s t{k} 1k",
                   f"RN{k} n{k}_s n{k} 1k"]
     return "\n".join(lines)
+
+
+def sweep_path(lead_steps=LEAD_STEPS, bits=BITS):
+    """The code sweep, point by point: (code, [drive of bit k for k = 0 .. bits - 1]). It
+    starts at the mid code (only the start: that code comes again), goes down one code a
+    point to 0, leaves 0 for the mid code by moving the MSB's drive in lead_steps equal steps
+    (the points between have code None), and goes up one code a point to the last."""
+    mid = 1 << (bits - 1)
+    whole = [(c, [(c >> k) & 1 for k in range(bits)]) for c in range(1 << bits)]
+    lead = [(None, [0] * (bits - 1) + [i / lead_steps]) for i in range(1, lead_steps)]
+    return whole[mid::-1] + lead + whole[mid:]
+
+
+def pwl_of_path(values):
+    """A B-source expression that takes values[i] at point i of the path index v(p)."""
+    return "pwl(v(p), " + ", ".join(f"{i}, {v:g}" for i, v in enumerate(values)) + ")"
 
 
 def load_current():
@@ -110,15 +142,22 @@ def load_current():
 
 
 def regulator_deck(header, netlist, title, analysis, code=MID_CODE, load=LOAD_CAL,
-                   en_source="dc {vlogic}", nodesets="", solver=SOLVERS[0]):
+                   en_source="dc {vlogic}", nodesets="", solver=SOLVERS[0], path=None):
     """The regulator in calibration (bias, core, divider, the comparator enabled with its
     clock low, the por's input diode on IB_POR, EN_OFF's next stage) at one code and load
-    index, with the analysis given."""
+    index, with the analysis given; or, given a sweep `path`, at the path's point v(p) of the
+    source VPATH (node code is then the point's code, -1 between codes)."""
+    if path is None:
+        code_source = f"VCODE code 0 dc {check_code(code)}"
+    else:
+        code_source = ("VPATH p 0 dc 0\nBCODE code 0 V = "
+                       + pwl_of_path([-1 if c is None else c for c, _ in path]))
     tnodes = " ".join(f"t{k}" for k in range(BITS - 1, -1, -1))
     nnodes = " ".join(f"n{k}" for k in range(BITS - 1, -1, -1))
     return f"""* cal: {title}
 .include {header}
 .include {netlist}
+.include {WIRELOADS}
 * solver: {solver[0]}
 {solver[1]}
 * --- force: supply, reference and enables through source impedances; CLK low (reset phase)
@@ -132,16 +171,16 @@ REN   en_s en 1k
 RCEN  en_s cen 1k
 RCLK  clk 0 1k
 * --- the trim code and the load index: DC sources that the analysis sets or sweeps
-VCODE code 0 dc {check_code(code)}
+{code_source}
 VIL   il 0 dc {load}
-{code_drive()}
+{code_drive(path=path)}
 * --- the regulator in calibration: bias, core, divider, comparator (enabled)
-XBIAS vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por en_off bias
+XBIAS vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por en_off bias_wl
 * EN_OFF's next stage: the por's hv reset NMOS gate
 XLOFF 0 en_off 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XCORE vin 0 vout fb vref en_vin ib_ea ib_dac {tnodes} {nnodes} core
-XDIV  vout fb 0 divider
-XCMP  vout 0 fb vref clk cen ib_cmp cmp comparator
+XDIV  vout fb 0 divider_wl
+XCMP  vout 0 fb vref clk cen ib_cmp cmp comparator_wl
 * the por's input diode on VOUT, the next stage of IB_POR
 XLPOR ib_por ib_por vout vout sg13_lv_pmos w=1u l=2u ng=1 m=1
 * --- load: {", ".join(f"{i_load * 1e3:g} mA" for i_load in LOADS)} by the load index
@@ -152,28 +191,37 @@ BLOAD vout 0 I = {load_current()}
 """
 
 
-def code_sweep_deck(header, netlist, table, solver=SOLVERS[0]):
-    """Every code at every load index, continued from one operating point: the load index
-    the inner sweep, the code the outer; FB, VREF and VOUT at each point go to `table`."""
+def code_sweep_deck(header, netlist, table, states, solver=SOLVERS[0], path=None):
+    """Every code at 0.5 mA along `path` (sweep_path), continued from one operating point at
+    its first point: the path's index p is swept; FB, VREF, VOUT and the code at each point
+    go to `table`, every node's voltage to `states` (the start of the run at the code
+    found)."""
+    path = sweep_path() if path is None else path
     analysis = f""".control
-dc vil 0 {len(LOADS) - 1} 1 vcode 0 {CODES - 1} 1
+dc vpath 0 {len(path) - 1} 1
 set wr_vecnames
 set wr_singlescale
 wrdata {table} v(fb) v(vref) v(vout) v(code) v(il)
+wrdata {states} all
 .endc"""
-    return regulator_deck(header, netlist, "every code at every load", analysis,
-                          solver=solver)
+    return regulator_deck(header, netlist, "every code at 0.5 mA", analysis, solver=solver,
+                          path=path)
 
 
-def parse_code_table(text):
-    """{(code, load index): {'dfb': FB - VREF, 'vo': VOUT}} from the code sweep's table (a
-    header row, then the sweep scale and v(fb), v(vref), v(vout), v(code), v(il)); every code
-    at every load index must be there once."""
+def parse_code_table(text, path=None):
+    """{(code, LOAD_CAL): {'dfb': FB - VREF, 'vo': VOUT}} for every code, from the code
+    sweep's table (a header row, then the sweep scale and v(fb), v(vref), v(vout), v(code),
+    v(il)); its rows must follow `path` (sweep_path) point by point, at 0.5 mA (code -1
+    between codes), and hold every code; a code met twice (the path's start) takes its later
+    point, continued from the points before it."""
+    path = [-1 if c is None else c for c, _ in (sweep_path() if path is None else path)]
     rows = [r.split() for r in text.splitlines() if r.strip()]
     if len(rows) < 2:
         raise BenchError("the code table has no rows")
+    if len(rows) - 1 != len(path):
+        raise BenchError(f"the code table has {len(rows) - 1} of {len(path)} points")
     points = {}
-    for row in rows[1:]:
+    for row, want in zip(rows[1:], path):
         if len(row) != 6:
             raise BenchError(f"a code table row has {len(row)} of 6 columns")
         try:
@@ -182,16 +230,52 @@ def parse_code_table(text):
             raise BenchError(f"the code table holds a row that is not numbers: {row}") from None
         if not all(math.isfinite(x) for x in (fb, vref, vout)):
             raise BenchError(f"the code table holds a value that is not finite: {row}")
-        key = (int(round(code)), int(round(load)))
-        if abs(code - key[0]) > 1e-6 or abs(load - key[1]) > 1e-6 or key in points:
-            raise BenchError(f"the code table's code and load are off or repeated: {row}")
-        points[key] = {"dfb": fb - vref, "vo": vout}
-    missing = [(c, i) for c in range(CODES) for i in range(len(LOADS)) if (c, i) not in points]
+        if abs(code - want) > 1e-6 or abs(load - LOAD_CAL) > 1e-6:
+            raise BenchError(f"the code table is at code {code:g}, load index {load:g} where "
+                             f"the sweep is at code {want:g}, load index {LOAD_CAL}: {row}")
+        if want >= 0:
+            points[(want, LOAD_CAL)] = {"dfb": fb - vref, "vo": vout}
+    missing = [c for c in range(CODES) if (c, LOAD_CAL) not in points]
     if missing:
-        raise BenchError(f"the code table lacks {len(missing)} points, the first {missing[0]}")
-    if len(points) != CODES * len(LOADS):
-        raise BenchError(f"the code table has {len(points)} points, not {CODES * len(LOADS)}")
+        raise BenchError(f"the code table lacks {len(missing)} codes, the first {missing[0]}")
     return points
+
+
+def parse_state_at(text, code):
+    """{node: volts} at the code sweep's last point at `code` (the table's, parse_code_table),
+    from its 'wrdata ... all' table (written with wr_vecnames and wr_singlescale), leaving out
+    the devices' internal nodes and branch currents ('#') and the sweep scale."""
+    lines = iter(text.splitlines())
+    names = next(lines, "").split()
+    if "code" not in names or "vout" not in names:
+        raise BenchError("the code sweep's state table has no code or vout column")
+    col = names.index("code")
+    found = None
+    for line in lines:
+        row = line.split()
+        if not row:
+            continue
+        if len(row) != len(names):
+            raise BenchError(f"a state table row has {len(row)} of {len(names)} columns")
+        try:
+            at = float(row[col])
+        except ValueError:
+            raise BenchError(f"the state table's code is not a number: {row[col]!r}") from None
+        if abs(at - code) < 1e-6:
+            found = row
+    if found is None:
+        raise BenchError(f"the state table has no point at code {code}")
+    state = {}
+    for name, value in zip(names, found):
+        if "#" in name or name.endswith("-sweep"):
+            continue
+        try:
+            state[name] = float(value)
+        except ValueError:
+            raise BenchError(f"state value of {name} is not a number: {value!r}") from None
+        if not math.isfinite(state[name]):
+            raise BenchError(f"state value of {name} is not finite: {value!r}")
+    return state
 
 
 def check_live(points, what):
@@ -256,12 +340,12 @@ def parse_final_state(text):
     return state
 
 
-def nodeset_lines(volts):
+def nodeset_lines(volts, digits=6):
     """.nodeset lines that start Newton at the started state: the bias has a second, dead
     operating point, and from ngspice's own initial guess the DC solution can fail or land
-    there. The sources' own nodes and the code and load sources are left out."""
-    return "\n".join(f".nodeset v({n})={v:.6g}" for n, v in sorted(volts.items())
-                     if not n.endswith("_s") and n not in ("code", "il"))
+    there. The sources' own nodes and the code, path and load sources are left out."""
+    return "\n".join(f".nodeset v({n})={v:.{digits}g}" for n, v in sorted(volts.items())
+                     if not n.endswith("_s") and n not in ("code", "il", "p"))
 
 
 def dc_deck(header, netlist, code, load, nodesets=""):
@@ -291,17 +375,51 @@ def temp_sweep(t_from, t_to, step_max=TEMP_STEP_MAX):
     return span / n, n + 1
 
 
-def sweep_deck(header, netlist, code, t_from, t_to, table, nodesets="", solver=SOLVERS[0]):
-    """The regulator at one code and 0.5 mA, swept in temperature from t_from (the corner's)
-    to t_to; VOUT, FB and VREF at every point go to `table`."""
-    step, _ = temp_sweep(t_from, t_to)
-    analysis = f""".control
-dc temp {t_from:g} {t_to:g} {step:.10g}
-wrdata {table} v(vout) v(fb) v(vref)
-.endc"""
+def found_code_deck(header, netlist, code, t_from, t_tos, tables, nodesets="",
+                    solver=SOLVERS[0]):
+    """The regulator at the code found, at the corner's temperature t_from: a DC sweep of the
+    load index over LOADS (0.5 mA first), then, for each of t_tos, a DC sweep of temperature
+    at 0.5 mA from t_from to it; VOUT, FB and VREF at every point go to tables[0] (the loads)
+    and tables[1:] (the temperatures). Each sweep starts from its own first operating point,
+    which `nodesets` start."""
+    if len(tables) != len(t_tos) + 1:
+        raise BenchError(f"{len(tables)} tables for a load sweep and {len(t_tos)} "
+                         "temperature sweeps")
+    lines = [f"dc vil 0 {len(LOADS) - 1} 1", f"wrdata {tables[0]} v(vout) v(fb) v(vref)"]
+    for t_to, table in zip(t_tos, tables[1:]):
+        step, _ = temp_sweep(t_from, t_to)
+        lines += [f"dc temp {t_from:g} {t_to:g} {step:.10g}",
+                  f"wrdata {table} v(vout) v(fb) v(vref)"]
+    analysis = ".control\n" + "\n".join(lines) + "\n.endc"
+    loads = ", ".join(f"{i_load * 1e3:g}" for i_load in LOADS)
+    ends = " and ".join(f"{t:g}" for t in t_tos)
     return regulator_deck(header, netlist,
-                          f"kitreg at code {code}, 0.5 mA, from {t_from:g} to {t_to:g} C",
+                          f"kitreg at code {code}: {loads} mA at {t_from:g} C, then 0.5 mA "
+                          f"from {t_from:g} to {ends} C",
                           analysis, code, LOAD_CAL, nodesets=nodesets, solver=solver)
+
+
+def parse_load_sweep(text, loads=len(LOADS)):
+    """[{'vo', 'dfb'} at each load index, in order] of the load sweep's table (wrdata of
+    v(vout), v(fb), v(vref): scale and value for each); row k must be at load index k."""
+    rows = [r.split() for r in text.splitlines() if r.strip()]
+    if len(rows) != loads:
+        raise BenchError(f"the load sweep has {len(rows)} of {loads} points")
+    points = []
+    for index, row in enumerate(rows):
+        try:
+            vals = [float(x) for x in row]
+        except ValueError:
+            raise BenchError(f"the load sweep holds a row that is not numbers: {row}") \
+                from None
+        if len(vals) != 6:
+            raise BenchError(f"the load sweep's row has {len(vals)} of 6 columns")
+        if not all(math.isfinite(x) for x in vals):
+            raise BenchError(f"the load sweep holds a value that is not finite: {row}")
+        if any(abs(vals[j] - index) > 1e-6 for j in (0, 2, 4)):
+            raise BenchError(f"the load sweep's row {index} is at load index {vals[0]:g}")
+        points.append({"vo": vals[1], "dfb": vals[3] - vals[5]})
+    return points
 
 
 def parse_sweep(text, t_from, t_to, points):
@@ -335,31 +453,36 @@ run_ngspice = functools.partial(ngspice_run.run_ngspice, timeout=1800)
 
 def comparator_offset_mv(header, netlist, stdcells, root, work):
     """The comparator's offset (mV) from its own deck, with this sample's header; the deck's
-    'shell' lines (its CPU print, which signoff's $ROOT serves) are left out."""
+    'shell' lines (its CPU print, which signoff's $ROOT serves) are left out, and its include
+    of the wire-load wrappers, relative to the project's root, is given from that root."""
     body = [ln for ln in (root / "benches" / "comp.sp").read_text().splitlines()
-            if not ln.lstrip().lower().startswith("shell ")]
+            if not ln.lstrip().lower().startswith(("shell ", ".include"))]
     deck = "\n".join([body[0], f".include {header}", f".include {netlist}",
-                      f".include {stdcells}"] + body[1:]) + "\n"
+                      f".include {WIRELOADS}", f".include {stdcells}"] + body[1:]) + "\n"
     out = run_ngspice(deck, work / "comp.sp")
     return parse_figures(out, ["offset_mv"])["offset_mv"]
 
 
 class Regulator:
     """The regulator's DC points of one sample: from the code sweep, or (second try) from
-    one operating point a run started at the start-up's state."""
+    one operating point a run started at the start-up's state; then the loads and
+    temperatures at the code found."""
 
     def __init__(self, header, netlist, work):
         self.header, self.netlist, self.work = header, netlist, work
         self.points = None
         self.starts = []
+        # the code sweep's every node at every point, and the solver it ran with
+        self.states, self.sweep_solver = None, None
 
     def sweep_codes(self):
         """The code table, from the first of SOLVERS whose sweep finishes with the bias
         live at every point."""
         for k, solver in enumerate(SOLVERS):
-            table = self.work / f"codes{k}.txt"
+            table, states = self.work / f"codes{k}.txt", self.work / f"codes{k}_states.txt"
             try:
-                run_ngspice(code_sweep_deck(self.header, self.netlist, table.name, solver),
+                run_ngspice(code_sweep_deck(self.header, self.netlist, table.name, states.name,
+                                            solver),
                             self.work / f"codes{k}.sp")
                 points = parse_code_table(table.read_text())
                 check_live(points, "the code sweep")
@@ -369,8 +492,17 @@ class Regulator:
                 print(f"cal: note: the code sweep with {solver[0]} failed ({e}); trying "
                       f"{SOLVERS[k + 1][0]}", file=sys.stderr)
                 continue
-            self.points = points
+            self.points, self.states, self.sweep_solver = points, states, solver
             return
+
+    def sweep_state(self, code):
+        """.nodeset lines of every node at `code` from the code sweep, to 10 digits; the
+        sweep's state table (every node at every point, about 7 MB) is removed once read."""
+        try:
+            state = parse_state_at(self.states.read_text(), code)
+        finally:
+            self.states.unlink(missing_ok=True)
+        return nodeset_lines(state, digits=10)
 
     def nodesets(self):
         """.nodeset lines from the start-up at the corner's temperature (second try)."""
@@ -404,35 +536,45 @@ class Regulator:
             self.points[key] = point
         return self.points[key]
 
-    def drift(self, code, t_from, t_to, second_try):
-        """{'vo', 'dfb'} at t_to, code held: the last point of a temperature sweep that
-        starts at the corner's temperature, whose first point must be in the same state as
-        the table's at that code (SAME_STATE_V). The sweep starts from ngspice's own
-        operating point with each of SOLVERS, then from the start-up's state; with the
-        start-up's state at once where the code sweep already needed it."""
-        tag = f"sweep_c{code}_t{t_to:g}"
-        tries = [(s, False) for s in SOLVERS if not second_try] + [(SOLVERS[0], True)]
-        for k, (solver, with_start) in enumerate(tries):
+    def at_code(self, code, t_from, t_tos, second_try):
+        """([{'vo', 'dfb'} at each load index], [the same at each of t_tos]) at the code
+        found: one run of found_code_deck, each of whose sweeps must start in the same state
+        as the table at that code (SAME_STATE_V). The run starts from the code sweep's own
+        state at that code, then from ngspice's own operating point with each of SOLVERS,
+        then from the start-up's state; from the start-up's state at once where the code
+        sweep already needed it."""
+        tag = f"found_c{code}"
+        tries = [] if second_try else (
+            [("the code sweep's state", self.sweep_solver, lambda: self.sweep_state(code))]
+            + [("its own operating point", s, lambda: "") for s in SOLVERS])
+        tries.append(("the start-up's state", SOLVERS[0], self.nodesets))
+        here = self.point(code)
+        for k, (start, solver, nodesets) in enumerate(tries):
+            tables = [f"{tag}_{k}_loads.txt"] + [f"{tag}_{k}_t{t:g}.txt" for t in t_tos]
             try:
-                run_ngspice(sweep_deck(self.header, self.netlist, code, t_from, t_to,
-                                       f"{tag}_{k}.txt",
-                                       self.nodesets() if with_start else "", solver),
+                run_ngspice(found_code_deck(self.header, self.netlist, code, t_from, t_tos,
+                                            tables, nodesets(), solver),
                             self.work / f"{tag}_{k}.sp")
-                _, n = temp_sweep(t_from, t_to)
-                first, last = parse_sweep((self.work / f"{tag}_{k}.txt").read_text(),
-                                          t_from, t_to, n)
-                check_live({(code, LOAD_CAL): first, (code, -1): last}, tag)
-                here = self.point(code)
-                if abs(first["vo"] - here["vo"]) > SAME_STATE_V:
-                    raise BenchError(f"{tag}: VOUT {first['vo']:.6f} V at {t_from:g} C where "
-                                     f"the code table gives {here['vo']:.6f} V")
+                loads = parse_load_sweep((self.work / tables[0]).read_text())
+                check_live({(code, i): p for i, p in enumerate(loads)}, f"{tag} loads")
+                firsts, ends = [(loads[LOAD_CAL], "the load sweep")], []
+                for t_to, table in zip(t_tos, tables[1:]):
+                    _, n = temp_sweep(t_from, t_to)
+                    first, last = parse_sweep((self.work / table).read_text(), t_from, t_to, n)
+                    check_live({(code, LOAD_CAL): first, (code, -1): last}, f"{tag} {t_to:g} C")
+                    firsts.append((first, f"the sweep to {t_to:g} C"))
+                    ends.append(last)
+                for first, what in firsts:
+                    if abs(first["vo"] - here["vo"]) > SAME_STATE_V:
+                        raise BenchError(f"{tag}: {what} starts at VOUT {first['vo']:.6f} V "
+                                         f"where the code table gives {here['vo']:.6f} V")
             except BenchError as e:
                 if k == len(tries) - 1:
                     raise
-                print(f"cal: note: {tag} try {k + 1} failed ({e}); trying again",
-                      file=sys.stderr)
+                print(f"cal: note: {tag} from {start} with {solver[0]} failed ({e}); trying "
+                      f"from {tries[k + 1][0]}", file=sys.stderr)
                 continue
-            return last
+            return loads, ends
         raise BenchError(f"{tag}: no try left")
 
 
@@ -460,16 +602,17 @@ def main():
                   "a run from the start-up's state", file=sys.stderr)
             reg.points, second_try = None, True
         code, _ = sar_search(lambda c: reg.point(c)["dfb"] > offset_mv * 1e-3)
+        loads, ends = reg.at_code(code, corner_temp, drift_temperatures(corner_temp),
+                                  second_try)
         err = lambda p: 1e3 * (p["vo"] - VOUT_NOMINAL)
         figures = {
             "comp_offset_mv": offset_mv,
             "vout_err_uncal_mv": err(reg.point(MID_CODE)),
             "vout_err_mv": err(reg.point(code)),
             "code": code,
-            "vout_err_light_mv": err(reg.point(code, LOAD_LIGHT)),
-            "vout_err_heavy_mv": err(reg.point(code, LOAD_HEAVY)),
-            "vout_err_drift_mv": worst([err(reg.drift(code, corner_temp, t, second_try))
-                                        for t in drift_temperatures(corner_temp)]),
+            "vout_err_light_mv": err(loads[LOAD_LIGHT]),
+            "vout_err_heavy_mv": err(loads[LOAD_HEAVY]),
+            "vout_err_drift_mv": worst([err(e) for e in ends]),
             "second_try": int(second_try),
         }
     except BenchError as e:
