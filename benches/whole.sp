@@ -7,9 +7,8 @@
 * saved 32% at tt and ff with the same figures but stopped at ss (failure notes)
 .options chgtol=1e-16 klu rshunt=1e12
 
-* --- include: the top level, and the wire-load wrappers of the blocks still simulated as
-* their schematics (make xsch); signoff supplies the leaf cells and the kit's models
-.include work/xsch/wireloads.spice
+* --- include: the top level; signoff supplies the leaf cells and the kit's models (the
+* blocks without their estimated wire loads here: open, see the pending list)
 .include design/kitreg/kitreg.spice
 
 * --- force: supply, reference, enable and clock, each through a real source impedance

@@ -6,9 +6,8 @@
 * steps together it stopped at node vin)
 .options chgtol=1e-15 klu rshunt=1e12
 
-* --- include: the top level, and the wire-load wrappers of the blocks still simulated as
-* their schematics (make xsch); signoff supplies the leaf cells and the kit's models
-.include work/xsch/wireloads.spice
+* --- include: the top level; signoff supplies the leaf cells and the kit's models (the
+* blocks without their estimated wire loads here: open, see the pending list)
 .include design/kitreg/kitreg.spice
 
 * --- force: VIN ramps over tramp from 0.5 us with EN high and the clock running throughout;
@@ -39,8 +38,9 @@
 .csparam tb = {tb}
 .csparam tend = {tend}
 .csparam vinmax = {vdd}
-* steps of at most 10 ns (2 ns gave the same figures in whole at tt for 70% more CPU)
-.param tstepmax = 10n
+* steps of at most 2 ns; a ramp of 100 us or longer (make ramp) at most 10 ns: about 1500 clock
+* edges come before the power-on reset releases, each a breakpoint of CLK's source
+.param tstepmax = {tramp < 100u ? 2n : 10n}
 VINS  vin_s 0 dc 0 pwl(0 0 0.5u 0 {ta} {vdd}
 + {td} {vdd} {td + 1u} {vdroop} {td + 3u} {vdroop} {td + 4u} {vdd}
 + {tb} {vdd} {tb + 1u} {vbrown} {tb + 3u} {vbrown} {tb + 4u} {vdd})

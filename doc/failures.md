@@ -520,3 +520,29 @@ fewer than 4 cores `make check` runs the configurations one after the other with
 kitreg_modes before kitreg, and kitreg_modes lists whole_modes' rows first so that its
 longest run (33 minutes) starts first and its two shorter runs share the other core. Run:
 the CPU table of the 8-core CI of 8a23851 (README); the two-core run of 10bf8c2.
+
+## 2026-12-26 cal: the code sweep restarted from zero on leaving codes 0 and 127
+Symptom: at tt sample 1 the 384-point code sweep (every code at 0.5, 0.1 and 1 mA) took 7,387
+Newton iterations; sweeping 0.5 mA alone took 6,004 and saved only 5 of 31 s. At ss some
+tables held points up to 7 mV off their neighbours (sample 4: code 0 at 1.16667 V beside
+1.16036 V at code 1), and at ss sample 4 the first operating point at code 0 fell back to a
+transient operating point. Cause: at codes 0 and 127 one side of the trim DAC carries no
+current and its cascode node floats at about 0.72 V; the step out of it fails Newton within
+itl2 (100 or 400 did not help), and ngspice restarts gmin stepping from zero, as costly as a
+first operating point and able to land off the neighbouring points. No search used those
+codes, so no figure moved. Fix: the sweep runs at 0.5 mA only, from code 64 down to 0, leaves
+0 for 64 by moving the MSB's drive in 16 steps (4 were enough at tt, 8 too few at ss), then
+up to 127; the found code's 0.1 and 1 mA points and the temperature sweep run from the sweep's
+own state at that code. Same codes and every figure within 0.005 mV on 4 samples at each of
+tt, ss and ff; about 23 s a sample in place of 36 to 58 s. Run: scratch decks of the sweep;
+`signoff sim ... cal --corner tt,ss,ff --samples 4`, the old bench against the new on the
+same netlists.
+
+## 2026-12-26 cal: the second try's start-up stops at tt sample 1 with the wire loads
+Symptom: with the code sweep made to fail on purpose (a scratch run), the second try's
+start-up transient at tt sample 1 stopped ('timestep too small', trouble named at node vin)
+with KLU, and the Sparse solver's start-up exited 1; with the old and the new sweep alike.
+Cause: not found; the same start-up deck with the blocks in place of their wire-load
+wrappers finishes. The first try (the code sweep) finished in every sample run, so no CI
+figure depends on it. Fix: none yet; it stays with the other stops of the wire-loaded
+decks. Run: forced second tries at tt, two samples (scratch).
