@@ -2,7 +2,7 @@ Design review table
 ===================
 
 One row for each finding of the design review of the plan (R1 to R12, first round; R13 to
-R19, second round; R20 to R25, third round), for the two cases of the second reading of the plan (P1, P2), and for
+R19, second round; R20 to R25, third round; R26 and R27, fourth round), for the two cases of the second reading of the plan (P1, P2), and for
 each case that failed at the crossings of the ranges (X1). Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Severity: *high*, the regulator fails its function or a device its rating; *medium*, a
@@ -211,6 +211,33 @@ netlists; "extracted" a run on the drawn core's extraction.
        ``en_mid_search``, ``en_done``, ``en_vout``, ``en_code``, ``en_peak``): EN low 2 us
        and 0.5 us (shorter than the filter) and 4 us and 3.5 us (longer), after DONE and in
        mid-search; ``por_en_glitch`` and ``por_en_reset`` time the filter at tt, ss, ff
+   * - R26
+     - the whole decks stop ('timestep too small') where a regenerating node snaps while a
+       supply or VOUT moves slowly (VIN falling to 2.2 V after DONE, VOUT rising through
+       the por's release, the crossing ss_hot_high, the 1 ms ramp) and at looser charge
+       tolerances at the first clock edges after the reset's release; no schematic carried
+       estimated wire loads
+     - medium
+     - estimated wire loads (2 fF a net + 0.5 fF a device terminal, ``tools/wireloads.py``)
+       on bias, por, divider and comparator in every block bench, ``cal`` and the model;
+       the whole-circuit decks stopped with them at ss and in the EN restart (failure
+       notes) and place the bare blocks until the stops are traced and mended (open,
+       ``whole_wireloads``). A VIN droop to 2.7 V and a brown-out to 2.2 V after the last
+       search of ``whole_modes``: the droop changes nothing, the brown-out resets the FSM
+       through the por's VIN check and a fresh search follows
+     - own rows on ``whole_modes`` at tt in CI: ``droop_kept``, ``droop_vout``,
+       ``brown_reset``, ``brown_done``, ``brown_vout``, ``brown_code``, ``dip_peak``; the
+       failure notes' trials; the pending list (``whole_wireloads``, ``crossings_whole``)
+   * - R27
+     - CPU time a run differs twofold between machines, so an 8-core CI run cannot show the
+       margin of a 2-core machine (CI's limit 120 minutes)
+     - high
+     - the budget is a clean-clone run held to two cores (``taskset -c 0,1``); the
+       regulator's rows in one configuration whose runs fill every core, the longest
+       (``whole_modes``) started first; the calibration bench's sweep at 0.5 mA only, about
+       half its CPU; time-outs from two-core times
+     - the README's two-core run and CPU table; what is over 60 minutes stands in the
+       pending list (``ci_time``)
    * - P1
      - the comparator's bias node fed from the VIN domain could sit at VIN on lv devices
        after DONE

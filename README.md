@@ -149,10 +149,9 @@ mV, sigma 1.07 to 1.09 mV), and its PSRR fit met the transient measurement withi
 - `make -C work check` runs the tests (what CI runs through `.ci/run`): `setup` (the Python
   packages the project imports, pytest, numpy and klayout, from PyPI where python3 lacks
   them, and a check of the machine's tools), pytest on the project's own code, `signoff run`
-  on each configuration in `signoff/` with all their jobs together held to the machine's
-  cores (`nproc`: the drawn core's configuration first with every core, then on 4 cores or
-  more kitreg and kitreg_modes side by side, 3 of 8 cores for kitreg_modes, on fewer
-  kitreg_modes and then kitreg with every core), a table of the CPU seconds each bench took,
+  on each configuration in `signoff/`, one after the other, each with the machine's cores
+  (`nproc`): the drawn core's first, then the regulator's, whose runs fill every core with
+  the longest (`whole_modes`) started first; a table of the CPU seconds each bench took,
   then the list of open items, `signoff/pending`. `make -C work whole` runs `setup` too.
 
 Other targets, run from `work/`: `xsch` (netlists from the schematics), `fsm` (the FSM from
@@ -161,7 +160,7 @@ Magic), `drc`, `lvs`, `pex`, `png` (the layout picture), `psrr CORNER=tt|ss|ff`,
 CORNER=tt|ss|ff` (the model: block runs, 2000 draws, PSRR fit, noise), `logic` (the FSM's
 bench and reset test in Icarus), `flow` (the FSM through the kit's stock OpenROAD flow),
 `cal SEED=n` (two calibration samples at tt from that seed's draw), `sim BENCH=name
-CORNER=name`, `plots` (the datasheet's curves, about 20 minutes; needs matplotlib), `ramp`
+CORNER=name`, `plots` (the datasheet's curves, about 20 minutes), `ramp`
 (the 1 ms VIN ramp),
 `crossings` and `crossings-whole` (the crossings of the ranges, outside CI).
 
@@ -241,7 +240,7 @@ print their own and their children's.
 |---|---|---|
 | `whole` | the whole circuit from a DC start with EN low (VIN = {vdd}, a 100 us settling run); EN rises at 0.5 us, CLK runs at 2 MHz until 18.75 us; 0.5 mA drawn once VOUT passes 1 V; after calibration, clock stopped, the load steps 0.5 to 0.1 mA at 20.5 us and 0.1 to 1 mA at 22 us, 1 us edges; ends at 24.5 us | `vout_before_en_mv` (at 0.45 us), `t_ready_us` (EN to DONE with VOUT in band), `vout_err_mv` (mean over 19.6 to 20.4 us), `iq_ua` (VIN current less the load's, same window), `vout_peak_v`, `code`, `code_second_trial` (5.5 us before DONE), `code_kept` (code and DONE at 24.4 us as at 20.4 us), `ibcmp_peak_v` (IB_CMP after 19.6 us), `vout_done_dev_mv` (VOUT's largest excursion from 1.2 V in the 1 us after DONE, signed) |
 | `whole_modes` | the whole circuit from every supply at 0 V (a 10 us settling run); VIN ramps to {vdd} over `tramp` (10 us; 1 ms in `make ramp`) from 0.5 us with EN high and CLK running throughout; 0.5 mA once VOUT passes 1 V; after the first calibration EN falls four times (times after the ramp's end): 2 us at 13.5 us and 4 us at 16.5 us (after DONE), 3.5 us at 30 us and 0.5 us at 43 us (in mid-search); then, from 51.5 us after the ramp, VIN dips twice with the clock running: a droop to 2.7 V (1 us down, 2 us there, 1 us up) and, 6 us later, a brown-out to 2.2 V the same way, followed by the search that the brown-out's reset starts; ends 76.5 us after the ramp (the dips add 25 us of simulated time) | `ramp_done`, `ramp_t_done_us`, `ramp_len_us`, `ramp_vout_err_mv` (mean over 12.6 to 13.4 us after the ramp), `ramp_code`, `ramp_vout_peak_v`; `en_short_kept` (the short lows leave EN_VIN, RST_N, DONE and the code as they were), `en_long_reset` (the long lows take EN_VIN and RST_N below 0.1 V together), `en_mid_search` (the mid-search lows begin inside a search), `en_done`, `en_vout_err_mv` (after the short low after DONE and after the last search, the worse), `en_code_dev` (code against the ramp's fresh search, LSB), `en_vout_peak_v` (from the first EN low to the droop); `droop_kept` (RST_N, DONE and the code through the droop), `droop_rstn_min_v`, `droop_vout_dev_mv` (VOUT's largest excursion from 1.2 V from 1 us after VIN's return to the brown-out), `droop_excursion_mv` (the same through the droop); `brown_reset` (RST_N below 0.1 V and DONE low when VIN is back), `brown_rstn_min_v`, `brown_done`, `brown_t_done_us` (VIN's return to DONE), `brown_vout_err_mv` (mean over the last 1 to 0.2 us), `brown_code`, `brown_code_dev` (against the ramp's search, LSB), `dip_vout_peak_v` (from the droop to the end) |
-| `cal` (Python) | per mismatch sample: the comparator's offset from `comp.sp` with the sample's models; one DC sweep of bias, core, divider and comparator over every code at 0.5, 0.1 and 1 mA, continued from one operating point (a 1 TOhm shunt on every node), the trim inputs at VOUT's level or 0 V through 1 kOhm; the FSM's search replayed on its table, CMP = (FB - VREF > offset); a DC sweep of temperature at the code found; where the sweep fails or leaves VOUT outside 1.0 to 1.4 V, a second try from a start-up transient's state, one operating point a run (`second_try` = 1) | `vout_err_uncal_mv` (code 64), `vout_err_mv`, `code`, `vout_err_light_mv` (0.1 mA), `vout_err_heavy_mv` (1 mA), `vout_err_drift_mv` (code held, the worse end of -20 to 85 C, reached by a DC sweep of temperature in steps of at most 5 C), `comp_offset_mv` |
+| `cal` (Python) | per mismatch sample: the comparator's offset from `comp.sp` with the sample's models; one DC sweep of bias, core, divider and comparator over every code at 0.5 mA, continued from one operating point at code 64 (a 1 TOhm shunt on every node): down to 0, out of 0 by the MSB's drive in 16 steps, up to 127, the trim inputs at VOUT's level or 0 V through 1 kOhm; the FSM's search replayed on its table, CMP = (FB - VREF > offset); one run at the found code from the sweep's own state: the load to 0.1 and 1 mA, then a DC sweep of temperature; where the sweep fails or leaves VOUT outside 1.0 to 1.4 V, a second try from a start-up transient's state, one operating point a run (`second_try` = 1) | `vout_err_uncal_mv` (code 64), `vout_err_mv`, `code`, `vout_err_light_mv` (0.1 mA), `vout_err_heavy_mv` (1 mA), `vout_err_drift_mv` (code held, the worse end of -20 to 85 C, reached by a DC sweep of temperature in steps of at most 5 C), `comp_offset_mv` |
 | `trim` | a DC sweep of the code 0 to 127 (the trim inputs from sources through 1 kOhm), closed loop at 0.5 mA | `range_mv` (from 64 to the nearer end code, input-referred), `step_max_mv`, `dfb_dcode_sign`, `err_mid_mv` |
 | `comp` | the comparator on VOUT = 1.2 V through 2 Ohm, IB from `bias` on VIN = {vdd}, CMP_CLK from a kit inverter, OUT into a kit flip-flop, INN at VREF through 1 kOhm, INP through 30 kOhm (the divider); a DC sweep finds the preamplifier's balance, then single clocked decisions, each a 0.16 us transient from the operating point (the clock edge at 20 ns), bracket the threshold within 1 mV of the balance (widened up to 8 mV) and bisect it to 0.0625 mV | `offset_mv` (above 0: INP must sit above INN for OUT to rise), `balance_mv` |
 | `psrr` | AC of 1 V on the VIN source (0.5 Ohm), 1 mA, mid code; DC from a transfer-function analysis | `psrr_dc_db`, `psrr_100k_db`, `psrr_1m_db` |
@@ -276,14 +275,17 @@ print their own and their children's.
 - `rtl/sar_fsm.sv`: the FSM; `tools/`: its Yosys script, the script that types the
   synthesised netlist out as a SPICE subcircuit, `cpu_seconds.py` (a deck's own CPU time,
   run from its `.control` section), `run_times.py` (the table of CPU seconds a run from
-  signoff runs' logs) and `plots.py` (the datasheet's curves).
+  signoff runs' logs), `plots.py` (the datasheet's curves) and `wireloads.py` (the
+  estimated wire loads of the blocks still simulated as schematics: a wrapper `<block>_wl`
+  a block, with 2 fF a net and 0.5 fF a device terminal from every net to VSS, written by
+  `make xsch` into `work/xsch/wireloads.spice`).
 - `benches/`: one ngspice deck a bench; the Python benches `cal.py` (the calibration),
   `model_run.py` (the model's block runs) and `fsm.py` (the logic's benches), and
   `ngspice_run.py`, the ngspice runner and figure reader that the first two share.
-- `signoff/`: the regulator's configurations (`kitreg.toml`, kind models; `kitreg_modes.toml`,
-  its mismatch samples of the whole circuit and the VIN ramp with the EN pulses, run beside
-  it; shared parts in `signoff/parts/`), the core's (`core.toml`, kind analog), the locked
-  limits (an equal copy) and `pending`.
+- `signoff/`: the regulator's configuration (`kitreg.toml`, kind models, with its parts in
+  `signoff/parts/`: `kitreg_modes.toml`, the whole circuit's runs at tt beyond the corners',
+  read first so that the longest run starts first; the cells, the logic and the flow), the
+  core's (`core.toml`, kind analog), the locked limits (an equal copy) and `pending`.
 - `crossings/`: the configuration of the crossings of the ranges (outside CI).
 - `tests/`: pytest for the project's own code; `tests/cases/` its inputs; `tests/faults/` the
   planted faults.

@@ -546,3 +546,23 @@ Cause: not found; the same start-up deck with the blocks in place of their wire-
 wrappers finishes. The first try (the code sweep) finished in every sample run, so no CI
 figure depends on it. Fix: none yet; it stays with the other stops of the wire-loaded
 decks. Run: forced second tries at tt, two samples (scratch).
+
+## 2026-12-26 whole, whole_modes: the decks stop with the estimated wire loads
+Symptom: with bias, por, divider and comparator placed through their wire-load wrappers (2 fF
+a net + 0.5 fF a device terminal), `whole` at ss stopped ('timestep too small', trouble named
+at node vin) at 5.50 us with the deck's chgtol 1e-16 and 2 ns steps, at 10.00 us with 1e-16
+and 10 ns steps, and at 7.50 us with 1e-15 and 10 ns steps; `itl4=100` left the last two
+stops where they were. `whole_modes` stopped at 33.10 us (the reset's release after the 4 us
+EN low) with 1e-15 and 2 ns steps and with 1e-16 and 10 ns steps, and at 16.25 us with 1e-15
+and 10 ns steps. Every stop is at a clock edge or at the reset's release. At tt, ff and the
+two tt mismatch samples `whole` finished with the loads: 1e-15 and 10 ns steps gave every
+figure of 1e-16 and 2 ns at tt (code 63, -0.279 mV, 14.503 us, 84.015 uA) in 623 CPU-s
+against 1070 (no loads, 2 ns); the loads moved `vout_done_dev_mv` from -5.80 to -6.06 mV at
+tt and sample 2's code from 61 to 60. Three 12 us scratch runs at ss with 1e-16 and 2 ns
+steps (the comparator without its loads; only the comparator with them; the por without
+them) all ran past 5.50 us to their end, so the stop moves with any change, as the stops of
+the Schmitt triggers did before. Cause: not found yet; a trace of the stops at looser
+tolerances (the FSM's clock edges, the comparator's evaluation) is under way. Fix: none; the
+whole-circuit decks place the bare blocks again (the state that CI has run at every corner
+and sample), and their wire loads stand open in the pending list. Run: scratch copies of the
+whole decks (build/scratch/me: wa, wb, wc, wd, e1, e2, fa to fc, wm_i, wm_ii).
