@@ -150,8 +150,8 @@ mV, sigma 1.07 to 1.09 mV), and its PSRR fit met the transient measurement withi
   packages the project imports, pytest, numpy and klayout, from PyPI where python3 lacks
   them, and a check of the machine's tools), pytest on the project's own code, `signoff run`
   on each configuration in `signoff/`, one after the other, each with the machine's cores
-  (`nproc`): the drawn core's first, then the regulator's, whose runs fill every core with
-  the longest (`whole_modes`) started first; a table of the CPU seconds each bench took,
+  (`nproc`): the drawn core's first, then the regulator's, whose runs share one pool of
+  jobs; a table of the CPU seconds each bench took,
   then the list of open items, `signoff/pending`. `make -C work whole` runs `setup` too.
 
 Other targets, run from `work/`: `xsch` (netlists from the schematics), `fsm` (the FSM from
