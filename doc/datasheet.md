@@ -39,6 +39,16 @@ figures are copied from; the plots come from `make plots`.
    search. EN low for less than 1.5 us changes nothing: the regulator stays on, the reset
    stays released, and a search in progress or the code held goes on. VOUT below about
    0.5 V also resets the FSM.
+6. Supply dips. A droop of VIN inside the operating range changes nothing: from 3.3 to
+   2.7 V over 1 us, 2 us there and back over 1 us (tt, 0.5 mA, after DONE, the clock
+   running), the reset stayed released, DONE and the code stayed, VOUT moved by up to
+   -7.9 mV during the droop and was within 0.7 mV of 1.2 V from 1 us after VIN's return. A
+   brown-out below the range resets the FSM through the power-on reset's VIN check (2.45 to
+   2.51 V): the same dip to 2.2 V took RST_N to 0 V and DONE low; after VIN's return a fresh
+   search ran from the mid code and DONE rose again 12.5 us later with the code found before
+   (63) and VOUT -0.37 mV; VOUT peaked at 1.215 V as VIN came back. Keep CLK running while
+   VIN may dip below 2.5 V, or the regulator stays at the mid code with DONE low. Shown at tt
+   only (`whole_modes`).
 
 The calibration runs at whatever load is drawn; its figure (`vout_cal`) is at 0.5 mA, and
 the code found there holds at 0.1 and 1 mA and across -20 to 85 C (rows `vout_light`,
@@ -94,6 +104,9 @@ from CI (the run named under "Runs cited") unless the row says otherwise.
 | VOUT peak, EN through calibration and load steps | | 1.204 | 1.205 | 1.207 | V | own row: at most 1.32 | extracted (`whole`) |
 | VOUT peak through EN lows and restarts | EN low 0.5 to 4 us, after DONE and in mid-search, 0.5 mA | | 1.205 | | V | own row: at most 1.32 | extracted (`whole_modes`, tt) |
 | VOUT - 1.2 V and code after EN lows | the same; code against the search after the VIN ramp | | -0.298 mV, code 63 (0 LSB) | | | own rows: ±12 mV, 1 LSB | extracted (`whole_modes`, tt) |
+| VOUT through a VIN droop to 2.7 V | 1 us down, 2 us there, 1 us up; 0.5 mA, after DONE | | -7.93 during, -0.65 from 1 us after VIN's return | | mV | own row: ±12 from 1 us after | extracted (`whole_modes`, tt) |
+| After a VIN brown-out to 2.2 V | the same shape; the FSM reset, then a fresh search | | DONE 12.5 us after VIN's return, code 63 (0 LSB), -0.365 mV | | | own rows: reset, DONE, ±12 mV, 1 LSB | extracted (`whole_modes`, tt) |
+| VOUT peak through the VIN dips | | | 1.215 | | V | own row: at most 1.32 | extracted (`whole_modes`, tt) |
 | VOUT before EN | EN low, VIN up | 0.02 | 0.02 | 0.57 | mV | own row: ±50 | extracted (`whole`) |
 | VOUT excursion in the 1 us after DONE | comparator turning off | -7.91 | -5.80 | -4.53 | mV | own row: ±12 | extracted (`whole`) |
 | Trim range, mid code to the nearer end, input-referred | | 19.86 | 19.86 | 20.74 | mV | at least 15 | extracted (`trim`) |
