@@ -33,101 +33,116 @@ the trial bit.
 
 ## Results
 
-The rows below are the `spec/table.md` files of `signoff run` on `signoff/kitreg.toml`,
-`signoff/kitreg_modes.toml` and `signoff/core.toml`, from `.ci/run` on a clean clone of
-commit 8a23851 (2026-12-26, an empty HOME, the project's specification beside it, 8 cores):
-exit 0, SIGNOFF PASS for all three, every row of the specification met at its corners and
-faults 1 to 4 caught (1 by `phase_margin`, -12.8 degrees; 2 by `lub`, 3 pieces; 3 by
-`yield`, 0%; 4 by `fsm_bench`, 174 failures). The Netlists column says what each row
-simulated: the core (error amplifier, trim DAC, pass device, Cc) as the capacitance
-extracted from its drawn layout, every other block as its xschem netlist and the FSM as
-kit-cell transistors; the model's rows take their parameters from block runs on the
-extracted core at the same corner; the FSM's rows are its RTL in Icarus and its run through
-the kit's stock OpenROAD flow. signoff words the status of any row that simulates a
-schematic block "on the schematic"; the column replaces that wording here. The datasheet in
-`doc/` gives the same figures as a user's guide, with the typical curves.
+The rows below are the `spec/table.md` files of `signoff run` on `signoff/kitreg.toml` and
+`signoff/core.toml`, from `.ci/run` on a clean clone of commit e83a946 (2026-12-27, an empty
+HOME, the project's specification beside it, held to two cores with `taskset -c 0,1`): exit
+0, SIGNOFF PASS for both, every row of the specification met at its corners and faults 1 to
+4 caught (1 by `phase_margin`, -13.7 degrees; 2 by `lub`, 3 pieces; 3 by `yield`, 0%; 4 by
+`fsm_bench`, 174 failures). The Netlists column says what each row simulated: the core
+(error amplifier, trim DAC, pass device, Cc) as the capacitance extracted from its drawn
+layout, every other block as its xschem netlist and the FSM as kit-cell transistors. The
+block benches, `cal` and the model's runs place bias, por, divider and comparator with their
+estimated wire loads (2 fF a net and 0.5 fF a device terminal, `tools/wireloads.py`); the
+whole-circuit runs place them without (open: with the loads the whole decks stopped in
+ngspice, failure notes). The model's rows take their parameters from block runs at the same
+corner; the FSM's rows are its RTL in Icarus and its run through the kit's stock OpenROAD
+flow. signoff words the status of any row that simulates a schematic block "on the
+schematic"; the column replaces that wording here. The datasheet in `doc/` gives the same
+figures as a user's guide, with the typical curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
-| VOUT - 1.2 V after the whole circuit's own calibration, 0.5 mA load, typical corner (transistors) (`vout_tt`) | at least -12, at most 12 | -0.279 | mV | tt | -0.279 | -0.279 | met | extracted core, other blocks schematic |
-| VOUT - 1.2 V after the whole circuit's own calibration, 0.5 mA load (transistors) (`vout`) | at least -12, at most 12 | -0.389 | mV | ff | -0.389 | -0.279 | met | extracted core, other blocks schematic |
-| from EN rising to calibration done with VOUT in band (whole circuit, transistors) (`cal_time`) | at most 40 | 16.004 | us | ss | 14.003 | 16.004 | met | extracted core, other blocks schematic |
-| quiescent current from VIN after calibration, comparator and FSM stopped (transistors) (`iq`) | at most 100 | 84.014 | uA | tt | 84.014 | 84.014 | met | extracted core, other blocks schematic |
-| VOUT - 1.2 V after calibration at 0.5 mA, 20 fixed-seed mismatch samples at each corner (transistors, extracted core) (`vout_cal`) | at least -12, at most 12 | 2.2768 | mV | ss sample 8 | -2.2731 | 2.2768 | met | extracted core, other blocks schematic |
-| VOUT - 1.2 V at the mid trim code, before calibration; printed beside vout_cal, no limit (`vout_uncal`) | no limit | 2.5532 |  | tt sample 1 | -4.7419 | 4.9453 | measured (stretch) | extracted core, other blocks schematic |
-| input-referred trim from the mid code to the nearer end code (each side at least 15 mV) (`trim_range`) | at least 15 | 19.864 | mV | tt | 19.864 | 20.736 | met | extracted core, other blocks schematic |
-| largest input-referred change between adjacent trim codes (`trim_step`) | at most 0.5 | 0.34111 | mV | ss | 0.32303 | 0.34111 | met | extracted core, other blocks schematic |
-| input offset sigma of preamplifier and StrongARM comparator, 30 mismatch samples a corner (`comp_offset`) | at most 1 | 0.4244 | mV | ff, sigma of 30 samples | 0.39483 | 0.4244 | met | schematic |
-| PSRR at DC, 1 mA load (transistors, extracted core) (`psrr_dc`) | at least 45 | 68.207 | dB | ff | 68.207 | 98.803 | met | extracted core, other blocks schematic |
-| PSRR at 100 kHz, 1 mA load (transistors, extracted core) (`psrr_100k`) | at least 20 | 49.925 | dB | ss | 49.925 | 52.433 | met | extracted core, other blocks schematic |
-| PSRR at 100 kHz, 1 mA load: the stretch goal (`psrr_100k_stretch`) | at least 26 | 49.925 | dB | ss | 49.925 | 52.433 | met (stretch) | extracted core, other blocks schematic |
-| VOUT dip for a 0.1 to 1 mA load step with a 1 us edge, 100 pF cap_cmim load (transistors, extracted core) (`undershoot`) | at most 300 | 4.218 | mV | ff | 3.504 | 4.218 | met | extracted core, other blocks schematic |
-| loop phase margin at 0.1 and 1 mA, 100 pF cap_cmim load (transistors) (`phase_margin`) | at least 45 | 83.572 | deg | ff iload=0.0001 | 83.572 | 94.076 | met | extracted core, other blocks schematic |
-| bias branch current 10 us after a 10 us supply ramp, over its operating-point value (transistors) (`bias_startup`) | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met | schematic |
-| output noise 10 Hz to 1 MHz at 1 mA, an estimate from .noise (ngspice has no periodic noise analysis) (`noise`) | at most 150 | 85.851 | uV | ss | 83.311 | 85.851 | met (stretch) | extracted core, other blocks schematic |
-| share of 2000 draws of amplifier offset, divider ratio, comparator offset and trim-step error in band after the SAR search (model) (`yield`) | at least 99 | 100 | % | tt | 100 | 100 | met | model, parameters from runs on the extracted core |
-| \|model - transistors\| PSRR at 100 kHz, 1 mA (model against a transistor-level run at the same corner) (`model_psrr`) | at most 3 | 0.037403 | dB | ss | 0.016904 | 0.037403 | met | model, parameters from runs on the extracted core |
+| VOUT - 1.2 V after the whole circuit's own calibration, 0.5 mA load, typical corner (transistors) (`vout_tt`) | at least -12, at most 12 | -0.279 | mV | tt | -0.279 | -0.279 | met | extracted core, other blocks schematic (no wire loads) |
+| VOUT - 1.2 V after the whole circuit's own calibration, 0.5 mA load (transistors) (`vout`) | at least -12, at most 12 | -0.389 | mV | ff | -0.389 | -0.279 | met | extracted core, other blocks schematic (no wire loads) |
+| from EN rising to calibration done with VOUT in band (whole circuit, transistors) (`cal_time`) | at most 40 | 16.004 | us | ss | 14.003 | 16.004 | met | extracted core, other blocks schematic (no wire loads) |
+| quiescent current from VIN after calibration, comparator and FSM stopped (transistors) (`iq`) | at most 100 | 84.014 | uA | tt | 84.014 | 84.014 | met | extracted core, other blocks schematic (no wire loads) |
+| VOUT - 1.2 V after calibration at 0.5 mA, 20 fixed-seed mismatch samples at each corner (transistors, extracted core) (`vout_cal`) | at least -12, at most 12 | 2.2768 | mV | ss sample 8 | -2.2731 | 2.2768 | met | extracted core, other blocks schematic with wire loads |
+| VOUT - 1.2 V at the mid trim code, before calibration; printed beside vout_cal, no limit (`vout_uncal`) | no limit | 2.5532 |  | tt sample 1 | -4.7419 | 4.9453 | measured (stretch) | extracted core, other blocks schematic with wire loads |
+| input-referred trim from the mid code to the nearer end code (each side at least 15 mV) (`trim_range`) | at least 15 | 19.864 | mV | tt | 19.864 | 20.736 | met | extracted core, other blocks schematic with wire loads |
+| largest input-referred change between adjacent trim codes (`trim_step`) | at most 0.5 | 0.3411 | mV | ss | 0.32304 | 0.3411 | met | extracted core, other blocks schematic with wire loads |
+| input offset sigma of preamplifier and StrongARM comparator, 30 mismatch samples a corner (`comp_offset`) | at most 1 | 0.41608 | mV | ff, sigma of 30 samples | 0.3915 | 0.41608 | met | schematic with wire loads |
+| PSRR at DC, 1 mA load (transistors, extracted core) (`psrr_dc`) | at least 45 | 68.207 | dB | ff | 68.207 | 98.803 | met | extracted core, other blocks schematic with wire loads |
+| PSRR at 100 kHz, 1 mA load (transistors, extracted core) (`psrr_100k`) | at least 20 | 49.84 | dB | ss | 49.84 | 52.384 | met | extracted core, other blocks schematic with wire loads |
+| PSRR at 100 kHz, 1 mA load: the stretch goal (`psrr_100k_stretch`) | at least 26 | 49.84 | dB | ss | 49.84 | 52.384 | met (stretch) | extracted core, other blocks schematic with wire loads |
+| VOUT dip for a 0.1 to 1 mA load step with a 1 us edge, 100 pF cap_cmim load (transistors, extracted core) (`undershoot`) | at most 300 | 4.242 | mV | ff | 3.522 | 4.242 | met | extracted core, other blocks schematic with wire loads |
+| loop phase margin at 0.1 and 1 mA, 100 pF cap_cmim load (transistors) (`phase_margin`) | at least 45 | 83.048 | deg | ff iload=0.0001 | 83.048 | 93.629 | met | extracted core, other blocks schematic with wire loads |
+| bias branch current 10 us after a 10 us supply ramp, over its operating-point value (transistors) (`bias_startup`) | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met | schematic with wire loads |
+| output noise 10 Hz to 1 MHz at 1 mA, an estimate from .noise (ngspice has no periodic noise analysis) (`noise`) | at most 150 | 85.9 | uV | ss | 83.35 | 85.9 | met (stretch) | extracted core, other blocks schematic with wire loads |
+| share of 2000 draws of amplifier offset, divider ratio, comparator offset and trim-step error in band after the SAR search (model) (`yield`) | at least 99 | 100 | % | tt | 100 | 100 | met | model, parameters from runs on the extracted core and the other blocks' schematics with wire loads |
+| \|model - transistors\| PSRR at 100 kHz, 1 mA (model against a transistor-level run at the same corner) (`model_psrr`) | at most 3 | 0.039026 | dB | ss | 0.017776 | 0.039026 | met | model, parameters from runs on the extracted core and the other blocks' schematics with wire loads |
 | failed checks of the FSM's self-checking bench (`fsm_bench`) | at most 0 | 0 |  | tt | 0 | 0 | met | RTL (Icarus) |
 | FSM outputs unknown after reset (Icarus) (`fsm_reset`) | at most 0 | 0 |  | tt | 0 | 0 | met | RTL (Icarus) |
 | detailed-route violations of the FSM in the kit's stock OpenROAD flow (`fsm_route`) | at most 0 | 0 |  | tt | 0 | 0 | met | RTL through the OpenROAD flow |
 | worst setup slack of the routed FSM, slow and fast corners, 5% derate (`fsm_setup`) | at least 0 | 49.63 | ns | tt | 49.63 | 49.63 | met | RTL through the OpenROAD flow |
 | worst hold slack of the routed FSM, slow and fast corners, 5% derate (`fsm_hold`) | at least 0 | 0.1378 | ns | tt | 0.1378 | 0.1378 | met | RTL through the OpenROAD flow |
-| highest VOUT from EN through calibration and the load steps: the rating of the lv devices on VOUT (R6, R13) (`vout_peak`) | at most 1.32 | 1.2071 | V | ff | 1.2041 | 1.2071 | met | extracted core, other blocks schematic |
-| VOUT from a DC start with EN low, before EN rises (R3) (`vout_before_en`) | at least -50, at most 50 | 0.56611 | mV | ff | 0.02412 | 0.56611 | met | extracted core, other blocks schematic |
-| 1 when the code and DONE stay through a 0.1 to 1 mA load step after calibration, clock stopped (R5) (`code_kept`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic |
-| VOUT's largest excursion from 1.2 V in the 1 us after DONE, as the comparator turns off (R13) (`vout_after_done`) | at least -12, at most 12 | -7.909 | mV | ff | -7.909 | -4.534 | met | extracted core, other blocks schematic |
-| highest voltage on the comparator's bias node IB_CMP after DONE: it feeds lv devices (second plan review, case 1) (`ibcmp_peak`) | at most 1.32 | 0.0004138 | V | ff | 4.8737e-06 | 0.0004138 | met | extracted core, other blocks schematic |
-| highest VOUT through the 0.1 to 1 mA load steps: the rating of the lv devices on VOUT (R6, R13) (`load_step_peak`) | at most 1.32 | 1.2054 | V | ff | 1.204 | 1.2054 | met | extracted core, other blocks schematic |
-| VOUT - 1.2 V at DC, mid code, at 0.1 and 1 mA: the ea's output reaches what the pass device needs at both ends (R6) (`loop_dc_err`) | at least -12, at most 12 | 1.4643 | mV | ff iload=0.0001 | 0.32305 | 1.4643 | met | extracted core, other blocks schematic |
-| loop gain margin, worst over every -180 degree crossing above the first unity crossing (second plan review, case 2) (`gain_margin`) | at least 10 | 14.06 | dB | ss iload=0.001 | 14.06 | 22.668 | met | extracted core, other blocks schematic |
-| VOUT - 1.2 V at 0.1 mA with the code found at 0.5 mA (transistors) (`vout_light`) | at least -12, at most 12 | 2.3007 | mV | ss sample 8 | -2.2377 | 2.3007 | met | extracted core, other blocks schematic |
-| VOUT - 1.2 V at 1 mA with the code found at 0.5 mA (transistors) (`vout_heavy`) | at least -12, at most 12 | -2.3849 | mV | ff sample 2 | -2.3849 | 2.2605 | met | extracted core, other blocks schematic |
-| VOUT - 1.2 V at the far end of -20 to 85 C from the calibration temperature, code held (R7) (`vout_drift`) | at least -12, at most 12 | -2.943 | mV | ff sample 2 | -2.943 | 2.3564 | met | extracted core, other blocks schematic |
-| phase margin of the bias's V-to-I loop that sets IB_DAC = VREF / R_u (R7) (`vtoi_margin`) | at least 60 | 83.57 | deg | ff | 83.57 | 84.497 | met | schematic |
-| VOUT at which the power-on reset releases (R4) (`por_rise`) | at least 0.95, at most 1.05 | 1.041 | V | ss | 0.97796 | 1.041 | met | schematic |
-| VOUT at which the power-on reset asserts again: below the undershoot limit's dip (R5) (`por_fall`) | at least 0.45, at most 0.65 | 0.4767 | V | ff | 0.4767 | 0.56782 | met | schematic |
-| VIN above which the power-on reset may release (R4) (`por_vin_ok`) | at least 2.35, at most 2.6 | 2.5112 | V | ss | 2.446 | 2.5112 | met | schematic |
-| 1 when a 0.5 us EN low pulse leaves the reset released (R5: reset only on EN low for 1 us) (`por_en_glitch`) | at least 1 | 1 |  | tt | 1 | 1 | met | schematic |
-| EN-low time after which the power-on reset asserts: at least 1 us (R5) (`por_en_reset`) | at least 1 | 1.5006 | us | ff | 1.5006 | 3.9557 | met | schematic |
-| VOUT - 1.2 V after the whole circuit's own calibration with fixed-seed mismatch: the search deciding bits both ways; the code is printed (`vout_mismatch`) | at least -12, at most 12 | 1.389 | mV | tt sample 2 | 1.258 | 1.389 | met | extracted core, other blocks schematic |
-| 1 when DONE rises after a 10 us VIN ramp with EN high and the clock running (R4) (`ramp_done`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic |
-| VOUT - 1.2 V after calibration that followed a 10 us VIN ramp with EN high (R4) (`ramp_vout`) | at least -12, at most 12 | -0.353 | mV | tt | -0.353 | -0.353 | met | extracted core, other blocks schematic |
-| code found after a 10 us VIN ramp, within 1 LSB of the code 63 that whole finds with VIN steady at tt (R4) (`ramp_code`) | at least 62, at most 64 | 63 |  | tt | 63 | 63 | met | extracted core, other blocks schematic |
-| highest VOUT through a 10 us VIN ramp with EN high and the calibration after it: the lv rating (R4, R13) (`ramp_peak`) | at most 1.32 | 1.2052 | V | tt | 1.2052 | 1.2052 | met | extracted core, other blocks schematic |
-| 1 when EN low for 2 us after DONE and for 0.5 us in mid-search (both shorter than the EN filter) leave the regulator on, the reset released, DONE and the code as they were (R25) (`en_short`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic |
-| 1 when EN low for 4 us after DONE and for 3.5 us in mid-search (both longer than the EN filter) each turn the regulator off and reset the FSM together (R25) (`en_long`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic |
-| 1 when the two mid-search EN pulses begin with DONE low and a trial code other than the first (the pulses land inside a search, R25) (`en_mid_search`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic |
-| 1 when DONE is high after the short EN low and again, at least 1 us before the last window, after the search that follows the long ones (R25) (`en_done`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic |
-| VOUT - 1.2 V after the short EN low after DONE and after the search that follows the long ones, the worse of the two (R25) (`en_vout`) | at least -12, at most 12 | -0.298 | mV | tt | -0.298 | -0.298 | met | extracted core, other blocks schematic |
-| code after the EN pulses against the fresh search's after the ramp, in LSB, the larger of the two (R25) (`en_code`) | at most 1 | 0 |  | tt | 0 | 0 | met | extracted core, other blocks schematic |
-| highest VOUT from the first EN pulse to the end, restarts from a partly charged VOUT included: the lv rating (R25, R13) (`en_peak`) | at most 1.32 | 1.2052 | V | tt | 1.2052 | 1.2052 | met | extracted core, other blocks schematic |
+| 1 when DONE rises after a 10 us VIN ramp with EN high and the clock running (R4) (`ramp_done`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic (no wire loads) |
+| VOUT - 1.2 V after calibration that followed a 10 us VIN ramp with EN high (R4) (`ramp_vout`) | at least -12, at most 12 | -0.353 | mV | tt | -0.353 | -0.353 | met | extracted core, other blocks schematic (no wire loads) |
+| code found after a 10 us VIN ramp, within 1 LSB of the code 63 that whole finds with VIN steady at tt (R4) (`ramp_code`) | at least 62, at most 64 | 63 |  | tt | 63 | 63 | met | extracted core, other blocks schematic (no wire loads) |
+| highest VOUT through a 10 us VIN ramp with EN high and the calibration after it: the lv rating (R4, R13) (`ramp_peak`) | at most 1.32 | 1.2154 | V | tt | 1.2154 | 1.2154 | met | extracted core, other blocks schematic (no wire loads) |
+| 1 when EN low for 2 us after DONE and for 0.5 us in mid-search (both shorter than the EN filter) leave the regulator on, the reset released, DONE and the code as they were (R25) (`en_short`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic (no wire loads) |
+| 1 when EN low for 4 us after DONE and for 3.5 us in mid-search (both longer than the EN filter) each turn the regulator off and reset the FSM together (R25) (`en_long`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic (no wire loads) |
+| 1 when the two mid-search EN pulses begin with DONE low and a trial code other than the first (the pulses land inside a search, R25) (`en_mid_search`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic (no wire loads) |
+| 1 when DONE is high after the short EN low and again, at least 1 us before the last window, after the search that follows the long ones (R25) (`en_done`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic (no wire loads) |
+| VOUT - 1.2 V after the short EN low after DONE and after the search that follows the long ones, the worse of the two (R25) (`en_vout`) | at least -12, at most 12 | -0.298 | mV | tt | -0.298 | -0.298 | met | extracted core, other blocks schematic (no wire loads) |
+| code after the EN pulses against the fresh search's after the ramp, in LSB, the larger of the two (R25) (`en_code`) | at most 1 | 0 |  | tt | 0 | 0 | met | extracted core, other blocks schematic (no wire loads) |
+| highest VOUT from the first EN pulse to the end, restarts from a partly charged VOUT included: the lv rating (R25, R13) (`en_peak`) | at most 1.32 | 1.2052 | V | tt | 1.2052 | 1.2052 | met | extracted core, other blocks schematic (no wire loads) |
+| 1 when RST_N, DONE and the code stay through a VIN droop within the range after calibration, 3.3 to 2.7 V over 1 us, 2 us there, back over 1 us, the clock running (R26) (`droop_kept`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic (no wire loads) |
+| VOUT's largest excursion from 1.2 V from 1 us after VIN's return from the droop to 2.7 V (R26); the excursion during the droop is printed (`droop_vout`) | at least -12, at most 12 | -0.653 | mV | tt | -0.653 | -0.653 | met | extracted core, other blocks schematic (no wire loads) |
+| 1 when a VIN brown-out to 2.2 V (1 us down, 2 us there, 1 us up) resets the FSM through the por's VIN check, RST_N below 0.1 V and DONE low when VIN is back; RST_N's minimum is printed (R26) (`brown_reset`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic (no wire loads) |
+| 1 when DONE rises again after the brown-out, at least 1 us before the last window (R26) (`brown_done`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic (no wire loads) |
+| VOUT - 1.2 V after the search that follows the brown-out (R26) (`brown_vout`) | at least -12, at most 12 | -0.365 | mV | tt | -0.365 | -0.365 | met | extracted core, other blocks schematic (no wire loads) |
+| code after the brown-out's search against the ramp's fresh search, in LSB (R26) (`brown_code`) | at most 1 | 0 |  | tt | 0 | 0 | met | extracted core, other blocks schematic (no wire loads) |
+| highest VOUT through the VIN droop, the brown-out and the search after it: the lv rating (R26, R13) (`dip_peak`) | at most 1.32 | 1.2154 | V | tt | 1.2154 | 1.2154 | met | extracted core, other blocks schematic (no wire loads) |
+| VOUT - 1.2 V after the whole circuit's own calibration with fixed-seed mismatch: the search deciding bits both ways; the code is printed (`vout_mismatch`) | at least -12, at most 12 | 1.389 | mV | tt sample 2 | 1.258 | 1.389 | met | extracted core, other blocks schematic (no wire loads) |
+| highest VOUT from EN through calibration and the load steps: the rating of the lv devices on VOUT (R6, R13) (`vout_peak`) | at most 1.32 | 1.2071 | V | ff | 1.2041 | 1.2071 | met | extracted core, other blocks schematic (no wire loads) |
+| VOUT from a DC start with EN low, before EN rises (R3) (`vout_before_en`) | at least -50, at most 50 | 0.56611 | mV | ff | 0.02412 | 0.56611 | met | extracted core, other blocks schematic (no wire loads) |
+| 1 when the code and DONE stay through a 0.1 to 1 mA load step after calibration, clock stopped (R5) (`code_kept`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic (no wire loads) |
+| VOUT's largest excursion from 1.2 V in the 1 us after DONE, as the comparator turns off (R13) (`vout_after_done`) | at least -12, at most 12 | -7.909 | mV | ff | -7.909 | -4.534 | met | extracted core, other blocks schematic (no wire loads) |
+| highest voltage on the comparator's bias node IB_CMP after DONE: it feeds lv devices (second plan review, case 1) (`ibcmp_peak`) | at most 1.32 | 0.0004138 | V | ff | 4.8737e-06 | 0.0004138 | met | extracted core, other blocks schematic (no wire loads) |
+| highest VOUT through the 0.1 to 1 mA load steps: the rating of the lv devices on VOUT (R6, R13) (`load_step_peak`) | at most 1.32 | 1.2054 | V | ff | 1.204 | 1.2054 | met | extracted core, other blocks schematic with wire loads |
+| VOUT - 1.2 V at DC, mid code, at 0.1 and 1 mA: the ea's output reaches what the pass device needs at both ends (R6) (`loop_dc_err`) | at least -12, at most 12 | 1.4643 | mV | ff iload=0.0001 | 0.32305 | 1.4643 | met | extracted core, other blocks schematic with wire loads |
+| loop gain margin, worst over every -180 degree crossing above the first unity crossing (second plan review, case 2) (`gain_margin`) | at least 10 | 14.303 | dB | ss iload=0.001 | 14.303 | 22.84 | met | extracted core, other blocks schematic with wire loads |
+| VOUT - 1.2 V at 0.1 mA with the code found at 0.5 mA (transistors) (`vout_light`) | at least -12, at most 12 | 2.3007 | mV | ss sample 8 | -2.2377 | 2.3007 | met | extracted core, other blocks schematic with wire loads |
+| VOUT - 1.2 V at 1 mA with the code found at 0.5 mA (transistors) (`vout_heavy`) | at least -12, at most 12 | -2.3849 | mV | ff sample 2 | -2.3849 | 2.2605 | met | extracted core, other blocks schematic with wire loads |
+| VOUT - 1.2 V at the far end of -20 to 85 C from the calibration temperature, code held (R7) (`vout_drift`) | at least -12, at most 12 | -2.943 | mV | ff sample 2 | -2.943 | 2.3564 | met | extracted core, other blocks schematic with wire loads |
+| phase margin of the bias's V-to-I loop that sets IB_DAC = VREF / R_u (R7) (`vtoi_margin`) | at least 60 | 83.377 | deg | ff | 83.377 | 84.299 | met | schematic with wire loads |
+| VOUT at which the power-on reset releases (R4) (`por_rise`) | at least 0.95, at most 1.05 | 1.0448 | V | ss | 0.97887 | 1.0448 | met | schematic with wire loads |
+| VOUT at which the power-on reset asserts again: below the undershoot limit's dip (R5) (`por_fall`) | at least 0.45, at most 0.65 | 0.47601 | V | ff | 0.47601 | 0.54855 | met | schematic with wire loads |
+| VIN above which the power-on reset may release (R4) (`por_vin_ok`) | at least 2.35, at most 2.6 | 2.5141 | V | ss | 2.4483 | 2.5141 | met | schematic with wire loads |
+| 1 when a 0.5 us EN low pulse leaves the reset released (R5: reset only on EN low for 1 us) (`por_en_glitch`) | at least 1 | 1 |  | tt | 1 | 1 | met | schematic with wire loads |
+| EN-low time after which the power-on reset asserts: at least 1 us (R5) (`por_en_reset`) | at least 1 | 1.5119 | us | ff | 1.5119 | 3.9793 | met | schematic with wire loads |
 | open-loop gain of the core from the amplifier's input to VOUT at 1 mA, bias currents from 20 MOhm mirrors (loop gain at least 74 dB through the divider) (`core_gain`) | at least 80 | 115.82 | dB | ff | 115.82 | 125.32 | met | extracted core |
 | pieces of N+ outside an n-well farther than 20 um from a substrate tie (LU.b as the specification words it) (`lub`) | at most 0 | 0 |  | tt | 0 | 0 | met | layout (drawn core) |
 | spaces beside wide lines below the kit's wide-line rules (Metal1 to Metal5, TopMetal2) (`wide_space`) | at most 0 | 0 |  | tt | 0 | 0 | met | layout (drawn core) |
 
 The whole-circuit runs of the same CI (the corners nominal; two fixed-seed mismatch samples
-at tt in `kitreg_modes`; `cpu_s` is the run's own CPU seconds):
+at tt; `cpu_s` is the run's own CPU seconds):
 
 | run | t_ready_us | vout_err_mv | iq_ua | vout_peak_v | vout_before_en_mv | code | code_second_trial | code_kept | ibcmp_peak_v | vout_done_dev_mv | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 14.50 | -0.279 | 84.0 | 1.205 | 0.024 | 63 | 32 | 1 | 9.7e-06 | -5.80 | 923 |
-| ss | 16.00 | -0.326 | 65.1 | 1.204 | 0.105 | 63 | 32 | 1 | 4.9e-06 | -4.53 | 947 |
-| ff | 14.00 | -0.389 | 108.3 | 1.207 | 0.566 | 62 | 32 | 1 | 0.00041 | -7.91 | 913 |
-| tt sample 1 | 14.50 | +1.258 | 84.6 | 1.220 | 0.024 | 68 | 96 | 1 | 9.1e-06 | -4.36 | 935 |
-| tt sample 2 | 14.50 | +1.389 | 86.1 | 1.208 | 0.023 | 61 | 32 | 1 | 9.3e-06 | -4.11 | 928 |
+| tt | 14.50 | -0.279 | 84.0 | 1.205 | 0.024 | 63 | 32 | 1 | 9.7e-06 | -5.80 | 1153 |
+| ss | 16.00 | -0.326 | 65.1 | 1.204 | 0.105 | 63 | 32 | 1 | 4.9e-06 | -4.53 | 1185 |
+| ff | 14.00 | -0.389 | 108.3 | 1.207 | 0.566 | 62 | 32 | 1 | 0.00041 | -7.91 | 1233 |
+| tt sample 1 | 14.50 | +1.258 | 84.6 | 1.220 | 0.024 | 68 | 96 | 1 | 9.1e-06 | -4.36 | 1179 |
+| tt sample 2 | 14.50 | +1.389 | 86.1 | 1.208 | 0.023 | 61 | 32 | 1 | 9.3e-06 | -4.11 | 1185 |
 
 The search decides bits both ways in the whole circuit: at nominal devices it clears bit 6
 and keeps bits 5 to 0 (63 at tt); sample 1 keeps bit 6 and ends at 68, sample 2 clears it
 and ends at 61. `iq` is a row at the typical corner alone, as the specification states it;
-the 108.3 uA at ff (85 C, 3.6 V) is printed and not judged. The VIN ramp with EN high and
-the EN pulses after it (`whole_modes`, tt, 1999 CPU seconds): DONE 21.0 us after the ramp
-began, code 63, -0.353 mV, VOUT at most 1.205 V; EN low 2 us after DONE and 0.5 us in
-mid-search (during the trial of code 48) changed nothing; EN low 4 us after DONE and 3.5 us
-in mid-search (code 48 again) each turned the regulator off and reset the FSM together, and
-the search after them ended at code 63 with VOUT -0.298 mV, peaking at 1.205 V through the
-restarts. The model put all of its 2000 draws in band at every corner (worst -3.69 to -4.20
-mV, sigma 1.07 to 1.09 mV), and its PSRR fit met the transient measurement within 0.017 to
-0.037 dB at 100 kHz.
+the 108.3 uA at ff (85 C, 3.6 V) is printed and not judged. The VIN ramp with EN high, the
+EN pulses and the VIN dips after it (`whole_modes`, tt, 3392 CPU seconds): DONE 21.0 us
+after the ramp began, code 63, -0.353 mV; EN low 2 us after DONE and 0.5 us in mid-search
+(during the trial of code 48) changed nothing; EN low 4 us after DONE and 3.5 us in
+mid-search (code 48 again) each turned the regulator off and reset the FSM together, and the
+search after them ended at code 63 with VOUT -0.298 mV, peaking at 1.205 V through the
+restarts. Then VIN drooped to 2.7 V (1 us down, 2 us there, 1 us up): RST_N stayed at
+1.19 V or above, DONE and code 63 stayed, VOUT moved by up to -7.93 mV during the droop and
+was within -0.65 mV of 1.2 V from 1 us after VIN's return. A brown-out the same way to
+2.2 V took RST_N to 0 V and DONE low through the por's VIN check; 12.5 us after VIN's
+return DONE rose again on code 63 with VOUT -0.365 mV. VOUT peaked at 1.215 V in the whole
+run, as VIN came back from the brown-out. The model put all of its 2000 draws in band at
+every corner (worst -3.69 to -4.20 mV, sigma 1.07 to 1.09 mV), and its PSRR fit met the
+transient measurement within 0.018 to 0.039 dB at 100 kHz.
 
 ## Signals
 
@@ -147,7 +162,7 @@ mV, sigma 1.07 to 1.09 mV), and its PSRR fit met the transient measurement withi
   the other blocks as transistors and the FSM as kit-cell transistors, from EN to a
   calibrated output at the typical corner.
 - `make -C work check` runs the tests (what CI runs through `.ci/run`): `setup` (the Python
-  packages the project imports, pytest, numpy and klayout, from PyPI where python3 lacks
+  packages the project imports, pytest, numpy, klayout and matplotlib, from PyPI where python3 lacks
   them, and a check of the machine's tools), pytest on the project's own code, `signoff run`
   on each configuration in `signoff/`, one after the other, each with the machine's cores
   (`nproc`): the drawn core's first, then the regulator's, whose runs share one pool of
@@ -167,56 +182,50 @@ CORNER=name`, `plots` (the datasheet's curves, about 20 minutes), `ramp`
 The user's guide with the electrical characteristics and the typical curves is the
 datasheet in `doc/`.
 
-CI's cost, from the clean-clone run of commit 8a23851 named under Results. `make -C work
-check` held all its signoff jobs together to the machine's 8 cores (the core's configuration
-first with 8, then kitreg with 5 and kitreg_modes with 3) and took 2141 s (35.7 minutes);
-`/usr/bin/time` gave `.ci/run` 11,220 s of user and 66 s of system CPU time, 188.1
-CPU-minutes, in 35:41 of wall time. Both are over the aims (150 CPU-minutes, 30 minutes on 8
-cores; the pending list, `ci_time`); the clean-clone run of commit aafff19 measured for the
-third round of the design review had used 259 CPU-minutes and 35.2 minutes (111.5 minutes
-held to two cores). CPU seconds a run of each bench, from
-the `cpu_s` line each run's log ends with (the CPU of that run's own process and its
-children, not elapsed time), for the rows' runs:
+CI's cost, from the clean-clone run of commit e83a946 named under Results, held to two cores
+(`taskset -c 0,1 bash .ci/run`, an empty HOME, on a machine of 8 cores; not beside no other
+run: for its first 52 minutes a scratch whole-circuit run held to the other six cores ran
+beside it, and trace runs of the stops, not held away from cores 0 and 1, ran throughout,
+one or two at a time): `make -C work check` took 7402 s
+(123.4 minutes), over the aim of 60 minutes and over CI's limit of 120 minutes; `/usr/bin/time`
+gave `.ci/run` 13,562 s of user and 75 s of system CPU time (227.3 CPU-minutes) in 2:03:21
+of wall time. On 2 cores a run like this one would not land: it stands in the pending list
+(`ci_time`). CPU seconds a run of each bench, from the `cpu_s` line each run's log ends with
+(the CPU of that run's own process and its children, not elapsed time), for the rows' runs:
 
 | configuration | bench | runs | CPU s a run (mean) | CPU s a run (longest) | CPU s in all |
 |---|---|---|---|---|---|
-| kitreg | whole | 3 | 927.59 | 946.61 | 2782.78 |
-| kitreg | cal | 60 | 38.29 | 133.20 | 2297.19 |
-| kitreg_modes | whole_modes | 1 | 1999.47 | 1999.47 | 1999.47 |
-| kitreg_modes | whole | 2 | 931.50 | 934.63 | 1863.00 |
-| kitreg | comp | 90 | 9.26 | 11.08 | 833.08 |
-| kitreg | model | 3 | 85.55 | 93.41 | 256.66 |
-| kitreg | por | 3 | 55.91 | 57.89 | 167.74 |
-| kitreg | loop | 6 | 16.52 | 23.38 | 99.12 |
-| kitreg | load_step | 3 | 30.03 | 30.44 | 90.08 |
-| kitreg | fsm_flow | 1 | 65.76 | 65.76 | 65.76 |
-| kitreg | psrr | 3 | 14.28 | 17.36 | 42.83 |
-| kitreg | trim | 3 | 11.06 | 13.78 | 33.18 |
-| kitreg | noise | 3 | 5.42 | 6.66 | 16.27 |
-| core | core_gain | 3 | 3.54 | 3.83 | 10.62 |
-| core | rules | 1 | 9.81 | 9.81 | 9.81 |
-| kitreg | bias_start | 3 | 1.51 | 1.60 | 4.53 |
-| kitreg | vtoi | 3 | 0.36 | 0.38 | 1.07 |
-| kitreg | fsm | 1 | 0.42 | 0.42 | 0.42 |
-| kitreg | fsm_reset | 1 | 0.23 | 0.23 | 0.23 |
-| all | | 193 | | | 10573.84 |
+| kitreg | whole | 5 | 1187.07 | 1232.97 | 5935.35 |
+| kitreg | whole_modes | 1 | 3392.17 | 3392.17 | 3392.17 |
+| kitreg | cal | 60 | 24.68 | 40.82 | 1481.01 |
+| kitreg | comp | 90 | 11.97 | 15.85 | 1077.08 |
+| kitreg | model | 3 | 108.20 | 118.26 | 324.59 |
+| kitreg | por | 3 | 64.15 | 66.00 | 192.46 |
+| kitreg | loop | 6 | 19.51 | 22.73 | 117.07 |
+| kitreg | load_step | 3 | 35.90 | 38.94 | 107.71 |
+| kitreg | fsm_flow | 1 | 79.05 | 79.05 | 79.05 |
+| kitreg | psrr | 3 | 19.83 | 26.36 | 59.50 |
+| kitreg | trim | 3 | 14.01 | 17.42 | 42.02 |
+| kitreg | noise | 3 | 6.31 | 7.55 | 18.92 |
+| core | core_gain | 3 | 4.66 | 5.32 | 13.97 |
+| core | rules | 1 | 10.68 | 10.68 | 10.68 |
+| kitreg | bias_start | 3 | 1.88 | 1.96 | 5.65 |
+| kitreg | vtoi | 3 | 0.34 | 0.36 | 1.03 |
+| kitreg | fsm | 1 | 0.39 | 0.39 | 0.39 |
+| kitreg | fsm_reset | 1 | 0.19 | 0.19 | 0.19 |
+| all | | 193 | | | 12858.84 |
 
-The rows' runs make 176.2 of the 188.1 CPU-minutes; the rest is the fault stages (faults 1,
-3 and 4 rerun their rows in kitreg, 347 s of elapsed time on 5 cores; fault 2 in core), the
-core's DRC, LVS and extraction, synthesis and pytest. The six whole-circuit runs are 111 of
-the 176 minutes and the calibration bench 38: every row, corner and sample of them stays,
-and each whole-circuit run is a fixed stretch of the circuit's own time (a search is 24
-clocks of 2 MHz). The
-steps taken against the cost are in the failure notes: the whole-circuit deck cut from 30.5
-to 24.5 us (the load steps after DONE closer together, the release of the reset earlier now
-that the por no longer filters EN), the calibration bench one DC sweep a sample in place of
-nine operating points (100 to 135 s a sample, now 38 s on average), the comparator's
-decisions 0.16 us in place of 0.5 us, and a looser charge tolerance in the whole-circuit
-deck that ran 32% faster at tt and ff but stopped at ss (kept only in `whole_modes`, which
-runs at tt).
-
-A clean clone of the same commit held to two cores (`taskset -c 0,1 bash .ci/run`, run after
-the full CI and beside no other run) was started at 16:39; its figures are not recorded yet.
+The rows' runs make 214.3 of the 227.3 CPU-minutes; the rest is the fault stages (faults 1,
+3 and 4 rerun their rows in kitreg, 382 s of elapsed time; fault 2 in core, 55 s), the core's
+DRC, LVS and extraction, synthesis and pytest. The six whole-circuit runs are 155 of the 214
+minutes (`whole_modes` alone 57, now with the VIN dips), every row, corner and sample of
+them kept. signoff started the corners' whole runs first and `whole_modes` only after the
+calibration and comparator runs, 61 minutes in, so its 57 minutes ran beside the two
+mismatch samples and then alone. Against the run before (8a23851, 8 cores): the calibration
+bench takes 24.7 CPU-s a sample in place of 38.3 (its sweep at 0.5 mA only, failure notes);
+the whole-circuit runs took 1153 to 1233 CPU-s here against 913 to 947 there for the same
+decks and figures, the twofold spread between machines that the design review's fourth
+round names.
 
 ## Tools
 
@@ -299,11 +308,19 @@ Everything not met or not built yet stands in `signoff/pending`, one line each w
 reason, and CI prints it after the sign-off runs. Every row of the specification is built
 and met at its corners. Open:
 
-- CI's cost: the clean-clone run named above took more than the aims of 150 CPU-minutes and
-  of 30 minutes on 8 cores (figures above).
-  The six whole-circuit runs are most of it; the steps taken are in the failure notes.
+- CI's cost: the two-core clean-clone run named above took more than the aim of 60 minutes
+  in `make -C work check` (figures above). The six whole-circuit runs are most of it;
+  `whole_modes` alone, now with the VIN dips, is about an hour of one core. The steps taken
+  are in the failure notes.
+- The whole-circuit decks place bias, por, divider and comparator without their estimated
+  wire loads: with them the decks stopped at ss and in the restart after a long EN low
+  (failure notes); every other bench simulates the loads. The stops are at clock edges and
+  at the reset's release; a trace of them (the OSDI MOS models have no Newton limiting, so a
+  step that carries a cell through its whole switching diverges) and its proposed mend are in
+  the failure notes, not yet taken.
 - The whole circuit at the six crossing corners (`make crossings-whole`) has not been run on
-  the new EN path; the blocks' short benches were, and met every row (crossings document).
+  the decks as they are; the blocks' short benches were, and met every row (crossings
+  document).
 - The 1 ms VIN ramp (`make ramp`) has not been run to its end (hours of one core); the 10 us
   ramp runs in CI.
 - Only the core (amplifier, trim DAC, pass device, Cc) is drawn; bias, POR, divider,
@@ -312,6 +329,7 @@ and met at its corners. Open:
   steps.
 
 The whole-circuit, comparator and calibration benches pass the kit cells' fast edges only with
-short time steps, tight charge control, a 1 TOhm shunt on every node in the whole-circuit and
+short time steps, tight charge control (chgtol 1e-16 in `whole`, 1e-15 in `whole_modes`, 1e-17
+in `comp` and `por`), a 1 TOhm shunt on every node in the whole-circuit and
 calibration decks, KLU for the larger matrices and a settled start from EN low; how each
 setting was found is in `doc/failures.md`.

@@ -566,3 +566,36 @@ tolerances (the FSM's clock edges, the comparator's evaluation) is under way. Fi
 whole-circuit decks place the bare blocks again (the state that CI has run at every corner
 and sample), and their wire loads stand open in the pending list. Run: scratch copies of the
 whole decks (build/scratch/me: wa, wb, wc, wd, e1, e2, fa to fc, wm_i, wm_ii).
+
+## 2026-12-27 whole, comp: where the timestep collapses (trace, not yet taken)
+Symptom: the stops above and those of R26 come at clock edges and at the reset's release, and
+any change to the circuit moves them. Cause, from scratch traces of the whole deck and the
+comparator's bench (a helper's runs, build/scratch/stops): the kit's MOS models (PSP through
+OSDI) have no Newton limiting, so a time step that carries a kit cell, the StrongARM or a
+Schmitt trigger through its whole switching diverges (node voltages of kV, then NaN), and
+ngspice retries every smaller step from that state, down to 'timestep too small'. The charge
+tolerance only decides how large the step is when an edge begins. Proposed mend, in the
+bench's model of its clock source: CLK's edges as a PWL with a vertex every 1 ns (and 1, 2
+and 4 ns after each edge), the same 5 ns edges as the pulse, so that every clock edge, and
+the FSM and comparator switching on it, start from short steps. With it, the whole deck
+with the wire loads finished at ss with chgtol 1e-16 and 10 ns steps (960 CPU-s, code 63,
+-0.326 mV, 16.004 us: the CI figures) where the same deck with the pulse source stopped at
+10.00 us; with chgtol 1e-14 and 1 ns steps at tt it gave the CI figures in 988 CPU-s; the
+comparator's bench with the loads and 1e-14 gave all 30 samples at ss and ff (sigma 0.414
+mV at ff against 0.416). Not taken yet: a tolerance that every CI run passes must be shown
+on every corner and sample of whole and whole_modes, all comparator decks and the por
+corners before the decks change (a decision taken on a few runs is what failed before). Run:
+scratch copies of whole, whole_modes and comp (build/stops, build/scratch/stops).
+
+## 2026-12-27 CI held to two cores: 123.4 minutes
+Symptom: the clean-clone `.ci/run` of e83a946 held to two cores took 7402 s in `make -C work
+check` (2:03:21 in all), past CI's limit of 120 minutes, with 227.3 CPU-minutes. Cause: the
+six whole-circuit runs are 155 CPU-minutes of the rows' 214 (whole 1153 to 1233 CPU-s a run
+on this machine against 913 to 947 for the same decks on the 8-core run of 8a23851;
+whole_modes 3392 with the VIN dips, 25 us of simulated time more); signoff started
+`whole_modes` only 61 minutes in, after the locked rows' runs, so its last half hour ran
+alone with the fault stages after it. The order is signoff's own: a part read first in the
+configuration did not change it. Fix: none within this run; the calibration bench's sweep
+(-40% of its CPU) and one pool for all runs are in; the step-cap and tolerance levers wait
+for the stops' mend (the note above). Run: `taskset -c 0,1 /usr/bin/time -v bash .ci/run` on
+a clean clone of e83a946 with the specification beside it and an empty HOME.
