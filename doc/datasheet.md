@@ -111,27 +111,31 @@ from CI (the run named under "Runs cited") unless the row says otherwise.
 | VOUT excursion in the 1 us after DONE | comparator turning off | -7.91 | -5.80 | -4.53 | mV | own row: ±12 | extracted (`whole`) |
 | Trim range, mid code to the nearer end, input-referred | | 19.86 | 19.86 | 20.74 | mV | at least 15 | extracted (`trim`) |
 | Largest trim step, input-referred | | 0.323 | 0.323 | 0.341 | mV | at most 0.5 | extracted (`trim`) |
-| Comparator offset sigma | 30 samples a corner | 0.395 | 0.413 | 0.424 | mV | at most 1 | schematic (`comp`) |
+| Comparator offset sigma | 30 samples a corner | 0.392 | 0.392 | 0.416 | mV | at most 1 | schematic with wire loads (`comp`) |
 | PSRR at DC | 1 mA | 68.2 | 98.8 | 98.8 | dB | at least 45 | extracted (`psrr`) |
-| PSRR at 100 kHz | 1 mA | 49.9 | 51.9 | 52.4 | dB | at least 20 (stretch 26) | extracted (`psrr`) |
-| PSRR at 100 kHz, transient 50 mV sine on VIN | 1 mA | 49.9 | 51.9 | 52.4 | dB | none | extracted (`model`) |
-| Model PSRR at 100 kHz against the transient | 1 mA | 0.017 | 0.017 | 0.037 | dB | at most 3 | model (`model`) |
-| Load-step undershoot, 0.1 to 1 mA, 1 us edge | 100 pF | 3.50 | 3.55 | 4.22 | mV | at most 300 | extracted (`load_step`) |
-| Loop phase margin | 0.1 and 1 mA, 100 pF | 83.6 | 87.8 / 92.9 | 94.1 | deg | at least 45 | extracted (`loop`) |
-| Loop gain margin | 0.1 and 1 mA | 14.1 | 22.1 / 14.4 | 22.7 | dB | own row: at least 10 | extracted (`loop`) |
-| Loop unity-gain frequency | 0.1 and 1 mA | 1.77 | 2.27 / 2.19 | 2.69 | MHz | none | extracted (`loop`) |
+| PSRR at 100 kHz | 1 mA | 49.8 | 51.9 | 52.4 | dB | at least 20 (stretch 26) | extracted (`psrr`) |
+| PSRR at 100 kHz, transient 50 mV sine on VIN | 1 mA | 49.8 | 51.9 | 52.4 | dB | none | extracted (`model`) |
+| Model PSRR at 100 kHz against the transient | 1 mA | 0.018 | 0.018 | 0.039 | dB | at most 3 | model (`model`) |
+| Load-step undershoot, 0.1 to 1 mA, 1 us edge | 100 pF | 3.52 | 3.57 | 4.24 | mV | at most 300 | extracted (`load_step`) |
+| Loop phase margin | 0.1 and 1 mA, 100 pF | 83.0 | 87.3 / 92.4 | 93.6 | deg | at least 45 | extracted (`loop`) |
+| Loop gain margin | 0.1 and 1 mA | 14.3 | 22.3 / 14.7 | 22.8 | dB | own row: at least 10 | extracted (`loop`) |
+| Loop unity-gain frequency | 0.1 and 1 mA | 1.77 | 2.26 / 2.19 | 2.68 | MHz | none | extracted (`loop`) |
 | Core open-loop gain, amplifier input to VOUT | 1 mA | 115.8 | 124.1 | 125.3 | dB | own row: at least 80 | extracted (`core_gain`, core) |
-| Output noise, 10 Hz to 1 MHz, an estimate from .noise | 1 mA | 83.3 | 83.3 | 85.9 | uVrms | at most 150 (stretch) | extracted (`noise`; the model's integral agrees within 0.1 uV) |
+| Output noise, 10 Hz to 1 MHz, an estimate from .noise | 1 mA | 83.4 | 83.4 | 85.9 | uVrms | at most 150 (stretch) | extracted (`noise`; the model's integral agrees within 0.1 uV) |
 | Bias start-up, 10 us VIN ramp | current after / operating point | 1.00 | 1.00 | 1.00 | | 0.95 to 1.05 | schematic (`bias_start`) |
-| Power-on reset: VOUT rising threshold | | 0.978 | 1.012 | 1.041 | V | own row: 0.95 to 1.05 | schematic (`por`) |
-| Power-on reset: VOUT falling threshold | | 0.477 | 0.551 | 0.568 | V | own row: 0.45 to 0.65 | schematic (`por`) |
-| Power-on reset: VIN threshold | | 2.446 | 2.494 | 2.511 | V | own row: 2.35 to 2.6 | schematic (`por`) |
-| EN filter: EN low time that turns the regulator off and resets | a 0.5 us pulse does not | 1.50 | 2.51 | 3.96 | us | own row: at least 1 | schematic (`por`, the bias's filter into the por) |
+| Power-on reset: VOUT rising threshold | | 0.979 | 1.014 | 1.045 | V | own row: 0.95 to 1.05 | schematic (`por`) |
+| Power-on reset: VOUT falling threshold | | 0.476 | 0.549 | 0.549 | V | own row: 0.45 to 0.65 | schematic (`por`) |
+| Power-on reset: VIN threshold | | 2.448 | 2.497 | 2.514 | V | own row: 2.35 to 2.6 | schematic (`por`) |
+| EN filter: EN low time that turns the regulator off and resets | a 0.5 us pulse does not | 1.51 | 2.52 | 3.98 | us | own row: at least 1 | schematic (`por`, the bias's filter into the por) |
 
 "Extracted" rows simulate the core (error amplifier, trim DAC, pass device, Cc) as the
 capacitance extracted from its drawn layout and every other block (bias, power-on reset,
 divider, comparator, and the FSM as kit-cell transistors) as its schematic; the comparator's
-own bench has no core in it. The model's figures take their parameters from block runs on
+own bench has no core in it. The block benches (`comp`, `por`, `bias_start`, `vtoi`, `trim`,
+`psrr`, `loop`, `load_step`, `noise`), `cal` and the model place bias, power-on reset,
+divider and comparator with their estimated wire loads (2 fF a net and 0.5 fF a device
+terminal); the whole-circuit runs (`whole`, `whole_modes`) place them without, which is
+open (with the loads those decks stopped in ngspice; README, what is open). The model's figures take their parameters from block runs on
 the extracted core at the same corner (next section). The whole-circuit figure at mismatch
 (`vout_mismatch`) and the VIN ramp are at tt only; their other corners are in the
 crossings document (six crossings of VIN, temperature and process, on an earlier commit).
@@ -288,6 +292,8 @@ it is the Yosys netlist typed out as kit-cell transistors.
   every row.
 - EN pulses are characterised at tt only (`whole_modes`); the EN filter's time is measured
   at tt, ss and ff (`por`).
+- VIN dips are characterised at tt only (`whole_modes`), with the blocks without their
+  estimated wire loads in that run.
 - The FSM is not placed with the core: only the core is drawn. The full macro with its LEF
   is later work, as the specification plans.
 - While VOUT rises through about 0.6 V, 1.1 us after EN, DONE rose to 0.33 V for about 70 ns
@@ -299,14 +305,17 @@ it is the Yosys netlist typed out as kit-cell transistors.
 
 ## Runs cited
 
-- **CI**: `.ci/run` on a clean clone of commit 8a23851 with the specification beside it and
-  an empty HOME, 8 cores, 2026-12-26: exit 0; SIGNOFF PASS on `signoff/kitreg.toml`,
-  `signoff/kitreg_modes.toml` and `signoff/core.toml`; faults 1 to 4 caught; `make -C work
-  check` 2141 s. The figures are from its `spec/table.md` and `spec/values.csv` files and its
-  run logs.
+- **CI**: `.ci/run` on a clean clone of commit e83a946 with the specification beside it and
+  an empty HOME, held to two cores (`taskset -c 0,1`), 2026-12-27: exit 0; SIGNOFF PASS on
+  `signoff/kitreg.toml` and `signoff/core.toml`; faults 1 to 4 caught; `make -C work check`
+  7402 s. The figures are from its `spec/table.md` and `spec/values.csv` files and its run
+  logs. The whole-circuit decks are the same as in the run before (8a23851) and gave the same
+  figures; the block benches' figures moved slightly with the wire loads (the comparator's
+  offset sigma 0.424 -> 0.416 mV worst, phase margin 83.6 -> 83.0 degrees worst).
 - **make plots**: `make -C work plots` on commit c22259f (`signoff sim` of loop, psrr,
-  load_step, model and whole at tt into `build/plots`, then `tools/plots.py`); the plots'
-  figures agree with CI's at tt (loop 87.8 / 92.9 degrees, PSRR 51.9 dB at 100 kHz, DONE at
-  14.5 us with code 63).
+  load_step, model and whole at tt into `build/plots`, then `tools/plots.py`), before the
+  block benches took the wire loads: the plots show loop 87.8 / 92.9 degrees and PSRR 51.9 dB
+  at 100 kHz, where CI now gives 87.3 / 92.4 degrees and 51.9 dB; DONE at 14.5 us with code
+  63 in both. Not made again in this release.
 - **Scratch runs** named in the failure notes for the EN filter and soft start at tt, ss and
   ff, and for the crossing ss MOS, 85 C, 3.6 V.

@@ -596,6 +596,6 @@ whole_modes 3392 with the VIN dips, 25 us of simulated time more); signoff start
 `whole_modes` only 61 minutes in, after the locked rows' runs, so its last half hour ran
 alone with the fault stages after it. The order is signoff's own: a part read first in the
 configuration did not change it. Fix: none within this run; the calibration bench's sweep
-(-40% of its CPU) and one pool for all runs are in; the step-cap and tolerance levers wait
+(-36% of its CPU) and one pool for all runs are in; the step-cap and tolerance levers wait
 for the stops' mend (the note above). Run: `taskset -c 0,1 /usr/bin/time -v bash .ci/run` on
 a clean clone of e83a946 with the specification beside it and an empty HOME.
