@@ -399,6 +399,20 @@ def found_code_deck(header, netlist, code, t_from, t_tos, tables, nodesets="",
                           analysis, code, LOAD_CAL, nodesets=nodesets, solver=solver)
 
 
+def sweep_row(row, what):
+    """The six numbers of one row of a sweep's table (wrdata of v(vout), v(fb), v(vref): scale
+    and value for each); `what` names the sweep in the error."""
+    try:
+        vals = [float(x) for x in row]
+    except ValueError:
+        raise BenchError(f"{what} holds a row that is not numbers: {row}") from None
+    if len(vals) != 6:
+        raise BenchError(f"{what}'s row has {len(vals)} of 6 columns")
+    if not all(math.isfinite(x) for x in vals):
+        raise BenchError(f"{what} holds a value that is not finite: {row}")
+    return vals
+
+
 def parse_load_sweep(text, loads=len(LOADS)):
     """[{'vo', 'dfb'} at each load index, in order] of the load sweep's table (wrdata of
     v(vout), v(fb), v(vref): scale and value for each); row k must be at load index k."""
@@ -407,15 +421,7 @@ def parse_load_sweep(text, loads=len(LOADS)):
         raise BenchError(f"the load sweep has {len(rows)} of {loads} points")
     points = []
     for index, row in enumerate(rows):
-        try:
-            vals = [float(x) for x in row]
-        except ValueError:
-            raise BenchError(f"the load sweep holds a row that is not numbers: {row}") \
-                from None
-        if len(vals) != 6:
-            raise BenchError(f"the load sweep's row has {len(vals)} of 6 columns")
-        if not all(math.isfinite(x) for x in vals):
-            raise BenchError(f"the load sweep holds a value that is not finite: {row}")
+        vals = sweep_row(row, "the load sweep")
         if any(abs(vals[j] - index) > 1e-6 for j in (0, 2, 4)):
             raise BenchError(f"the load sweep's row {index} is at load index {vals[0]:g}")
         points.append({"vo": vals[1], "dfb": vals[3] - vals[5]})
@@ -431,15 +437,7 @@ def parse_sweep(text, t_from, t_to, points):
         raise BenchError(f"the temperature sweep has {len(rows)} of {points} points")
     ends = []
     for row, t_want in ((rows[0], t_from), (rows[-1], t_to)):
-        try:
-            vals = [float(x) for x in row]
-        except ValueError:
-            raise BenchError(f"the temperature sweep holds a row that is not numbers: {row}") \
-                from None
-        if len(vals) != 6:
-            raise BenchError(f"the temperature sweep's row has {len(vals)} of 6 columns")
-        if not all(math.isfinite(x) for x in vals):
-            raise BenchError(f"the temperature sweep holds a value that is not finite: {row}")
+        vals = sweep_row(row, "the temperature sweep")
         if abs(vals[0] - t_want) > 1e-3:
             raise BenchError(f"the temperature sweep is at {vals[0]:g} C where {t_want:g} C "
                              "was swept")

@@ -91,7 +91,7 @@ from CI (the run named under "Runs cited") unless the row says otherwise.
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | VOUT - 1.2 V after calibration, whole circuit | 0.5 mA; own search from EN | -0.389 | -0.279 | -0.279 | mV | ±12 | extracted (`whole`) |
-| VOUT - 1.2 V after calibration, whole circuit, mismatch | 0.5 mA, tt, 2 samples | +1.258 | | +1.389 | mV | ±12 | extracted (`whole`, kitreg_modes) |
+| VOUT - 1.2 V after calibration, whole circuit, mismatch | 0.5 mA, tt, 2 samples | +1.258 | | +1.389 | mV | ±12 | extracted (`whole`, tt mismatch samples) |
 | VOUT - 1.2 V after calibration, 20 mismatch samples a corner | 0.5 mA; search replayed on a DC sweep of the codes | -2.27 | | +2.28 | mV | ±12 | extracted (`cal`) |
 | VOUT - 1.2 V at the mid code, before calibration (for comparison) | 0.5 mA, 20 samples a corner | -4.74 | | +4.95 | mV | none | extracted (`cal`) |
 | VOUT - 1.2 V at 0.1 mA, code found at 0.5 mA | 20 samples a corner | -2.24 | | +2.30 | mV | ±12 | extracted (`cal`) |
