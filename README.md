@@ -292,8 +292,9 @@ print their own and their children's.
   `model_run.py` (the model's block runs) and `fsm.py` (the logic's benches), and
   `ngspice_run.py`, the ngspice runner and figure reader that the first two share.
 - `signoff/`: the regulator's configuration (`kitreg.toml`, kind models, with its parts in
-  `signoff/parts/`: `kitreg_modes.toml`, the whole circuit's runs at tt beyond the corners',
-  read first so that the longest run starts first; the cells, the logic and the flow), the
+  `signoff/parts/`: `kitreg_modes.toml`, the whole circuit's runs at tt beyond the corners'
+  (the VIN ramp, EN pulses and VIN dips, and two mismatch samples); the cells, the logic and
+  the flow), the
   core's (`core.toml`, kind analog), the locked limits (an equal copy) and `pending`.
 - `crossings/`: the configuration of the crossings of the ranges (outside CI).
 - `tests/`: pytest for the project's own code; `tests/cases/` its inputs; `tests/faults/` the
