@@ -578,11 +578,13 @@ tolerance only decides how large the step is when an edge begins. Proposed mend,
 bench's model of its clock source: CLK's edges as a PWL with a vertex every 1 ns (and 1, 2
 and 4 ns after each edge), the same 5 ns edges as the pulse, so that every clock edge, and
 the FSM and comparator switching on it, start from short steps. With it, the whole deck
-with the wire loads finished at ss with chgtol 1e-16 and 10 ns steps (960 CPU-s, code 63,
--0.326 mV, 16.004 us: the CI figures) where the same deck with the pulse source stopped at
-10.00 us; with chgtol 1e-14 and 1 ns steps at tt it gave the CI figures in 988 CPU-s; the
+with the wire loads finished at tt, ss and ff with chgtol 1e-16 and 10 ns steps (994, 961
+and 924 CPU-s; codes 63, 63, 62, VOUT -0.279, -0.326, -0.389 mV, DONE 14.503, 16.004, 14.003
+us: the CI figures; the loads move `vout_done_dev_mv` at tt to -6.06 mV) where the same deck
+with the pulse source stopped at ss at 10.00 us; with chgtol 1e-14 and 1 ns steps at tt it gave the CI figures in 988 CPU-s; the
 comparator's bench with the loads and 1e-14 gave all 30 samples at ss and ff (sigma 0.414
-mV at ff against 0.416). Not taken yet: a tolerance that every CI run passes must be shown
+mV at ff against 0.416). Not taken yet: the two mismatch samples and whole_modes with it were
+not run to their end in this work, and a tolerance that every CI run passes must be shown
 on every corner and sample of whole and whole_modes, all comparator decks and the por
 corners before the decks change (a decision taken on a few runs is what failed before). Run:
 scratch copies of whole, whole_modes and comp (build/stops, build/scratch/stops).
