@@ -1,7 +1,9 @@
 * comp: comparator offset
 
-* --- solver: kit-cell edges need tight charge control and short steps
-.options chgtol=1e-17
+* --- solver: kit-cell edges need tight charge control and short steps. chgtol 1e-15 gave the
+* offsets of 1e-17 in all 90 decks (tt, ss, ff) and in cal's 60 samples, in 19% less CPU;
+* 1e-14 moved two of them by a bisection step (failure notes)
+.options chgtol=1e-15
 
 * --- force: supply, bias, enable, clock, reference and input, each through a source impedance
 VVOUT vout_s 0 dc 1.2

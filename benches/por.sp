@@ -1,7 +1,9 @@
 * por: reset release and reset of the por
 
-* --- solver: kit-cell edges at RST_N need tight charge control; VIN through 10 mOhm
-.option chgtol=1e-17
+* --- solver: kit-cell edges at RST_N need tight charge control; VIN through 10 mOhm.
+* chgtol 1e-15 gave the thresholds of 1e-17 within 0.1 mV at tt, ss and ff; 1e-14 stopped at
+* ss, at the EN low of part A (failure notes)
+.option chgtol=1e-15
 
 * --- part A: force, each through a source impedance
 VINA   vina_s 0 dc {vdd}

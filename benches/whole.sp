@@ -1,15 +1,17 @@
 * whole: kitreg from EN to a calibrated output
 
-* --- solver: kit-cell edges need tight charge control and steps of at most 2 ns; KLU for speed.
-* chgtol 1e-16 gave the same figures as 1e-17 at tt, ss, ff and two tt mismatch samples (at
-* the crossing ss, 85 C, 3.6 V one sample stops with it); a 1 TOhm shunt on every node carried
-* ss past the clock edge that releases the FSM, where it stopped without; 1e-15 with the shunt
-* saved 32% at tt and ff with the same figures but stopped at ss (failure notes)
+* --- solver: kit-cell edges need tight charge control; KLU for speed. chgtol 1e-16 with steps
+* of at most 10 ns and the clock's vertices below, with the blocks' wire loads, gave the codes,
+* VOUT and DONE edges of the runs before the loads at tt, ss, ff and tt sample 1 (sample 2 ends
+* one LSB lower with the loads); 1e-15 stopped at ss; a 1 TOhm shunt on every
+* node carried ss past the clock edge that releases the FSM, where it stopped without
+* (failure notes)
 .options chgtol=1e-16 klu rshunt=1e12
 
-* --- include: the top level; signoff supplies the leaf cells and the kit's models (the
-* blocks without their estimated wire loads here: open, see the pending list)
+* --- include: the top level and the wire-load wrappers of the blocks it places as their
+* schematics (make xsch); signoff supplies the leaf cells and the kit's models
 .include design/kitreg/kitreg.spice
+.include work/xsch/wireloads.spice
 
 * --- force: supply, reference, enable and clock, each through a real source impedance
 * VIN through 10 mOhm: with 0.1 Ohm or more ngspice stopped at node vin
@@ -19,7 +21,16 @@ VREFS vref_s 0 dc 0.6
 RREF  vref_s vref 1k
 VENS  en_s 0 dc 0 pwl(0 0 0.5u 0 0.505u {vlogic})
 REN   en_s en 1k
-VCLKS clk_s 0 dc 0 pulse(0 {vlogic} 0.5u 5n 5n 245n 500n 37)
+* CLK at 2 MHz from 0.5 us, 37 periods (the last falls at 18.755 us), 5 ns edges. A PWL with a
+* vertex every 1 ns along each edge and 1, 2 and 4 ns after it: each vertex is a breakpoint, so
+* no step crosses a kit-cell switching whole (the OSDI MOS models have no Newton limiting, and
+* a step over a whole edge diverged: failure notes, the trace of the stops)
+VCLKP clk_p 0 dc 0 pwl(
++ 0n 0 1n {0.2*vlogic} 2n {0.4*vlogic} 3n {0.6*vlogic} 4n {0.8*vlogic} 5n {vlogic}
++ 6n {vlogic} 7n {vlogic} 9n {vlogic} 250n {vlogic} 251n {0.8*vlogic} 252n {0.6*vlogic}
++ 253n {0.4*vlogic} 254n {0.2*vlogic} 255n 0 256n 0 257n 0 259n 0
++ 500n 0) r=0 td=0.5u
+BCLKS clk_s 0 V = v(clk_p)*(time < 18.76u)
 RCLK  clk_s clk 1k
 
 * --- dut
@@ -48,7 +59,7 @@ BLOAD vout_l 0 I = v(iprof)*0.5*(1+tanh((v(vout_l)-1)/0.02))
 .control
 * DC start with EN low: a 100 us settling run from the sources switched on
 optran 0 0 0 100n 100u 0
-tran 20n 24.5u 0 2n
+tran 20n 24.5u 0 10n
 let code_v = (v(xdut.trim6) gt 0.6)*64 + (v(xdut.trim5) gt 0.6)*32 + (v(xdut.trim4) gt 0.6)*16
 let code_v = code_v + (v(xdut.trim3) gt 0.6)*8 + (v(xdut.trim2) gt 0.6)*4
 let code_v = code_v + (v(xdut.trim1) gt 0.6)*2 + (v(xdut.trim0) gt 0.6)

@@ -1,14 +1,16 @@
 * whole_modes: kitreg through a VIN ramp with EN high, then EN low pulses short and long, then
 * a VIN droop within the operating range and a brown-out below it
 
-* --- solver: kit-cell edges need tight charge control and short steps (tstepmax); KLU for speed.
-* chgtol 1e-16 gave the same figures as 1e-17 for the 10 us ramp at tt (with 1e-16 and 4 ns
-* steps together it stopped at node vin)
-.options chgtol=1e-15 klu rshunt=1e12
+* --- solver: kit-cell edges need tight charge control; KLU for speed. chgtol 1e-16 with steps
+* of at most 10 ns and the clock's vertices below, with the blocks' wire loads, gave the codes,
+* VOUT (within 0.01 mV) and DONE edges of the run before the loads; 1e-15 stopped in the VIN
+* ramp (failure notes)
+.options chgtol=1e-16 klu rshunt=1e12
 
-* --- include: the top level; signoff supplies the leaf cells and the kit's models (the
-* blocks without their estimated wire loads here: open, see the pending list)
+* --- include: the top level and the wire-load wrappers of the blocks it places as their
+* schematics (make xsch); signoff supplies the leaf cells and the kit's models
 .include design/kitreg/kitreg.spice
+.include work/xsch/wireloads.spice
 
 * --- force: VIN ramps over tramp from 0.5 us with EN high and the clock running throughout;
 * after the first calibration (DONE 11 us after the ramp's end at tt) EN falls four times. The
@@ -38,9 +40,8 @@
 .csparam tb = {tb}
 .csparam tend = {tend}
 .csparam vinmax = {vdd}
-* steps of at most 2 ns; a ramp of 100 us or longer (make ramp) at most 10 ns: about 1500 clock
-* edges come before the power-on reset releases, each a breakpoint of CLK's source
-.param tstepmax = {tramp < 100u ? 2n : 10n}
+* steps of at most 10 ns; at each clock edge CLK's vertices (below) set breakpoints 1 ns apart
+.param tstepmax = 10n
 VINS  vin_s 0 dc 0 pwl(0 0 0.5u 0 {ta} {vdd}
 + {td} {vdd} {td + 1u} {vdroop} {td + 3u} {vdroop} {td + 4u} {vdd}
 + {tb} {vdd} {tb + 1u} {vbrown} {tb + 3u} {vbrown} {tb + 4u} {vdd})
@@ -53,7 +54,15 @@ VENS  en_s 0 dc {vlogic} pwl(0 {vlogic}
 + {ta + 30u} {vlogic} {ta + 30.005u} 0 {ta + 33.5u} 0 {ta + 33.505u} {vlogic}
 + {ta + 43u} {vlogic} {ta + 43.005u} 0 {ta + 43.5u} 0 {ta + 43.505u} {vlogic})
 REN   en_s en 1k
-VCLKS clk_s 0 dc 0 pulse(0 {vlogic} 0.5u 5n 5n 245n 500n)
+* CLK at 2 MHz from 0.5 us, 5 ns edges, throughout. A PWL with a vertex every 1 ns along each
+* edge and 1, 2 and 4 ns after it: each vertex is a breakpoint, so no step crosses a kit-cell
+* switching whole (the OSDI MOS models have no Newton limiting, and a step over a whole edge
+* diverged: failure notes, the trace of the stops)
+VCLKS clk_s 0 dc 0 pwl(
++ 0n 0 1n {0.2*vlogic} 2n {0.4*vlogic} 3n {0.6*vlogic} 4n {0.8*vlogic} 5n {vlogic}
++ 6n {vlogic} 7n {vlogic} 9n {vlogic} 250n {vlogic} 251n {0.8*vlogic} 252n {0.6*vlogic}
++ 253n {0.4*vlogic} 254n {0.2*vlogic} 255n 0 256n 0 257n 0 259n 0
++ 500n 0) r=0 td=0.5u
 RCLK  clk_s clk 1k
 
 * --- dut

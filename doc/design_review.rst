@@ -219,15 +219,18 @@ netlists; "extracted" a run on the drawn core's extraction.
        estimated wire loads
      - medium
      - estimated wire loads (2 fF a net + 0.5 fF a device terminal, ``tools/wireloads.py``)
-       on bias, por, divider and comparator in every block bench, ``cal`` and the model;
-       the whole-circuit decks stopped with them at ss and in the EN restart (failure
-       notes) and place the bare blocks until the stops are traced and mended (open,
-       ``whole_wireloads``). A VIN droop to 2.7 V and a brown-out to 2.2 V after the last
-       search of ``whole_modes``: the droop changes nothing, the brown-out resets the FSM
-       through the por's VIN check and a fresh search follows
+       on bias, por, divider and comparator in every bench that simulates them, the
+       whole-circuit decks included; the stops traced to the kit MOS models' missing Newton
+       limiting (a step over a whole kit-cell edge diverges) and mended in the benches'
+       clock sources (a vertex every 1 ns along each edge); each deck at the loosest
+       charge tolerance that every CI run passes with the same figures (failure notes). A
+       VIN droop to 2.7 V and a brown-out to 2.2 V after the last search of
+       ``whole_modes``: the droop changes nothing, the brown-out resets the FSM through the
+       por's VIN check and a fresh search follows
      - own rows on ``whole_modes`` at tt in CI: ``droop_kept``, ``droop_vout``,
        ``brown_reset``, ``brown_done``, ``brown_vout``, ``brown_code``, ``dip_peak``; the
-       failure notes' trials; the pending list (``whole_wireloads``, ``crossings_whole``)
+       failure notes' trials; the crossings of the whole circuit not yet run on the mended
+       decks (pending list, ``crossings_whole``)
    * - R27
      - CPU time a run differs twofold between machines, so an 8-core CI run cannot show the
        margin of a 2-core machine (CI's limit 120 minutes)

@@ -167,8 +167,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PLAIN = re.compile(r"(?im)^x\S*\s.*\s(bias|por|divider|comparator)\s*$")
 
 
-# the top level, which the whole-circuit decks (whole, whole_modes) place: open, the whole
-# decks stopped in ngspice with the wire loads (pending list: whole_wireloads)
+# the top level, which the whole-circuit decks (whole, whole_modes) place
 TOP = ROOT / "design" / "kitreg" / "kitreg.spice"
 
 
@@ -191,10 +190,22 @@ def test_decks_instantiate_the_wrappers_not_the_blocks():
         check_places_wrappers(path)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the whole-circuit decks place the bare "
-                   "blocks (pending list, whole_wireloads)")
 def test_top_level_places_the_wrappers():
     check_places_wrappers(TOP)
+    text = re.sub(r"\n\+", " ", TOP.read_text())
+    for block in ("bias", "por", "divider", "comparator"):
+        assert re.search(rf"(?im)^x\S*\s.*\s{block}_wl\s*$", text), block
+
+
+def test_whole_decks_include_the_wrappers_with_the_top_level():
+    """A deck that places the top level includes the wrappers' file beside it."""
+    decks = [d for d in sorted((ROOT / "benches").glob("*.sp"))
+             if ".include design/kitreg/kitreg.spice" in d.read_text()]
+    assert {d.name for d in decks} >= {"whole.sp", "whole_modes.sp"}
+    for path in decks:
+        lines = path.read_text().splitlines()
+        top = lines.index(".include design/kitreg/kitreg.spice")
+        assert lines[top + 1] == ".include work/xsch/wireloads.spice", path.name
 
 
 def test_python_benches_decks_use_the_wrappers():

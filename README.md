@@ -40,11 +40,10 @@ HOME, the project's specification beside it, held to two cores with `taskset -c 
 4 caught (1 by `phase_margin`, -13.7 degrees; 2 by `lub`, 3 pieces; 3 by `yield`, 0%; 4 by
 `fsm_bench`, 174 failures). The Netlists column says what each row simulated: the core
 (error amplifier, trim DAC, pass device, Cc) as the capacitance extracted from its drawn
-layout, every other block as its xschem netlist and the FSM as kit-cell transistors. The
-block benches, `cal` and the model's runs place bias, por, divider and comparator with their
-estimated wire loads (2 fF a net and 0.5 fF a device terminal, `tools/wireloads.py`); the
-whole-circuit runs place them without (open: with the loads the whole decks stopped in
-ngspice, failure notes). The model's rows take their parameters from block runs at the same
+layout, every other block as its xschem netlist and the FSM as kit-cell transistors. Every
+bench places bias, por, divider and comparator with their estimated wire loads (2 fF a net
+and 0.5 fF a device terminal, `tools/wireloads.py`), the whole-circuit runs included. The
+model's rows take their parameters from block runs at the same
 corner; the FSM's rows are its RTL in Icarus and its run through the kit's stock OpenROAD
 flow. signoff words the status of any row that simulates a schematic block "on the
 schematic"; the column replaces that wording here. The datasheet in `doc/` gives the same
@@ -313,14 +312,9 @@ and met at its corners. Open:
   in `make -C work check` (figures above). The six whole-circuit runs are most of it;
   `whole_modes` alone, now with the VIN dips, is about an hour of one core. The steps taken
   are in the failure notes.
-- The whole-circuit decks place bias, por, divider and comparator without their estimated
-  wire loads: with them the decks stopped at ss and in the restart after a long EN low
-  (failure notes); every other bench simulates the loads. The stops are at clock edges and
-  at the reset's release; a trace of them (the OSDI MOS models have no Newton limiting, so a
-  step that carries a cell through its whole switching diverges) and its proposed mend are in
-  the failure notes, not yet taken.
 - The whole circuit at the six crossing corners (`make crossings-whole`) has not been run on
-  the decks as they are; the blocks' short benches were, and met every row (crossings
+  the decks as they are (their charge tolerance is qualified on every run that CI makes, not
+  on the crossings); the blocks' short benches were, and met every row (crossings
   document).
 - The 1 ms VIN ramp (`make ramp`) has not been run to its end (hours of one core); the 10 us
   ramp runs in CI.
@@ -330,7 +324,10 @@ and met at its corners. Open:
   steps.
 
 The whole-circuit, comparator and calibration benches pass the kit cells' fast edges only with
-short time steps, tight charge control (chgtol 1e-16 in `whole`, 1e-15 in `whole_modes`, 1e-17
-in `comp` and `por`), a 1 TOhm shunt on every node in the whole-circuit and
-calibration decks, KLU for the larger matrices and a settled start from EN low; how each
-setting was found is in `doc/failures.md`.
+tight charge control (chgtol 1e-16 in `whole` and `whole_modes`, 1e-15 in `comp` and `por`,
+each the loosest at which every run that CI makes finished with the same figures), a clock
+source with a vertex every 1 ns along each edge (the kit's MOS models have no Newton
+limiting, so a step over a whole cell edge diverges), steps of at most 10 ns in the whole
+decks, a 1 TOhm shunt on every node in the whole-circuit and calibration decks, KLU for the
+larger matrices and a settled start from EN low; how each setting was found is in
+`doc/failures.md`.

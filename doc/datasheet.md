@@ -131,11 +131,9 @@ from CI (the run named under "Runs cited") unless the row says otherwise.
 "Extracted" rows simulate the core (error amplifier, trim DAC, pass device, Cc) as the
 capacitance extracted from its drawn layout and every other block (bias, power-on reset,
 divider, comparator, and the FSM as kit-cell transistors) as its schematic; the comparator's
-own bench has no core in it. The block benches (`comp`, `por`, `bias_start`, `vtoi`, `trim`,
-`psrr`, `loop`, `load_step`, `noise`), `cal` and the model place bias, power-on reset,
-divider and comparator with their estimated wire loads (2 fF a net and 0.5 fF a device
-terminal); the whole-circuit runs (`whole`, `whole_modes`) place them without, which is
-open (with the loads those decks stopped in ngspice; README, what is open). The model's figures take their parameters from block runs on
+own bench has no core in it. Every bench, the whole-circuit runs (`whole`, `whole_modes`)
+included, places bias, power-on reset, divider and comparator with their estimated wire loads
+(2 fF a net and 0.5 fF a device terminal). The model's figures take their parameters from block runs on
 the extracted core at the same corner (next section). The whole-circuit figure at mismatch
 (`vout_mismatch`) and the VIN ramp are at tt only; their other corners are in the
 crossings document (six crossings of VIN, temperature and process, on an earlier commit).
@@ -292,8 +290,7 @@ it is the Yosys netlist typed out as kit-cell transistors.
   every row.
 - EN pulses are characterised at tt only (`whole_modes`); the EN filter's time is measured
   at tt, ss and ff (`por`).
-- VIN dips are characterised at tt only (`whole_modes`), with the blocks without their
-  estimated wire loads in that run.
+- VIN dips are characterised at tt only (`whole_modes`).
 - The FSM is not placed with the core: only the core is drawn. The full macro with its LEF
   is later work, as the specification plans.
 - While VOUT rises through about 0.6 V, 1.1 us after EN, DONE rose to 0.33 V for about 70 ns

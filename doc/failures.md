@@ -601,3 +601,45 @@ configuration did not change it. Fix: none within this run; the calibration benc
 (-36% of its CPU) and one pool for all runs are in; the step-cap and tolerance levers wait
 for the stops' mend (the note above). Run: `taskset -c 0,1 /usr/bin/time -v bash .ci/run` on
 a clean clone of e83a946 with the specification beside it and an empty HOME.
+
+## 2026-12-27 whole, whole_modes: the wire loads with the clock's vertices, and the tolerance
+Symptom: with the blocks' wire-load wrappers and CLK as a PWL with a vertex every 1 ns at each
+edge (the mend of the note above), chgtol 1e-15 and 10 ns steps (trial A) gave the CI figures
+at tt and ff and in both tt mismatch samples (663, 657, 668 and 672 CPU-s), but `whole`
+stopped at ss at 4.88 us ('timestep too small') and `whole_modes` at 9.74 us, during the
+10 us VIN ramp; a breakpoint every 2 ns over the whole ramp (trial A2) stopped it at 9.743
+us, so the step size is not what fails there. Cause: at 1e-15 the first step into an edge
+is still too long where VIN or VOUT moves slowly under the edge (the ramp, ss), and without
+Newton limiting in the MOS models (the trace above) it diverges; the node and edge of these
+two stops were not traced further. Fix: chgtol 1e-16 with 10 ns steps and the
+clock's vertices (trial B): `whole` finished at tt, ss, ff and both tt samples, with the CI
+figures (codes 63, 63, 62, 68; VOUT -0.279, -0.326, -0.389, +1.257 mV; DONE on the same
+clock edges) except sample 2, code 60 and +0.781 mV in place of 61 and +1.389 mV; A gave the
+same 60, as did 1e-16 with 2 ns steps in the note before: the wire loads move it, not the
+solver (its search ends one LSB lower, VOUT still well within the limit). `whole_modes` with
+B finished with every row met: codes 63 (ramp, after the EN pulses, after the brown-out), 48
+in both mid-search pulses, VOUT -0.353, -0.296, -0.644 (droop) and -0.363 mV against -0.353,
+-0.298, -0.653 and -0.365 before, DONE 21.003 us after the ramp began and 12.503 us after
+VIN's return as before; VOUT's peak, as VIN returns from the brown-out, rose from 1.2154 to
+1.2195 V and the droop's excursion from -7.93 to -8.17 mV (whether the wire loads or the
+solver settings moved them was not separated: each trial is 73 CPU-minutes). CPU: `whole`
+1123 to 1181 s a run with eight runs on the machine's eight cores (ss 939 s with fewer), against
+1153 to 1233 in the two-core CI run without loads; `whole_modes` 4383 s against 3392 (1e-15,
+2 ns steps, no loads), so the tolerance buys no time in the whole decks. Runs: build/qB_whole_tt, build/qB_whole_ff,
+build/qB_modes and scratch copies for A, A2 and B at ss (`signoff sim`, one core a run).
+
+## 2026-12-27 comp, cal, por: the loosest charge tolerance of the block benches
+Symptom: the comparator's bench (90 decks at tt, ss, ff, and inside `cal`, 60 samples) and
+`por` (tt, ss, ff) ran at chgtol 1e-17, a third of CI's block CPU. Trials, each against a
+1e-17 run of the same commit: comp at 1e-15 gave every offset of all 90 decks and all 60
+`cal` samples (codes, VOUT and comparator offset) unchanged, in 19% less CPU (985 against
+1214 CPU-s for the 90 decks, 1443 against 1711 for `cal`); at 1e-14 it finished every deck
+with the same codes and VOUT in `cal`, but moved one offset at ss (sample 7, -0.540 to
+-0.478 mV) and one at ff by a bisection step (0.0625 mV), the comparator's sigma at ss 0.392
+to 0.390 mV, for 16% less again. por at 1e-15 gave every threshold within 0.1 mV; at 1e-14
+it stopped at ss at 138.95 us ('timestep too small' at node vrefa, as the EN filter's reset
+of part A falls). Cause: a tolerance looser than the edges need. Fix: comp at 1e-15 (the
+loosest that changes no figure; 1e-14 is also where the bench without wire loads stopped 4
+of 30 samples before the clock's edge was mended), por at 1e-15. Runs: build/qC17_tt,
+qC17_ss, qC17_ff, qC14_*, qC15_*, qK17, qK14, qK15, qP17, qP14, qP15 (`signoff sim`, one
+core a run, scratch copies of the decks).
