@@ -34,7 +34,7 @@ the trial bit.
 ## Results
 
 The rows below are the `spec/table.md` files of `signoff run` on `signoff/kitreg.toml` and
-`signoff/core.toml`, from `.ci/run` on a clean clone of commit e83a946 (2026-12-27, an empty
+`signoff/core.toml`, from `.ci/run` on a clean clone of commit 9bfa5a9 (2026-12-27, an empty
 HOME, the project's specification beside it, held to two cores with `taskset -c 0,1`): exit
 0, SIGNOFF PASS for both, every row of the specification met at its corners and faults 1 to
 4 caught (1 by `phase_margin`, -13.7 degrees; 2 by `lub`, 3 pieces; 3 by `yield`, 0%; 4 by
@@ -51,10 +51,10 @@ figures as a user's guide, with the typical curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
-| VOUT - 1.2 V after the whole circuit's own calibration, 0.5 mA load, typical corner (transistors) (`vout_tt`) | at least -12, at most 12 | -0.279 | mV | tt | -0.279 | -0.279 | met | extracted core, other blocks schematic (no wire loads) |
-| VOUT - 1.2 V after the whole circuit's own calibration, 0.5 mA load (transistors) (`vout`) | at least -12, at most 12 | -0.389 | mV | ff | -0.389 | -0.279 | met | extracted core, other blocks schematic (no wire loads) |
-| from EN rising to calibration done with VOUT in band (whole circuit, transistors) (`cal_time`) | at most 40 | 16.004 | us | ss | 14.003 | 16.004 | met | extracted core, other blocks schematic (no wire loads) |
-| quiescent current from VIN after calibration, comparator and FSM stopped (transistors) (`iq`) | at most 100 | 84.014 | uA | tt | 84.014 | 84.014 | met | extracted core, other blocks schematic (no wire loads) |
+| VOUT - 1.2 V after the whole circuit's own calibration, 0.5 mA load, typical corner (transistors) (`vout_tt`) | at least -12, at most 12 | -0.279 | mV | tt | -0.279 | -0.279 | met | extracted core, other blocks schematic with wire loads |
+| VOUT - 1.2 V after the whole circuit's own calibration, 0.5 mA load (transistors) (`vout`) | at least -12, at most 12 | -0.389 | mV | ff | -0.389 | -0.279 | met | extracted core, other blocks schematic with wire loads |
+| from EN rising to calibration done with VOUT in band (whole circuit, transistors) (`cal_time`) | at most 40 | 16.004 | us | ss | 14.003 | 16.004 | met | extracted core, other blocks schematic with wire loads |
+| quiescent current from VIN after calibration, comparator and FSM stopped (transistors) (`iq`) | at most 100 | 84.015 | uA | tt | 84.015 | 84.015 | met | extracted core, other blocks schematic with wire loads |
 | VOUT - 1.2 V after calibration at 0.5 mA, 20 fixed-seed mismatch samples at each corner (transistors, extracted core) (`vout_cal`) | at least -12, at most 12 | 2.2768 | mV | ss sample 8 | -2.2731 | 2.2768 | met | extracted core, other blocks schematic with wire loads |
 | VOUT - 1.2 V at the mid trim code, before calibration; printed beside vout_cal, no limit (`vout_uncal`) | no limit | 2.5532 |  | tt sample 1 | -4.7419 | 4.9453 | measured (stretch) | extracted core, other blocks schematic with wire loads |
 | input-referred trim from the mid code to the nearer end code (each side at least 15 mV) (`trim_range`) | at least 15 | 19.864 | mV | tt | 19.864 | 20.736 | met | extracted core, other blocks schematic with wire loads |
@@ -74,30 +74,30 @@ figures as a user's guide, with the typical curves.
 | detailed-route violations of the FSM in the kit's stock OpenROAD flow (`fsm_route`) | at most 0 | 0 |  | tt | 0 | 0 | met | RTL through the OpenROAD flow |
 | worst setup slack of the routed FSM, slow and fast corners, 5% derate (`fsm_setup`) | at least 0 | 49.63 | ns | tt | 49.63 | 49.63 | met | RTL through the OpenROAD flow |
 | worst hold slack of the routed FSM, slow and fast corners, 5% derate (`fsm_hold`) | at least 0 | 0.1378 | ns | tt | 0.1378 | 0.1378 | met | RTL through the OpenROAD flow |
-| 1 when DONE rises after a 10 us VIN ramp with EN high and the clock running (R4) (`ramp_done`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic (no wire loads) |
-| VOUT - 1.2 V after calibration that followed a 10 us VIN ramp with EN high (R4) (`ramp_vout`) | at least -12, at most 12 | -0.353 | mV | tt | -0.353 | -0.353 | met | extracted core, other blocks schematic (no wire loads) |
-| code found after a 10 us VIN ramp, within 1 LSB of the code 63 that whole finds with VIN steady at tt (R4) (`ramp_code`) | at least 62, at most 64 | 63 |  | tt | 63 | 63 | met | extracted core, other blocks schematic (no wire loads) |
-| highest VOUT through a 10 us VIN ramp with EN high and the calibration after it: the lv rating (R4, R13) (`ramp_peak`) | at most 1.32 | 1.2154 | V | tt | 1.2154 | 1.2154 | met | extracted core, other blocks schematic (no wire loads) |
-| 1 when EN low for 2 us after DONE and for 0.5 us in mid-search (both shorter than the EN filter) leave the regulator on, the reset released, DONE and the code as they were (R25) (`en_short`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic (no wire loads) |
-| 1 when EN low for 4 us after DONE and for 3.5 us in mid-search (both longer than the EN filter) each turn the regulator off and reset the FSM together (R25) (`en_long`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic (no wire loads) |
-| 1 when the two mid-search EN pulses begin with DONE low and a trial code other than the first (the pulses land inside a search, R25) (`en_mid_search`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic (no wire loads) |
-| 1 when DONE is high after the short EN low and again, at least 1 us before the last window, after the search that follows the long ones (R25) (`en_done`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic (no wire loads) |
-| VOUT - 1.2 V after the short EN low after DONE and after the search that follows the long ones, the worse of the two (R25) (`en_vout`) | at least -12, at most 12 | -0.298 | mV | tt | -0.298 | -0.298 | met | extracted core, other blocks schematic (no wire loads) |
-| code after the EN pulses against the fresh search's after the ramp, in LSB, the larger of the two (R25) (`en_code`) | at most 1 | 0 |  | tt | 0 | 0 | met | extracted core, other blocks schematic (no wire loads) |
-| highest VOUT from the first EN pulse to the end, restarts from a partly charged VOUT included: the lv rating (R25, R13) (`en_peak`) | at most 1.32 | 1.2052 | V | tt | 1.2052 | 1.2052 | met | extracted core, other blocks schematic (no wire loads) |
-| 1 when RST_N, DONE and the code stay through a VIN droop within the range after calibration, 3.3 to 2.7 V over 1 us, 2 us there, back over 1 us, the clock running (R26) (`droop_kept`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic (no wire loads) |
-| VOUT's largest excursion from 1.2 V from 1 us after VIN's return from the droop to 2.7 V (R26); the excursion during the droop is printed (`droop_vout`) | at least -12, at most 12 | -0.653 | mV | tt | -0.653 | -0.653 | met | extracted core, other blocks schematic (no wire loads) |
-| 1 when a VIN brown-out to 2.2 V (1 us down, 2 us there, 1 us up) resets the FSM through the por's VIN check, RST_N below 0.1 V and DONE low when VIN is back; RST_N's minimum is printed (R26) (`brown_reset`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic (no wire loads) |
-| 1 when DONE rises again after the brown-out, at least 1 us before the last window (R26) (`brown_done`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic (no wire loads) |
-| VOUT - 1.2 V after the search that follows the brown-out (R26) (`brown_vout`) | at least -12, at most 12 | -0.365 | mV | tt | -0.365 | -0.365 | met | extracted core, other blocks schematic (no wire loads) |
-| code after the brown-out's search against the ramp's fresh search, in LSB (R26) (`brown_code`) | at most 1 | 0 |  | tt | 0 | 0 | met | extracted core, other blocks schematic (no wire loads) |
-| highest VOUT through the VIN droop, the brown-out and the search after it: the lv rating (R26, R13) (`dip_peak`) | at most 1.32 | 1.2154 | V | tt | 1.2154 | 1.2154 | met | extracted core, other blocks schematic (no wire loads) |
-| VOUT - 1.2 V after the whole circuit's own calibration with fixed-seed mismatch: the search deciding bits both ways; the code is printed (`vout_mismatch`) | at least -12, at most 12 | 1.389 | mV | tt sample 2 | 1.258 | 1.389 | met | extracted core, other blocks schematic (no wire loads) |
-| highest VOUT from EN through calibration and the load steps: the rating of the lv devices on VOUT (R6, R13) (`vout_peak`) | at most 1.32 | 1.2071 | V | ff | 1.2041 | 1.2071 | met | extracted core, other blocks schematic (no wire loads) |
-| VOUT from a DC start with EN low, before EN rises (R3) (`vout_before_en`) | at least -50, at most 50 | 0.56611 | mV | ff | 0.02412 | 0.56611 | met | extracted core, other blocks schematic (no wire loads) |
-| 1 when the code and DONE stay through a 0.1 to 1 mA load step after calibration, clock stopped (R5) (`code_kept`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic (no wire loads) |
-| VOUT's largest excursion from 1.2 V in the 1 us after DONE, as the comparator turns off (R13) (`vout_after_done`) | at least -12, at most 12 | -7.909 | mV | ff | -7.909 | -4.534 | met | extracted core, other blocks schematic (no wire loads) |
-| highest voltage on the comparator's bias node IB_CMP after DONE: it feeds lv devices (second plan review, case 1) (`ibcmp_peak`) | at most 1.32 | 0.0004138 | V | ff | 4.8737e-06 | 0.0004138 | met | extracted core, other blocks schematic (no wire loads) |
+| 1 when DONE rises after a 10 us VIN ramp with EN high and the clock running (R4) (`ramp_done`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic with wire loads |
+| VOUT - 1.2 V after calibration that followed a 10 us VIN ramp with EN high (R4) (`ramp_vout`) | at least -12, at most 12 | -0.353 | mV | tt | -0.353 | -0.353 | met | extracted core, other blocks schematic with wire loads |
+| code found after a 10 us VIN ramp, within 1 LSB of the code 63 that whole finds with VIN steady at tt (R4) (`ramp_code`) | at least 62, at most 64 | 63 |  | tt | 63 | 63 | met | extracted core, other blocks schematic with wire loads |
+| highest VOUT of the whole run, from the 10 us VIN ramp with EN high and the calibration after it to the end (the EN pulses and the VIN dips included): the lv rating (R4, R13) (`ramp_peak`) | at most 1.32 | 1.2195 | V | tt | 1.2195 | 1.2195 | met | extracted core, other blocks schematic with wire loads |
+| 1 when EN low for 2 us after DONE and for 0.5 us in mid-search (both shorter than the EN filter) leave the regulator on, the reset released, DONE and the code as they were (R25) (`en_short`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic with wire loads |
+| 1 when EN low for 4 us after DONE and for 3.5 us in mid-search (both longer than the EN filter) each turn the regulator off and reset the FSM together (R25) (`en_long`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic with wire loads |
+| 1 when the two mid-search EN pulses begin with DONE low and a trial code other than the first (the pulses land inside a search, R25) (`en_mid_search`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic with wire loads |
+| 1 when DONE is high after the short EN low and again, at least 1 us before the last window, after the search that follows the long ones (R25) (`en_done`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic with wire loads |
+| VOUT - 1.2 V after the short EN low after DONE and after the search that follows the long ones, the worse of the two (R25) (`en_vout`) | at least -12, at most 12 | -0.296 | mV | tt | -0.296 | -0.296 | met | extracted core, other blocks schematic with wire loads |
+| code after the EN pulses against the fresh search's after the ramp, in LSB, the larger of the two (R25) (`en_code`) | at most 1 | 0 |  | tt | 0 | 0 | met | extracted core, other blocks schematic with wire loads |
+| highest VOUT from the first EN pulse to the end, restarts from a partly charged VOUT included: the lv rating (R25, R13) (`en_peak`) | at most 1.32 | 1.2052 | V | tt | 1.2052 | 1.2052 | met | extracted core, other blocks schematic with wire loads |
+| 1 when RST_N, DONE and the code stay through a VIN droop within the range after calibration, 3.3 to 2.7 V over 1 us, 2 us there, back over 1 us, the clock running (R26) (`droop_kept`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic with wire loads |
+| VOUT's largest excursion from 1.2 V from 1 us after VIN's return from the droop to 2.7 V (R26); the excursion during the droop is printed (`droop_vout`) | at least -12, at most 12 | -0.644 | mV | tt | -0.644 | -0.644 | met | extracted core, other blocks schematic with wire loads |
+| 1 when a VIN brown-out to 2.2 V (1 us down, 2 us there, 1 us up) resets the FSM through the por's VIN check, RST_N below 0.1 V and DONE low when VIN is back; RST_N's minimum is printed (R26) (`brown_reset`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic with wire loads |
+| 1 when DONE rises again after the brown-out, at least 1 us before the last window (R26) (`brown_done`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic with wire loads |
+| VOUT - 1.2 V after the search that follows the brown-out (R26) (`brown_vout`) | at least -12, at most 12 | -0.363 | mV | tt | -0.363 | -0.363 | met | extracted core, other blocks schematic with wire loads |
+| code after the brown-out's search against the ramp's fresh search, in LSB (R26) (`brown_code`) | at most 1 | 0 |  | tt | 0 | 0 | met | extracted core, other blocks schematic with wire loads |
+| highest VOUT through the VIN droop, the brown-out and the search after it: the lv rating (R26, R13) (`dip_peak`) | at most 1.32 | 1.2195 | V | tt | 1.2195 | 1.2195 | met | extracted core, other blocks schematic with wire loads |
+| VOUT - 1.2 V after the whole circuit's own calibration with fixed-seed mismatch: the search deciding bits both ways; the code is printed (`vout_mismatch`) | at least -12, at most 12 | 1.257 | mV | tt sample 1 | 0.781 | 1.257 | met | extracted core, other blocks schematic with wire loads |
+| highest VOUT from EN through calibration and the load steps: the rating of the lv devices on VOUT (R6, R13) (`vout_peak`) | at most 1.32 | 1.207 | V | ff | 1.2042 | 1.207 | met | extracted core, other blocks schematic with wire loads |
+| VOUT from a DC start with EN low, before EN rises (R3) (`vout_before_en`) | at least -50, at most 50 | 0.56906 | mV | ff | 0.019223 | 0.56906 | met | extracted core, other blocks schematic with wire loads |
+| 1 when the code and DONE stay through a 0.1 to 1 mA load step after calibration, clock stopped (R5) (`code_kept`) | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other blocks schematic with wire loads |
+| VOUT's largest excursion from 1.2 V in the 1 us after DONE, as the comparator turns off (R13) (`vout_after_done`) | at least -12, at most 12 | -8.499 | mV | ff | -8.499 | -4.749 | met | extracted core, other blocks schematic with wire loads |
+| highest voltage on the comparator's bias node IB_CMP after DONE: it feeds lv devices (second plan review, case 1) (`ibcmp_peak`) | at most 1.32 | 0.00041368 | V | ff | 4.7616e-06 | 0.00041368 | met | extracted core, other blocks schematic with wire loads |
 | highest VOUT through the 0.1 to 1 mA load steps: the rating of the lv devices on VOUT (R6, R13) (`load_step_peak`) | at most 1.32 | 1.2054 | V | ff | 1.204 | 1.2054 | met | extracted core, other blocks schematic with wire loads |
 | VOUT - 1.2 V at DC, mid code, at 0.1 and 1 mA: the ea's output reaches what the pass device needs at both ends (R6) (`loop_dc_err`) | at least -12, at most 12 | 1.4643 | mV | ff iload=0.0001 | 0.32305 | 1.4643 | met | extracted core, other blocks schematic with wire loads |
 | loop gain margin, worst over every -180 degree crossing above the first unity crossing (second plan review, case 2) (`gain_margin`) | at least 10 | 14.303 | dB | ss iload=0.001 | 14.303 | 22.84 | met | extracted core, other blocks schematic with wire loads |
@@ -105,11 +105,11 @@ figures as a user's guide, with the typical curves.
 | VOUT - 1.2 V at 1 mA with the code found at 0.5 mA (transistors) (`vout_heavy`) | at least -12, at most 12 | -2.3849 | mV | ff sample 2 | -2.3849 | 2.2605 | met | extracted core, other blocks schematic with wire loads |
 | VOUT - 1.2 V at the far end of -20 to 85 C from the calibration temperature, code held (R7) (`vout_drift`) | at least -12, at most 12 | -2.943 | mV | ff sample 2 | -2.943 | 2.3564 | met | extracted core, other blocks schematic with wire loads |
 | phase margin of the bias's V-to-I loop that sets IB_DAC = VREF / R_u (R7) (`vtoi_margin`) | at least 60 | 83.377 | deg | ff | 83.377 | 84.299 | met | schematic with wire loads |
-| VOUT at which the power-on reset releases (R4) (`por_rise`) | at least 0.95, at most 1.05 | 1.0448 | V | ss | 0.97887 | 1.0448 | met | schematic with wire loads |
+| VOUT at which the power-on reset releases (R4) (`por_rise`) | at least 0.95, at most 1.05 | 1.0448 | V | ss | 0.97888 | 1.0448 | met | schematic with wire loads |
 | VOUT at which the power-on reset asserts again: below the undershoot limit's dip (R5) (`por_fall`) | at least 0.45, at most 0.65 | 0.47601 | V | ff | 0.47601 | 0.54855 | met | schematic with wire loads |
-| VIN above which the power-on reset may release (R4) (`por_vin_ok`) | at least 2.35, at most 2.6 | 2.5141 | V | ss | 2.4483 | 2.5141 | met | schematic with wire loads |
+| VIN above which the power-on reset may release (R4) (`por_vin_ok`) | at least 2.35, at most 2.6 | 2.5142 | V | ss | 2.4483 | 2.5142 | met | schematic with wire loads |
 | 1 when a 0.5 us EN low pulse leaves the reset released (R5: reset only on EN low for 1 us) (`por_en_glitch`) | at least 1 | 1 |  | tt | 1 | 1 | met | schematic with wire loads |
-| EN-low time after which the power-on reset asserts: at least 1 us (R5) (`por_en_reset`) | at least 1 | 1.5119 | us | ff | 1.5119 | 3.9793 | met | schematic with wire loads |
+| EN-low time after which the power-on reset asserts: at least 1 us (R5) (`por_en_reset`) | at least 1 | 1.5119 | us | ff | 1.5119 | 3.9791 | met | schematic with wire loads |
 | open-loop gain of the core from the amplifier's input to VOUT at 1 mA, bias currents from 20 MOhm mirrors (loop gain at least 74 dB through the divider) (`core_gain`) | at least 80 | 115.82 | dB | ff | 115.82 | 125.32 | met | extracted core |
 | pieces of N+ outside an n-well farther than 20 um from a substrate tie (LU.b as the specification words it) (`lub`) | at most 0 | 0 |  | tt | 0 | 0 | met | layout (drawn core) |
 | spaces beside wide lines below the kit's wide-line rules (Metal1 to Metal5, TopMetal2) (`wide_space`) | at most 0 | 0 |  | tt | 0 | 0 | met | layout (drawn core) |
@@ -119,27 +119,28 @@ at tt; `cpu_s` is the run's own CPU seconds):
 
 | run | t_ready_us | vout_err_mv | iq_ua | vout_peak_v | vout_before_en_mv | code | code_second_trial | code_kept | ibcmp_peak_v | vout_done_dev_mv | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 14.50 | -0.279 | 84.0 | 1.205 | 0.024 | 63 | 32 | 1 | 9.7e-06 | -5.80 | 1153 |
-| ss | 16.00 | -0.326 | 65.1 | 1.204 | 0.105 | 63 | 32 | 1 | 4.9e-06 | -4.53 | 1185 |
-| ff | 14.00 | -0.389 | 108.3 | 1.207 | 0.566 | 62 | 32 | 1 | 0.00041 | -7.91 | 1233 |
-| tt sample 1 | 14.50 | +1.258 | 84.6 | 1.220 | 0.024 | 68 | 96 | 1 | 9.1e-06 | -4.36 | 1179 |
-| tt sample 2 | 14.50 | +1.389 | 86.1 | 1.208 | 0.023 | 61 | 32 | 1 | 9.3e-06 | -4.11 | 1185 |
+| tt | 14.50 | -0.279 | 84.0 | 1.205 | 0.019 | 63 | 32 | 1 | 9.5e-06 | -6.06 | 942 |
+| ss | 16.00 | -0.326 | 65.1 | 1.204 | 0.105 | 63 | 32 | 1 | 4.8e-06 | -4.75 | 931 |
+| ff | 14.00 | -0.389 | 108.3 | 1.207 | 0.569 | 62 | 32 | 1 | 0.00041 | -8.50 | 933 |
+| tt sample 1 | 14.50 | +1.257 | 84.6 | 1.220 | 0.019 | 68 | 96 | 1 | 8.9e-06 | -4.74 | 908 |
+| tt sample 2 | 14.50 | +0.781 | 86.1 | 1.208 | 0.018 | 60 | 32 | 1 | 9.2e-06 | -5.12 | 1033 |
 
 The search decides bits both ways in the whole circuit: at nominal devices it clears bit 6
 and keeps bits 5 to 0 (63 at tt); sample 1 keeps bit 6 and ends at 68, sample 2 clears it
-and ends at 61. `iq` is a row at the typical corner alone, as the specification states it;
+and ends at 60 (61 in the runs before the blocks' wire loads: the loads move its search by one
+LSB; failure notes). `iq` is a row at the typical corner alone, as the specification states it;
 the 108.3 uA at ff (85 C, 3.6 V) is printed and not judged. The VIN ramp with EN high, the
-EN pulses and the VIN dips after it (`whole_modes`, tt, 3392 CPU seconds): DONE 21.0 us
+EN pulses and the VIN dips after it (`whole_modes`, tt, 4059 CPU seconds): DONE 21.0 us
 after the ramp began, code 63, -0.353 mV; EN low 2 us after DONE and 0.5 us in mid-search
 (during the trial of code 48) changed nothing; EN low 4 us after DONE and 3.5 us in
 mid-search (code 48 again) each turned the regulator off and reset the FSM together, and the
-search after them ended at code 63 with VOUT -0.298 mV, peaking at 1.205 V through the
+search after them ended at code 63 with VOUT -0.296 mV, peaking at 1.205 V through the
 restarts. Then VIN drooped to 2.7 V (1 us down, 2 us there, 1 us up): RST_N stayed at
-1.19 V or above, DONE and code 63 stayed, VOUT moved by up to -7.93 mV during the droop and
-was within -0.65 mV of 1.2 V from 1 us after VIN's return. A brown-out the same way to
+1.19 V or above, DONE and code 63 stayed, VOUT moved by up to -8.17 mV during the droop and
+was within -0.64 mV of 1.2 V from 1 us after VIN's return. A brown-out the same way to
 2.2 V took RST_N to 0 V and DONE low through the por's VIN check; 12.5 us after VIN's
-return DONE rose again on code 63 with VOUT -0.365 mV. VOUT peaked at 1.215 V in the whole
-run, as VIN came back from the brown-out. The model put all of its 2000 draws in band at
+return DONE rose again on code 63 with VOUT -0.363 mV. VOUT peaked at 1.2195 V in the whole
+run, as VIN came back from the brown-out (1.2154 V before the blocks' wire loads). The model put all of its 2000 draws in band at
 every corner (worst -3.69 to -4.20 mV, sigma 1.07 to 1.09 mV), and its PSRR fit met the
 transient measurement within 0.018 to 0.039 dB at 100 kHz.
 
@@ -181,50 +182,51 @@ CORNER=name`, `plots` (the datasheet's curves, about 20 minutes), `ramp`
 The user's guide with the electrical characteristics and the typical curves is the
 datasheet in `doc/`.
 
-CI's cost, from the clean-clone run of commit e83a946 named under Results, held to two cores
-(`taskset -c 0,1 bash .ci/run`, an empty HOME, on a machine of 8 cores; not beside no other
-run: for its first 52 minutes a scratch whole-circuit run held to the other six cores ran
-beside it, and trace runs of the stops, not held away from cores 0 and 1, ran throughout,
-one or two at a time): `make -C work check` took 7402 s
-(123.4 minutes), over the aim of 60 minutes and over CI's limit of 120 minutes; `/usr/bin/time`
-gave `.ci/run` 13,562 s of user and 75 s of system CPU time (227.3 CPU-minutes) in 2:03:21
-of wall time. On 2 cores a run like this one would not land: it stands in the pending list
-(`ci_time`). CPU seconds a run of each bench, from the `cpu_s` line each run's log ends with
-(the CPU of that run's own process and its children, not elapsed time), for the rows' runs:
+CI's cost, from the clean-clone run of commit 9bfa5a9 named under Results, held to two cores
+(`taskset -c 0,1 bash .ci/run`, an empty HOME, on a machine of 8 cores, beside no other run):
+`make -C work check` took 7280 s (121.3 minutes), over the aim of 60 minutes and over CI's
+limit of 120 minutes; `/usr/bin/time` gave `.ci/run` 12,347 s of user and 69 s of system CPU
+time (206.9 CPU-minutes) in 2:01:19 of wall time. On 2 cores a run like this one would not
+land: it stands in the pending list (`ci_time`). CPU seconds a run of each bench, from the
+`cpu_s` line each run's log ends with (the CPU of that run's own process and its children,
+not elapsed time), for the rows' runs:
 
 | configuration | bench | runs | CPU s a run (mean) | CPU s a run (longest) | CPU s in all |
 |---|---|---|---|---|---|
-| kitreg | whole | 5 | 1187.07 | 1232.97 | 5935.35 |
-| kitreg | whole_modes | 1 | 3392.17 | 3392.17 | 3392.17 |
-| kitreg | cal | 60 | 24.68 | 40.82 | 1481.01 |
-| kitreg | comp | 90 | 11.97 | 15.85 | 1077.08 |
-| kitreg | model | 3 | 108.20 | 118.26 | 324.59 |
-| kitreg | por | 3 | 64.15 | 66.00 | 192.46 |
-| kitreg | loop | 6 | 19.51 | 22.73 | 117.07 |
-| kitreg | load_step | 3 | 35.90 | 38.94 | 107.71 |
-| kitreg | fsm_flow | 1 | 79.05 | 79.05 | 79.05 |
-| kitreg | psrr | 3 | 19.83 | 26.36 | 59.50 |
-| kitreg | trim | 3 | 14.01 | 17.42 | 42.02 |
-| kitreg | noise | 3 | 6.31 | 7.55 | 18.92 |
-| core | core_gain | 3 | 4.66 | 5.32 | 13.97 |
-| core | rules | 1 | 10.68 | 10.68 | 10.68 |
-| kitreg | bias_start | 3 | 1.88 | 1.96 | 5.65 |
-| kitreg | vtoi | 3 | 0.34 | 0.36 | 1.03 |
-| kitreg | fsm | 1 | 0.39 | 0.39 | 0.39 |
-| kitreg | fsm_reset | 1 | 0.19 | 0.19 | 0.19 |
-| all | | 193 | | | 12858.84 |
+| kitreg | whole | 5 | 949.54 | 1033.26 | 4747.71 |
+| kitreg | whole_modes | 1 | 4058.62 | 4058.62 | 4058.62 |
+| kitreg | cal | 60 | 19.81 | 31.33 | 1188.57 |
+| kitreg | comp | 90 | 8.81 | 13.51 | 792.93 |
+| kitreg | model | 3 | 99.71 | 105.70 | 299.12 |
+| kitreg | por | 3 | 75.67 | 82.74 | 227.02 |
+| kitreg | loop | 6 | 21.67 | 31.53 | 130.03 |
+| kitreg | load_step | 3 | 32.95 | 34.78 | 98.86 |
+| kitreg | fsm_flow | 1 | 70.69 | 70.69 | 70.69 |
+| kitreg | psrr | 3 | 13.95 | 17.97 | 41.84 |
+| kitreg | trim | 3 | 13.11 | 15.54 | 39.34 |
+| kitreg | noise | 3 | 6.48 | 8.19 | 19.45 |
+| core | core_gain | 3 | 5.23 | 5.49 | 15.68 |
+| core | rules | 1 | 10.02 | 10.02 | 10.02 |
+| kitreg | bias_start | 3 | 1.74 | 1.81 | 5.21 |
+| kitreg | vtoi | 3 | 0.39 | 0.43 | 1.18 |
+| kitreg | fsm | 1 | 0.47 | 0.47 | 0.47 |
+| kitreg | fsm_reset | 1 | 0.18 | 0.18 | 0.18 |
+| all | | 193 | | | 11746.92 |
 
-The rows' runs make 214.3 of the 227.3 CPU-minutes; the rest is the fault stages (faults 1,
-3 and 4 rerun their rows in kitreg, 382 s of elapsed time; fault 2 in core, 55 s), the core's
-DRC, LVS and extraction, synthesis and pytest. The six whole-circuit runs are 155 of the 214
-minutes (`whole_modes` alone 57, now with the VIN dips), every row, corner and sample of
-them kept. signoff started the corners' whole runs first and `whole_modes` only after the
-calibration and comparator runs, 61 minutes in, so its 57 minutes ran beside the two
-mismatch samples and then alone. Against the run before (8a23851, 8 cores): the calibration
-bench takes 24.7 CPU-s a sample in place of 38.3 (its sweep at 0.5 mA only, failure notes);
-the whole-circuit runs took 1153 to 1233 CPU-s here against 913 to 947 there for the same
-decks and figures, the twofold spread between machines that the design review's fourth
-round names.
+The rows' runs make 195.8 of the 206.9 CPU-minutes; the rest is the fault stages (faults 1,
+3 and 4 rerun their rows in kitreg, 336 s of elapsed time; fault 2 in core, 36 s), the
+core's DRC, LVS and extraction, synthesis and pytest. The six whole-circuit runs are 147 of
+the 196 minutes (`whole_modes` alone 68), every row, corner and sample of them kept. What
+sets the wall time is the order: signoff started the corners' whole runs first and
+`whole_modes` only 48 minutes in, after the calibration and comparator runs, so it ran to
+the end, its last half hour alone on one core; started first, the same work would take
+about 104 minutes (half the CPU). Against the run before (e83a946, two cores, bare blocks in
+the whole decks): the whole runs take 908 to 1033 CPU-s in place of 1153 to 1233 (steps of
+at most 10 ns where the clock's vertices now bound each edge), `whole_modes` 4059 in place
+of 3392 (chgtol 1e-16 with the wire loads, where it ran at 1e-15 bare), the comparator's
+decks 19% less at chgtol 1e-15 (in `comp` and in `cal`). The time-out of `whole_modes` was
+120 minutes in this run and is 140 since, twice its 68 minutes here; the whole runs' 60 is
+three times theirs.
 
 ## Tools
 
@@ -309,9 +311,9 @@ reason, and CI prints it after the sign-off runs. Every row of the specification
 and met at its corners. Open:
 
 - CI's cost: the two-core clean-clone run named above took more than the aim of 60 minutes
-  in `make -C work check` (figures above). The six whole-circuit runs are most of it;
-  `whole_modes` alone, now with the VIN dips, is about an hour of one core. The steps taken
-  are in the failure notes.
+  in `make -C work check` (121.3 minutes, figures above). The six whole-circuit runs are most
+  of it; `whole_modes` alone, with the VIN dips, is 68 minutes of one core and starts late.
+  The steps taken are in the failure notes.
 - The whole circuit at the six crossing corners (`make crossings-whole`) has not been run on
   the decks as they are (their charge tolerance is qualified on every run that CI makes, not
   on the crossings); the blocks' short benches were, and met every row (crossings

@@ -42,11 +42,11 @@ figures are copied from; the plots come from `make plots`.
 6. Supply dips. A droop of VIN inside the operating range changes nothing: from 3.3 to
    2.7 V over 1 us, 2 us there and back over 1 us (tt, 0.5 mA, after DONE, the clock
    running), the reset stayed released, DONE and the code stayed, VOUT moved by up to
-   -7.9 mV during the droop and was within 0.7 mV of 1.2 V from 1 us after VIN's return. A
+   -8.2 mV during the droop and was within 0.7 mV of 1.2 V from 1 us after VIN's return. A
    brown-out below the range resets the FSM through the power-on reset's VIN check (2.45 to
    2.51 V): the same dip to 2.2 V took RST_N to 0 V and DONE low; after VIN's return a fresh
    search ran from the mid code and DONE rose again 12.5 us later with the code found before
-   (63) and VOUT -0.37 mV; VOUT peaked at 1.215 V as VIN came back. Keep CLK running while
+   (63) and VOUT -0.36 mV; VOUT peaked at 1.220 V as VIN came back. Keep CLK running while
    VIN may dip below 2.5 V, or the regulator stays at the mid code with DONE low. Shown at tt
    only (`whole_modes`).
 
@@ -91,7 +91,7 @@ from CI (the run named under "Runs cited") unless the row says otherwise.
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | VOUT - 1.2 V after calibration, whole circuit | 0.5 mA; own search from EN | -0.389 | -0.279 | -0.279 | mV | ±12 | extracted (`whole`) |
-| VOUT - 1.2 V after calibration, whole circuit, mismatch | 0.5 mA, tt, 2 samples | +1.258 | | +1.389 | mV | ±12 | extracted (`whole`, tt mismatch samples) |
+| VOUT - 1.2 V after calibration, whole circuit, mismatch | 0.5 mA, tt, 2 samples | +0.781 | | +1.257 | mV | ±12 | extracted (`whole`, tt mismatch samples) |
 | VOUT - 1.2 V after calibration, 20 mismatch samples a corner | 0.5 mA; search replayed on a DC sweep of the codes | -2.27 | | +2.28 | mV | ±12 | extracted (`cal`) |
 | VOUT - 1.2 V at the mid code, before calibration (for comparison) | 0.5 mA, 20 samples a corner | -4.74 | | +4.95 | mV | none | extracted (`cal`) |
 | VOUT - 1.2 V at 0.1 mA, code found at 0.5 mA | 20 samples a corner | -2.24 | | +2.30 | mV | ±12 | extracted (`cal`) |
@@ -103,12 +103,12 @@ from CI (the run named under "Runs cited") unless the row says otherwise.
 | Quiescent current from VIN after calibration | 0.5 mA load, clock stopped | 65.1 (ss) | 84.0 | 108.3 (ff, not judged) | uA | at most 100 at tt | extracted (`whole`) |
 | VOUT peak, EN through calibration and load steps | | 1.204 | 1.205 | 1.207 | V | own row: at most 1.32 | extracted (`whole`) |
 | VOUT peak through EN lows and restarts | EN low 0.5 to 4 us, after DONE and in mid-search, 0.5 mA | | 1.205 | | V | own row: at most 1.32 | extracted (`whole_modes`, tt) |
-| VOUT - 1.2 V and code after EN lows | the same; code against the search after the VIN ramp | | -0.298 mV, code 63 (0 LSB) | | | own rows: ±12 mV, 1 LSB | extracted (`whole_modes`, tt) |
-| VOUT through a VIN droop to 2.7 V | 1 us down, 2 us there, 1 us up; 0.5 mA, after DONE | | -7.93 during, -0.65 from 1 us after VIN's return | | mV | own row: ±12 from 1 us after | extracted (`whole_modes`, tt) |
-| After a VIN brown-out to 2.2 V | the same shape; the FSM reset, then a fresh search | | DONE 12.5 us after VIN's return, code 63 (0 LSB), -0.365 mV | | | own rows: reset, DONE, ±12 mV, 1 LSB | extracted (`whole_modes`, tt) |
-| VOUT peak through the VIN dips | | | 1.215 | | V | own row: at most 1.32 | extracted (`whole_modes`, tt) |
+| VOUT - 1.2 V and code after EN lows | the same; code against the search after the VIN ramp | | -0.296 mV, code 63 (0 LSB) | | | own rows: ±12 mV, 1 LSB | extracted (`whole_modes`, tt) |
+| VOUT through a VIN droop to 2.7 V | 1 us down, 2 us there, 1 us up; 0.5 mA, after DONE | | -8.17 during, -0.64 from 1 us after VIN's return | | mV | own row: ±12 from 1 us after | extracted (`whole_modes`, tt) |
+| After a VIN brown-out to 2.2 V | the same shape; the FSM reset, then a fresh search | | DONE 12.5 us after VIN's return, code 63 (0 LSB), -0.363 mV | | | own rows: reset, DONE, ±12 mV, 1 LSB | extracted (`whole_modes`, tt) |
+| VOUT peak through the VIN dips | | | 1.220 | | V | own row: at most 1.32 | extracted (`whole_modes`, tt) |
 | VOUT before EN | EN low, VIN up | 0.02 | 0.02 | 0.57 | mV | own row: ±50 | extracted (`whole`) |
-| VOUT excursion in the 1 us after DONE | comparator turning off | -7.91 | -5.80 | -4.53 | mV | own row: ±12 | extracted (`whole`) |
+| VOUT excursion in the 1 us after DONE | comparator turning off | -8.50 | -6.06 | -4.75 | mV | own row: ±12 | extracted (`whole`) |
 | Trim range, mid code to the nearer end, input-referred | | 19.86 | 19.86 | 20.74 | mV | at least 15 | extracted (`trim`) |
 | Largest trim step, input-referred | | 0.323 | 0.323 | 0.341 | mV | at most 0.5 | extracted (`trim`) |
 | Comparator offset sigma | 30 samples a corner | 0.392 | 0.392 | 0.416 | mV | at most 1 | schematic with wire loads (`comp`) |
@@ -302,13 +302,16 @@ it is the Yosys netlist typed out as kit-cell transistors.
 
 ## Runs cited
 
-- **CI**: `.ci/run` on a clean clone of commit e83a946 with the specification beside it and
+- **CI**: `.ci/run` on a clean clone of commit 9bfa5a9 with the specification beside it and
   an empty HOME, held to two cores (`taskset -c 0,1`), 2026-12-27: exit 0; SIGNOFF PASS on
   `signoff/kitreg.toml` and `signoff/core.toml`; faults 1 to 4 caught; `make -C work check`
-  7402 s. The figures are from its `spec/table.md` and `spec/values.csv` files and its run
-  logs. The whole-circuit decks are the same as in the run before (8a23851) and gave the same
-  figures; the block benches' figures moved slightly with the wire loads (the comparator's
-  offset sigma 0.424 -> 0.416 mV worst, phase margin 83.6 -> 83.0 degrees worst).
+  7280 s. The figures are from its `spec/table.md` and `spec/values.csv` files and its run
+  logs. Against the run before (e83a946) the whole-circuit decks place the blocks with their
+  estimated wire loads: the codes, VOUT and DONE edges stayed except tt mismatch sample 2
+  (code 60 and +0.781 mV in place of 61 and +1.389 mV); VOUT's excursion after DONE moved
+  from -7.91 to -8.50 mV worst and the peak through the VIN dips from 1.215 to 1.220 V. The
+  block benches gave the same figures, the por's within 0.2 mV and 0.2 ns (the comparator
+  and the por at a looser charge tolerance; failure notes).
 - **make plots**: `make -C work plots` on commit c22259f (`signoff sim` of loop, psrr,
   load_step, model and whole at tt into `build/plots`, then `tools/plots.py`), before the
   block benches took the wire loads: the plots show loop 87.8 / 92.9 degrees and PSRR 51.9 dB

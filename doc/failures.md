@@ -643,3 +643,15 @@ loosest that changes no figure; 1e-14 is also where the bench without wire loads
 of 30 samples before the clock's edge was mended), por at 1e-15. Runs: build/qC17_tt,
 qC17_ss, qC17_ff, qC14_*, qC15_*, qK17, qK14, qK15, qP17, qP14, qP15 (`signoff sim`, one
 core a run, scratch copies of the decks).
+
+## 2026-12-27 CI held to two cores: 121.3 minutes with the wire loads
+Symptom: the clean-clone `.ci/run` of 9bfa5a9 held to two cores, beside no other run, took
+7280 s in `make -C work check` (2:01:19 in all), still past CI's limit of 120 minutes, with
+206.9 CPU-minutes (227.3 before). Cause: the whole runs fell from 1153-1233 to 908-1033
+CPU-s and the comparator's decks by 19%, but `whole_modes` rose from 3392 to 4059 CPU-s
+(chgtol 1e-16 with the wire loads, where it had run bare at 1e-15), and signoff started it
+48 minutes in, so its last half hour ran alone on one core; the same work started with
+`whole_modes` first would take about 104 minutes. Fix: none within this run; its time-out
+raised from 120 to 140 minutes (twice its 68 here). Run: `taskset -c 0,1 /usr/bin/time -v
+bash .ci/run` on a clean clone of 9bfa5a9 with the specification beside it and an empty
+HOME.
