@@ -608,10 +608,18 @@ edge (the mend of the note above), chgtol 1e-15 and 10 ns steps (trial A) gave t
 at tt and ff and in both tt mismatch samples (663, 657, 668 and 672 CPU-s), but `whole`
 stopped at ss at 4.88 us ('timestep too small') and `whole_modes` at 9.74 us, during the
 10 us VIN ramp; a breakpoint every 2 ns over the whole ramp (trial A2) stopped it at 9.743
-us, so the step size is not what fails there. Cause: at 1e-15 the first step into an edge
-is still too long where VIN or VOUT moves slowly under the edge (the ramp, ss), and without
-Newton limiting in the MOS models (the trace above) it diverges; the node and edge of these
-two stops were not traced further. Fix: chgtol 1e-16 with 10 ns steps and the
+us, so the step size is not what fails there. Cause: a self-timed edge, the por's Schmitt
+trigger at the reset's release, which at 1e-15 diverges without Newton limiting in the MOS
+models (the trace above), even at steps of 0.6 to 2.5 ns. Traced afterwards (scratch
+reruns of A with every node saved and the raw file written at the stop): both stops are at
+the power-on reset's release, between clock edges, with the por's Schmitt trigger switching
+(its input Q, the delay capacitor's node, at its threshold; its output QB regenerating): at ss
+(4.883 us) Q rose from 0.750 to 0.758 V and QB fell from 1.194 to 1.168 V over the
+last three 10 ns steps; in `whole_modes` (9.743 us, VIN at 3.05 V on the ramp, VOUT settled
+at 1.2011 V) Q rose through 0.716 V and QB fell to 1.151 V while ngspice had already cut the
+step to 0.6 to 2.5 ns; RST_N had moved by microvolts in both. ngspice names node vin in both,
+the first node of its list. So the failing edge is self-timed (no source's breakpoint can
+lead into it) and short steps alone do not carry it (A2); 1e-16 does. Fix: chgtol 1e-16 with 10 ns steps and the
 clock's vertices (trial B): `whole` finished at tt, ss, ff and both tt samples, with the CI
 figures (codes 63, 63, 62, 68; VOUT -0.279, -0.326, -0.389, +1.257 mV; DONE on the same
 clock edges) except sample 2, code 60 and +0.781 mV in place of 61 and +1.389 mV; A gave the
@@ -626,11 +634,13 @@ solver settings moved them was not separated: each trial is 73 CPU-minutes). CPU
 1123 to 1181 s a run with eight runs on the machine's eight cores (ss 939 s with fewer), against
 1153 to 1233 in the two-core CI run without loads; `whole_modes` 4383 s against 3392 (1e-15,
 2 ns steps, no loads), so the tolerance buys no time in the whole decks. Runs: build/qB_whole_tt, build/qB_whole_ff,
-build/qB_modes and scratch copies for A, A2 and B at ss (`signoff sim`, one core a run).
+build/qB_modes and scratch copies for A, A2 and B at ss, the trace in build/trA_ss2 and
+build/trA_modes2 of a scratch copy (`signoff sim`, one core a run).
 
 ## 2026-12-27 comp, cal, por: the loosest charge tolerance of the block benches
 Symptom: the comparator's bench (90 decks at tt, ss, ff, and inside `cal`, 60 samples) and
-`por` (tt, ss, ff) ran at chgtol 1e-17, a third of CI's block CPU. Trials, each against a
+`por` (tt, ss, ff) ran at chgtol 1e-17 (comp 1077 and por 192 CPU-s in the two-core CI run
+of e83a946, and the comparator's deck once in each of `cal`'s 60 samples). Trials, each against a
 1e-17 run of the same commit: comp at 1e-15 gave every offset of all 90 decks and all 60
 `cal` samples (codes, VOUT and comparator offset) unchanged, in 19% less CPU (985 against
 1214 CPU-s for the 90 decks, 1443 against 1711 for `cal`); at 1e-14 it finished every deck
