@@ -2,8 +2,8 @@
 """model: kitreg's error budget, PSRR and noise from block runs at the corner signoff gives.
 
 The runs (ngspice, the kit's models, the cells from $SIGNOFF_NETLIST, the core as signoff
-gives it: its extraction; bias, divider and comparator through their wire-load wrappers
-<block>_wl from work/xsch/wireloads.spice, made by make xsch):
+gives it: core and divider as their extractions; bias and comparator through their
+wire-load wrappers <block>_wl from work/xsch/wireloads.spice, made by make xsch):
   nominal.sp   the regulator at 0.5 mA and 100 pF (bias, core, divider, the comparator off
                as FB's next stage): a DC sweep of the code 0..127 (the trim's per-bit
                weights, the amplifier's offset at code 64, the divider's ratio), the code
@@ -105,7 +105,7 @@ def regulator(tag="", iload=LOAD_CAL, comparator=True, cload=True, prefix="t"):
         f"XLOFF{s} 0 en_off{s} 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1",
         f"XCORE{s} vin 0 vout{s} fb{s} vref en_vin{s} ib_ea{s} ib_dac{s} {trim_pins(prefix)}"
         " core",
-        f"XDIV{s} vout{s} fb{s} 0 divider_wl",
+        f"XDIV{s} vout{s} fb{s} 0 divider",
         f"XLPOR{s} ib_por{s} ib_por{s} vout{s} vout{s} sg13_lv_pmos w=1u l=2u ng=1 m=1",
         f"BLOAD{s} vout{s} 0 I = {iload:g}*0.5*(1+tanh((v(vout{s})-1)/0.02))"]
     if comparator:
@@ -228,7 +228,7 @@ def amp_spread_deck(header_mm, netlist, nodesets):
 
 def divider_deck(header_mm, netlist):
     """DIV_COPIES dividers from 1.2 V, each its own mismatch draw: FB / VOUT of each."""
-    body = ["VVOUT vout 0 dc 1.2"] + [f"XDIV_{i} vout fb_{i} 0 divider_wl"
+    body = ["VVOUT vout 0 dc 1.2"] + [f"XDIV_{i} vout fb_{i} 0 divider"
                                       for i in range(DIV_COPIES)]
     control = ["op"]
     for i in range(DIV_COPIES):

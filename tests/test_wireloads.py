@@ -160,29 +160,58 @@ def test_inner_node_is_loaded_in_ngspice(tmp_path):
     assert float(found.group(1)) == pytest.approx(0.5 / 2 ** 0.5, rel=1e-3)
 
 
-# ---------------------------------------------------------------- the benches use the wrappers
+# ------------------------------------------- the benches use the wrappers, or the drawn blocks
 
 ROOT = Path(__file__).resolve().parent.parent
-# an instance of one of the blocks by its own name, without the wrapper
-PLAIN = re.compile(r"(?im)^x\S*\s.*\s(bias|por|divider|comparator)\s*$")
+BLOCKS = ("bias", "por", "divider", "comparator")
+
+
+def drawn_blocks():
+    """The blocks that the regulator's shared cells give a layout: simulated as their
+    extractions, so placed bare; the others through their wire-load wrappers."""
+    import tomllib
+    cells = tomllib.loads((ROOT / "signoff" / "parts" / "kitreg_cells.toml").read_text())
+    return {c["name"] for c in cells.get("cell", []) if c.get("layout") and c["name"] in BLOCKS}
+
+
+def makefile_wl_blocks():
+    text = (ROOT / "work" / "Makefile").read_text()
+    found = re.search(r"(?m)^WL_BLOCKS\s*:=(.*)$", text)
+    assert found, "work/Makefile has no WL_BLOCKS"
+    return set(found.group(1).split())
+
+
+def test_wrappers_made_for_exactly_the_undrawn_blocks():
+    assert makefile_wl_blocks() == set(BLOCKS) - drawn_blocks()
+
+
+def instance_re(names, suffix):
+    alt = "|".join(sorted(names)) or "(?!)"
+    return re.compile(rf"(?im)^x\S*\s.*\s({alt}){suffix}\s*$")
 
 
 # the top level, which the whole-circuit decks (whole, whole_modes) place
 TOP = ROOT / "design" / "kitreg" / "kitreg.spice"
 
 
-def check_places_wrappers(path):
-    """No block placed without its wire loads; a deck that places a wrapper includes the
-    wrappers' file."""
-    text = re.sub(r"\n\+", " ", path.read_text())
-    assert not PLAIN.search(text), f"{path.name} places a block without its wrapper"
-    if path.suffix == ".sp" and re.search(r"(?im)\s(bias|por|divider|comparator)_wl\s*$",
-                                          text):
-        assert ".include work/xsch/wireloads.spice" in text, path.name
+def check_places_wrappers(path_or_text, name=None):
+    """No undrawn block placed without its wire loads, no drawn block placed in a wrapper; a
+    deck that places a wrapper includes the wrappers' file."""
+    if isinstance(path_or_text, Path):
+        name, text = path_or_text.name, path_or_text.read_text()
+    else:
+        text = path_or_text
+    text = re.sub(r"\n\+", " ", text)
+    drawn = drawn_blocks()
+    undrawn = set(BLOCKS) - drawn
+    assert not instance_re(undrawn, "").search(text), f"{name} places a block without its wrapper"
+    assert not instance_re(drawn, "_wl").search(text), f"{name} places a drawn block's wrapper"
+    if name and name.endswith(".sp") and instance_re(undrawn, "_wl").search(text):
+        assert ".include work/xsch/wireloads.spice" in text, name
 
 
 def test_decks_instantiate_the_wrappers_not_the_blocks():
-    """Every block bench places the blocks through their wrappers."""
+    """Every block bench places the undrawn blocks through their wrappers."""
     decks = sorted((ROOT / "benches").glob("*.sp"))
     block_decks = [d for d in decks if "kitreg.spice" not in d.read_text()]
     assert len(block_decks) >= 9
@@ -193,8 +222,10 @@ def test_decks_instantiate_the_wrappers_not_the_blocks():
 def test_top_level_places_the_wrappers():
     check_places_wrappers(TOP)
     text = re.sub(r"\n\+", " ", TOP.read_text())
-    for block in ("bias", "por", "divider", "comparator"):
-        assert re.search(rf"(?im)^x\S*\s.*\s{block}_wl\s*$", text), block
+    drawn = drawn_blocks()
+    for block in BLOCKS:
+        suffix = "" if block in drawn else "_wl"
+        assert re.search(rf"(?im)^x\S*\s.*\s{block}{suffix}\s*$", text), block
 
 
 def test_whole_decks_include_the_wrappers_with_the_top_level():
@@ -219,6 +250,6 @@ def test_python_benches_decks_use_the_wrappers():
         lines = deck.splitlines()
         inc = lines.index(f".include {ROOT / 'work' / 'xsch' / 'wireloads.spice'}")
         assert lines[inc - 1] == ".include n.spice"
-        assert not PLAIN.search(deck)
+        check_places_wrappers(deck)
     assert "EK_1 inp_1 vref xk_1.xi.pn xk_1.xi.pp 100" in decks[3]
     assert all(p.endswith(".xi.") or p == "xcore." for p in model_run.AMP_CELLS)

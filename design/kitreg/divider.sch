@@ -6,7 +6,8 @@ S {}
 E {}
 T {divider: VOUT to FB = VOUT / 2 for the error amplifier and the comparator (rppd, 10 uA at 1.2 V)} -200 -200 0 0 0.4 0.4 {}
 T {two equal legs of 60 kOhm, each six 10 kOhm rppd units; upper units RU, lower units RL,
-interleaved in layout RU1 RL1 RU2 RL2 ... RU6 RL6, so linear gradients cancel} -200 -150 0 0 0.25 0.25 {}
+interleaved in layout U L L U U L L U U L L U with a dummy at each end, both legs' centroids at the
+row's centre, so linear gradients cancel (layout/divider.tcl)} -200 -150 0 0 0.25 0.25 {}
 T {unit: w 2 um, l 76.9 um: 35 Ohm heads + 260 Ohm/sq x 38.3 sq = 10.0 kOhm; WL 154 um2 gives
 0.12% a unit (1.5% um / sqrt(WL)), 0.05% a leg of six, ratio sigma 0.035% = 0.4 mV at VOUT} 60 -60 0 0 0.2 0.2 {}
 T {legs at 60 kOhm: 10 uA from VOUT (plan budget) and a 30 kOhm Thevenin at FB} 460 -60 0 0 0.2 0.2 {}
