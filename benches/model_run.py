@@ -202,7 +202,7 @@ def read_op(path):
 
 
 AMP_NETS = ("vout", "fb", "en_vin", "ib_ea", "ib_dac", "ib_cmp", "ib_por", "en_off")
-AMP_CELLS = ("xbias.xi.", "xcore.", "xdiv.xi.")
+AMP_CELLS = ("xbias.xi.", "xcore.", "xdiv.")
 
 
 def amp_nodesets(volts):

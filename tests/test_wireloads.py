@@ -252,4 +252,12 @@ def test_python_benches_decks_use_the_wrappers():
         assert lines[inc - 1] == ".include n.spice"
         check_places_wrappers(deck)
     assert "EK_1 inp_1 vref xk_1.xi.pn xk_1.xi.pp 100" in decks[3]
-    assert all(p.endswith(".xi.") or p == "xcore." for p in model_run.AMP_CELLS)
+    # a block in its wrapper is reached through XI; a drawn one (core, divider) directly
+    drawn = {"xdiv.": "divider", "xbias.": "bias"}
+    for p in model_run.AMP_CELLS:
+        if p == "xcore.":
+            continue
+        if p.endswith(".xi."):
+            assert drawn[p[:-3]] not in drawn_blocks(), p
+        else:
+            assert drawn[p] in drawn_blocks(), p
