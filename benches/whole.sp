@@ -6,7 +6,11 @@
 * one LSB lower with the loads); 1e-15 stopped at ss; a 1 TOhm shunt on every
 * node carried ss past the clock edge that releases the FSM, where it stopped without
 * (failure notes)
-.options chgtol=1e-16 klu rshunt=1e12
+* pivoting at a relative threshold of 1e-2 (ngspice's default: 1e-3): with the divider drawn,
+* whole_modes stopped at the por's release after the long EN low (33.09 us, 'timestep too
+* small') and whole_dips at the release after EN (3.455 us, a singular matrix named at an
+* internal node of the bias's M2A); with pivrel=1e-2 both ran past (failure notes)
+.options chgtol=1e-16 klu rshunt=1e12 pivrel=1e-2
 
 * --- include: the top level and the wire-load wrappers of the blocks it places as their
 * schematics (make xsch); signoff supplies the leaf cells and the kit's models
