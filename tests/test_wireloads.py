@@ -210,13 +210,34 @@ def check_places_wrappers(path_or_text, name=None):
         assert ".include work/xsch/wireloads.spice" in text, name
 
 
+def own_decks():
+    """The decks of each drawn block's own configuration (signoff/<block>.toml), which
+    simulate that block's extraction alone: {deck file name: block}."""
+    import tomllib
+    decks = {}
+    for block in BLOCKS:
+        path = ROOT / "signoff" / f"{block}.toml"
+        if path.exists():
+            for bench in tomllib.loads(path.read_text()).get("bench", []):
+                if bench.get("deck"):
+                    decks[Path(bench["deck"]).name] = block
+    return decks
+
+
 def test_decks_instantiate_the_wrappers_not_the_blocks():
-    """Every block bench places the undrawn blocks through their wrappers."""
+    """Every block bench places the undrawn blocks through their wrappers; a block's own
+    configuration's deck may place that block bare (its extraction)."""
     decks = sorted((ROOT / "benches").glob("*.sp"))
     block_decks = [d for d in decks if "kitreg.spice" not in d.read_text()]
     assert len(block_decks) >= 9
+    own = own_decks()
     for path in block_decks:
-        check_places_wrappers(path)
+        if path.name in own:
+            text = re.sub(r"\n\+", " ", path.read_text())
+            others = set(BLOCKS) - drawn_blocks() - {own[path.name]}
+            assert not instance_re(others, "").search(text), path.name
+        else:
+            check_places_wrappers(path)
 
 
 def test_top_level_places_the_wrappers():
