@@ -665,3 +665,64 @@ CPU-s and the comparator's decks by 19%, but `whole_modes` rose from 3392 to 405
 raised from 120 to 140 minutes (twice its 68 here). Run: `taskset -c 0,1 /usr/bin/time -v
 bash .ci/run` on a clean clone of 9bfa5a9 with the specification beside it and an empty
 HOME.
+
+## 2026-12-27 comparator layout: fingers missing, rule errors, then a layout offset near its bound
+Symptom: the first drawn comparator had Metal1 area errors on vias with no contact under them:
+the first finger of the tail and of the input pair was absent; then 13 EXTB.b errors between
+the rhigh rows, and Metal2 and Metal4 area errors (M2.d, M4.d). Once DRC- and LVS-clean, its
+offset with nominal devices on the extraction was +0.136, +0.052 and +0.217 mV at tt, ss and
+ff (bound 0.25 mV), against -0.08 mV on the schematic. Cause: the script made a device cell
+(which reloads the top cell and resets the box) after setting the box for it; the rhigh
+marker reaches 0.2 um past each body, so a 1.0 um row pitch left 0.1 um against 0.31; via
+stacks and unused resistor heads left metal pieces below the minimum area; PN carried 1.24 fF
+more than PP (a longer load strap) and LN and LP sat at different distances from the D1/D2 and
+CLKI tracks. Fix: each device cell made before the box is set; the rows at 1.25 um pitch;
+0.4 x 0.4 um pads; PN's and PP's straps of equal length, and an LT track along the full length
+of LN and of LP. Offset then -0.066, -0.082 and -0.066 mV. The imbalance was found by deleting
+or adding single capacitors in copies of the extracted netlist and rerunning the deck. Runs:
+`signoff run signoff/comparator.toml --only drc`, `signoff sim signoff/comparator.toml
+comp_nominal` (a worker's copy of the project).
+
+## 2026-12-27 por layout: the 1:2 pair split into units moved the thresholds
+Symptom: with the VOUT and VIN comparators' wide devices (M8, M15: w 0.6 um) drawn as two
+0.3 um units around M7 and M14, LVS passed but the extracted por_rise read 1.0657 V at ss and
+0.9473 V at ff (0.95 to 1.05). Cause: the kit's narrow-width effect: two 0.3 um fingers are
+not one 0.6 um device, and the pair's 1:2 ratio is a deliberate offset (0.941 V at ff on the
+schematic with the same split). Fix: each drawn as one 0.6 um finger, as the schematic has it.
+Run: `signoff sim` of the por bench on the extraction at ss and ff (a worker's copy).
+
+## 2026-12-27 por: its release 12 mV higher at ss on the extraction with the bias
+Symptom: with the drawn por placed in `por.sp` (the bias as its schematic with wire loads),
+por_rise read 1.0569 V at ss (limit 1.05; the schematic 1.0448), 1.0237 at tt and 0.9857 at ff;
+at the deck's chgtol 1e-15 ngspice stopped at ss (192.16 us, part B's release) and at ff
+(39.01 us, part A's release), so those two came from 1e-17. Cause: the extraction's
+capacitance, the comparators' inner nodes (A1, DB1, NB, T1, T2, A2, DB2, TAPV) for +5.8 mV of
+it (the per-net capacitances lumped onto the schematic: 1.0529 V in all). Fix: none yet; the
+por is not put back into the regulator (signoff/pending). Its own configuration simulates it
+alone with sources for the bias (por_alone: 1.0269, 1.0327, 1.0127 V at tt, ss, ff), where the
+row is met. Runs: a worker's copy of `por.sp` on the extraction at tt, ss, ff;
+`signoff run signoff/por.toml`.
+
+## 2026-12-27 por_alone: a current source with a DC value only gave 0 A in the transient
+Symptom: in the first por_alone deck the por never released its reset; IB sat 0.07 V below
+VDD, and a 0 V source in series with the 0.5 uA sink read 0 A all through the transient,
+where an operating point of the same circuit read 0.834 V and released. Cause: the
+independent current source with only a DC value delivered nothing in the transient after
+optran's supply ramp (a pwl value delivered 0.5 uA). Fix: the bias's sink as a behavioural
+source that saturates above about 0.15 V and turns off at 0 V, as the bias's NMOS mirror does.
+Run: scratch decks in a copy of the bench's run folder.
+
+## 2026-12-27 whole_modes, whole_dips: 'timestep too small' at the por's release with blocks drawn
+Symptom: with the divider's extraction in place of its schematic, `whole_modes` (now without
+the VIN dips) stopped at 33.09 us (the por's release after the long EN low) and the new
+`whole_dips` at 3.455 us (the release after EN; 'singular matrix' at the internal source node
+of the bias's M2A); `whole` at tt ran through with the same codes and VOUT as before (code 63,
+-0.279 mV). chgtol 1e-17, itl4 50 and 200, maxord 2 all stopped at 3.455 us. With pivrel 1e-2
+(KLU) both ran past; with the comparator's extraction as well, `whole_modes` then stopped at
+9.74 us (the release at the end of the VIN ramp), also with pivrel 1e-1. Without KLU
+(ngspice's sparse solver), with pivrel 1e-2, it ran past 9.74 us (405 s to 12 us); steps of at
+most 2 ns and trtol 1, both with KLU, also ran past (463 and 578 s to 12 us). Cause: not found; every stop is
+at the snap of the por's Schmitt trigger as RST_N begins to rise. Fix: the three whole decks
+on the sparse solver with pivrel 1e-2. Runs: scratch copies of the runs' decks cut at 6, 12
+and 36 us (one core each), then `signoff sim signoff/kitreg.toml whole_modes whole_dips whole
+--corner tt`.
