@@ -250,7 +250,8 @@ print their own and their children's.
 | bench | what it runs | what it prints |
 |---|---|---|
 | `whole` | the whole circuit from a DC start with EN low (VIN = {vdd}, a 100 us settling run); EN rises at 0.5 us, CLK runs at 2 MHz until 18.75 us; 0.5 mA drawn once VOUT passes 1 V; after calibration, clock stopped, the load steps 0.5 to 0.1 mA at 20.5 us and 0.1 to 1 mA at 22 us, 1 us edges; ends at 24.5 us | `vout_before_en_mv` (at 0.45 us), `t_ready_us` (EN to DONE with VOUT in band), `vout_err_mv` (mean over 19.6 to 20.4 us), `iq_ua` (VIN current less the load's, same window), `vout_peak_v`, `code`, `code_second_trial` (5.5 us before DONE), `code_kept` (code and DONE at 24.4 us as at 20.4 us), `ibcmp_peak_v` (IB_CMP after 19.6 us), `vout_done_dev_mv` (VOUT's largest excursion from 1.2 V in the 1 us after DONE, signed) |
-| `whole_modes` | the whole circuit from every supply at 0 V (a 10 us settling run); VIN ramps to {vdd} over `tramp` (10 us; 1 ms in `make ramp`) from 0.5 us with EN high and CLK running throughout; 0.5 mA once VOUT passes 1 V; after the first calibration EN falls four times (times after the ramp's end): 2 us at 13.5 us and 4 us at 16.5 us (after DONE), 3.5 us at 30 us and 0.5 us at 43 us (in mid-search); then, from 51.5 us after the ramp, VIN dips twice with the clock running: a droop to 2.7 V (1 us down, 2 us there, 1 us up) and, 6 us later, a brown-out to 2.2 V the same way, followed by the search that the brown-out's reset starts; ends 76.5 us after the ramp (the dips add 25 us of simulated time) | `ramp_done`, `ramp_t_done_us`, `ramp_len_us`, `ramp_vout_err_mv` (mean over 12.6 to 13.4 us after the ramp), `ramp_code`, `ramp_vout_peak_v`; `en_short_kept` (the short lows leave EN_VIN, RST_N, DONE and the code as they were), `en_long_reset` (the long lows take EN_VIN and RST_N below 0.1 V together), `en_mid_search` (the mid-search lows begin inside a search), `en_done`, `en_vout_err_mv` (after the short low after DONE and after the last search, the worse), `en_code_dev` (code against the ramp's fresh search, LSB), `en_vout_peak_v` (from the first EN low to the droop); `droop_kept` (RST_N, DONE and the code through the droop), `droop_rstn_min_v`, `droop_vout_dev_mv` (VOUT's largest excursion from 1.2 V from 1 us after VIN's return to the brown-out), `droop_excursion_mv` (the same through the droop); `brown_reset` (RST_N below 0.1 V and DONE low when VIN is back), `brown_rstn_min_v`, `brown_done`, `brown_t_done_us` (VIN's return to DONE), `brown_vout_err_mv` (mean over the last 1 to 0.2 us), `brown_code`, `brown_code_dev` (against the ramp's search, LSB), `dip_vout_peak_v` (from the droop to the end) |
+| `whole_modes` | the whole circuit from every supply at 0 V (a 10 us settling run); VIN ramps to {vdd} over `tramp` (10 us; 1 ms in `make ramp`) from 0.5 us with EN high and CLK running throughout; 0.5 mA once VOUT passes 1 V; after the first calibration EN falls four times (times after the ramp's end): 2 us at 13.5 us and 4 us at 16.5 us (after DONE), 3.5 us at 30 us and 0.5 us at 43 us (in mid-search); ends 51.5 us after the ramp, once the last search has ended | `ramp_done`, `ramp_t_done_us`, `ramp_len_us`, `ramp_vout_err_mv` (mean over 12.6 to 13.4 us after the ramp), `ramp_code`, `ramp_vout_peak_v`; `en_short_kept` (the short lows leave EN_VIN, RST_N, DONE and the code as they were), `en_long_reset` (the long lows take EN_VIN and RST_N below 0.1 V together), `en_mid_search` (the mid-search lows begin inside a search), `en_done`, `en_vout_err_mv` (after the short low after DONE and after the last search, the worse), `en_code_dev` (code against the ramp's fresh search, LSB), `en_vout_peak_v` (from the first EN low to the end) |
+| `whole_dips` | the whole circuit from a DC start with EN low (VIN = {vdd}, a 100 us settling run); EN rises at 0.5 us, CLK runs throughout, 0.5 mA once VOUT passes 1 V; the search from EN, then from 22 us VIN dips twice: a droop to 2.7 V (1 us down, 2 us there, 1 us up) and, 6 us later, a brown-out to 2.2 V the same way, followed by the search that the brown-out's reset starts; ends at 47 us | `dips_cal_done` (DONE at least 1.5 us before the window before the dips), `dips_t_done_us`, `dips_cal_vout_err_mv`, `dips_cal_code`; `droop_kept` (the search done, then RST_N, DONE and the code through the droop), `droop_rstn_min_v`, `droop_vout_dev_mv` (VOUT's largest excursion from 1.2 V from 1 us after VIN's return to the brown-out), `droop_excursion_mv` (the same through the droop); `brown_reset` (RST_N below 0.1 V and DONE low when VIN is back), `brown_rstn_min_v`, `brown_done`, `brown_t_done_us` (VIN's return to DONE), `brown_vout_err_mv` (mean over the last 1 to 0.2 us), `brown_code`, `brown_code_dev` (against the search before the dips, LSB), `dip_vout_peak_v` (from the droop to the end) |
 | `cal` (Python) | per mismatch sample: the comparator's offset from `comp.sp` with the sample's models; one DC sweep of bias, core, divider and comparator over every code at 0.5 mA, continued from one operating point at code 64 (a 1 TOhm shunt on every node): down to 0, out of 0 by the MSB's drive in 16 steps, up to 127, the trim inputs at VOUT's level or 0 V through 1 kOhm; the FSM's search replayed on its table, CMP = (FB - VREF > offset); one run at the found code from the sweep's own state: the load to 0.1 and 1 mA, then a DC sweep of temperature; where the sweep fails or leaves VOUT outside 1.0 to 1.4 V, a second try from a start-up transient's state, one operating point a run (`second_try` = 1) | `vout_err_uncal_mv` (code 64), `vout_err_mv`, `code`, `vout_err_light_mv` (0.1 mA), `vout_err_heavy_mv` (1 mA), `vout_err_drift_mv` (code held, the worse end of -20 to 85 C, reached by a DC sweep of temperature in steps of at most 5 C), `comp_offset_mv` |
 | `trim` | a DC sweep of the code 0 to 127 (the trim inputs from sources through 1 kOhm), closed loop at 0.5 mA | `range_mv` (from 64 to the nearer end code, input-referred), `step_max_mv`, `dfb_dcode_sign`, `err_mid_mv` |
 | `comp` | the comparator on VOUT = 1.2 V through 2 Ohm, IB from `bias` on VIN = {vdd}, CMP_CLK from a kit inverter, OUT into a kit flip-flop, INN at VREF through 1 kOhm, INP through 30 kOhm (the divider); a DC sweep finds the preamplifier's balance, then single clocked decisions, each a 0.16 us transient from the operating point (the clock edge at 20 ns), bracket the threshold within 1 mV of the balance (widened up to 8 mV) and bisect it to 0.0625 mV | `offset_mv` (above 0: INP must sit above INN for OUT to rise), `balance_mv` |
@@ -262,7 +263,10 @@ print their own and their children's.
 | `por` | part A (VIN = {vdd}): VOUT ramps 0 to 1.3 V at 26 mV/us through 100 Ohm, down to 0.3 V and up again, then EN low for 0.5 us and later for 5 us, EN entering the bias, whose EN_OFF resets the por; part B: VOUT at 1.2 V, EN high, VIN from 0 to {vdd} in 200 us; RST_N into two kit flip-flops; from a 40 us settling run | `por_rise_v`, `por_fall_v` (VOUT where RST_N crosses VOUT / 2), `por_en_glitch_ok`, `por_en_reset_us`, `por_vin_ok_v` |
 | `vtoi` | the V-to-I loop of `bias`: its closed-loop response H = VR / VREF, loop gain T = H / (1 - H) (a Tian probe in a scratch copy of the cell agreed within 0.1 degree at crossover) | `vtoi_pm_deg`, `vtoi_fu_hz`, `vtoi_dc_gain_db` |
 | `core_gain` (core) | the extracted core alone at 1 mA, its bias currents from sources beside 20 MOhm, feedback at DC only (1 GH), 100 pF of cmim | `core_gain_db` (at 0.1 Hz), `core_vout_v` |
-| `rules` (core) | `layout/rules.py` on the built GDS of the core, after checking that every port of the extracted netlist is a label in it | `lub_violations`, `wide_space_violations` |
+| `rules` (core, bias, por, divider, comparator) | `layout/rules.py` on the built GDS of the block, after checking that every port of the extracted netlist is a label in it | `lub_violations`, `wide_space_violations` |
+| `divider_fb` (divider) | the extracted divider alone, VOUT from an ideal source with 1 V of AC, FB loaded by 0.45 pF (the ea's and comparator's gates, the upper end of the design review's R12 estimate) | `fb_ratio` (FB / VOUT at DC), `fb_phase_2mhz_deg` (the row), `fb_mag_2mhz` |
+| `comp_nominal` (comparator) | `comp`'s bisection on the extracted comparator alone, nominal devices, its bias current (IB_CMP, 2.5 uA) from a source, bisected to 10 uV | `offset_mv` |
+| `por_alone` (por) | `por`'s VOUT ramp (part A) and VIN ramp (part B) on the extracted por alone: VREF from a source, IB sunk at 0.5 uA by a behavioural sink that turns off at 0 V, EN_OFF low | `por_rise_v` (the row), `por_fall_v`, `por_vin_ok_v` |
 | `model` (Python) | `benches/model_run.py`: block runs at the corner (the regulator's code sweep, 64-to-32 settling and temperature sweep; 14 mismatch runs of bias, core and divider at code 64; 100 dividers and 30 comparators on the mismatch sections; one trim DAC unit's gm / Id; the AC, `.noise` and a 30 us transient with a 50 mV, 100 kHz sine on VIN at 1 mA), then 2000 fixed-seed draws through the FSM's search (`model/kitreg_model.py`) and a rational fit of at most four poles to the AC run from 1 Hz to 10 MHz (`model/measure.py`) | `yield_pct`, `psrr_err_db` (fit against the transient's sine fit at 100 kHz), the worst draw and the draws' mean and sigma, every spread, `noise_uvrms`, and more |
 | `fsm` (Icarus) | `benches/fsm_tb.sv`: the FSM against a behavioural loop (FB - VREF = offset + (code - 64) x 0.32 mV, a comparator with its own offset): 174 searches over offsets across and beyond the trim range, resets in mid-search, the clock stopped after DONE; the exact code of the same search replayed in the bench and FB(code) < VREF + offset < FB(code + 1), DONE's clock count, CMP_EN, CMP_CLK and the code held after DONE | `failures`, `checks` |
 | `fsm_reset` (Icarus) | `benches/fsm_reset_tb.sv`: three FSMs from unknown registers (clock running, held low, held high), reset held then released through a search | `unknown_outputs` |
@@ -274,10 +278,13 @@ print their own and their children's.
   comparator); `core.spice` and `kitreg.spice`, the hand-written levels above them;
   `gen/`, the scripts that type out the ea, trimdac and passfet schematics (those three files
   say so in their first lines).
-- `layout/`: the drawn core: `core.tcl` (the assembly, which sources `ea.tcl`,
+- `layout/`: the drawn blocks: `core.tcl` (the core's assembly, which sources `ea.tcl`,
   `trimdac.tcl`, `passfet.tcl` and `cc.tcl`, each drawing one part from the kit's Magic
-  device generators), `rules.py` (LU.b and the wide-line spaces measured as the specification
-  words them) and `plot.py` (the layout picture). Their output goes to `build/layout/`.
+  device generators); `bias.tcl`, `por.tcl`, `divider.tcl` and `comparator.tcl`, each one
+  block alone from the kit's generators, wired by hand; `marker_layers.py` (adds to a block's
+  GDS the EXTBlock and nSD that Magic leaves off the kit's rppd and rhigh); `rules.py` (LU.b
+  and the wide-line spaces measured as the specification words them) and `plot.py` (the
+  layout pictures). Their output goes to `build/layout/`.
 - `model/`: the model: `kitreg_model.py` (the calibrated output's equations, the FSM's
   search, the draws) and `measure.py` (the AC and noise tables, the PSRR's rational fit,
   the transient's sine fit, the noise integral).
