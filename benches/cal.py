@@ -47,9 +47,8 @@ SAME_STATE_V = 2e-3
 # that ngspice fell back to gmin stepping from zero, as costly as the first operating point
 # and at ss up to 7 mV off the points around it; at ss 8 steps were too few (failure notes)
 LEAD_STEPS = 16
-# bias is simulated in its wrapper bias_wl with its estimated wire loads (make xsch), core,
-# divider and comparator as their extractions; every deck includes the wrappers after the
-# cells, from the project's root
+# bias, divider and comparator are simulated in wrappers <block>_wl with their estimated wire
+# loads (make xsch); every deck includes them after the cells, from the project's root
 WIRELOADS = Path(__file__).resolve().parent.parent / "work" / "xsch" / "wireloads.spice"
 # the solver settings tried in turn for a sweep's first operating point: with a 1 TOhm shunt
 # on every node it converges without the singular matrix at the rppd's inner nodes; in one
@@ -180,8 +179,8 @@ XBIAS vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por en_off bias_wl
 * EN_OFF's next stage: the por's hv reset NMOS gate
 XLOFF 0 en_off 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XCORE vin 0 vout fb vref en_vin ib_ea ib_dac {tnodes} {nnodes} core
-XDIV  vout fb 0 divider
-XCMP  vout 0 fb vref clk cen ib_cmp cmp comparator
+XDIV  vout fb 0 divider_wl
+XCMP  vout 0 fb vref clk cen ib_cmp cmp comparator_wl
 * the por's input diode on VOUT, the next stage of IB_POR
 XLPOR ib_por ib_por vout vout sg13_lv_pmos w=1u l=2u ng=1 m=1
 * --- load: {", ".join(f"{i_load * 1e3:g} mA" for i_load in LOADS)} by the load index

@@ -24,8 +24,7 @@ RREF  vref_s vref 1k
 VINP  inp_s 0 dc 0.6
 RINP  inp_s fb 30k
 
-* --- bias with its estimated wire loads (wrapper bias_wl, make xsch); the comparator as its
-* extraction
+* --- bias and comparator with their estimated wire loads (wrappers <block>_wl, make xsch)
 .include work/xsch/wireloads.spice
 * --- bias on VIN, its other outputs loaded as in the regulator
 XBIAS vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por en_off bias_wl
@@ -40,15 +39,15 @@ XCKD  cmp_clk clk_r vdd 0 sg13g2_inv_1
 XFF   ff_q ff_qn 0 cmp vdd vdd 0 sg13g2_dfrbp_1
 
 * --- dut
-XDUT vdd 0 fb vref cmp_clk cmp_en ib_cmp cmp comparator
+XDUT vdd 0 fb vref cmp_clk cmp_en ib_cmp cmp comparator_wl
 
-.save v(cmp) v(xdut.pn) v(xdut.pp)
+.save v(cmp) v(xdut.xi.pn) v(xdut.xi.pp)
 
 * --- measure
 .control
 * preamplifier balance: DC sweep of the input, clock low
 dc vinp 0.59 0.61 0.1m
-let pdiff = v(xdut.pn) - v(xdut.pp)
+let pdiff = v(xdut.xi.pn) - v(xdut.xi.pp)
 let vbal = -1
 meas dc vbal when pdiff=0
 if vbal < 0

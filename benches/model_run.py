@@ -2,8 +2,8 @@
 """model: kitreg's error budget, PSRR and noise from block runs at the corner signoff gives.
 
 The runs (ngspice, the kit's models, the cells from $SIGNOFF_NETLIST, the core as signoff
-gives it: core, divider and comparator as their extractions; bias through its wire-load
-wrapper bias_wl from work/xsch/wireloads.spice, made by make xsch):
+gives it: its extraction; bias, divider and comparator through their wire-load wrappers
+<block>_wl from work/xsch/wireloads.spice, made by make xsch):
   nominal.sp   the regulator at 0.5 mA and 100 pF (bias, core, divider, the comparator off
                as FB's next stage): a DC sweep of the code 0..127 (the trim's per-bit
                weights, the amplifier's offset at code 64, the divider's ratio), the code
@@ -105,11 +105,11 @@ def regulator(tag="", iload=LOAD_CAL, comparator=True, cload=True, prefix="t"):
         f"XLOFF{s} 0 en_off{s} 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1",
         f"XCORE{s} vin 0 vout{s} fb{s} vref en_vin{s} ib_ea{s} ib_dac{s} {trim_pins(prefix)}"
         " core",
-        f"XDIV{s} vout{s} fb{s} 0 divider",
+        f"XDIV{s} vout{s} fb{s} 0 divider_wl",
         f"XLPOR{s} ib_por{s} ib_por{s} vout{s} vout{s} sg13_lv_pmos w=1u l=2u ng=1 m=1",
         f"BLOAD{s} vout{s} 0 I = {iload:g}*0.5*(1+tanh((v(vout{s})-1)/0.02))"]
     if comparator:
-        lines.append(f"XCMP{s} vout{s} 0 fb{s} vref 0 0 ib_cmp{s} cmp{s} comparator")
+        lines.append(f"XCMP{s} vout{s} 0 fb{s} vref 0 0 ib_cmp{s} cmp{s} comparator_wl")
     else:
         # the comparator's bias input, a diode to VOUT, keeps IB_CMP where it sits
         lines.append(f"XLCMP{s} ib_cmp{s} ib_cmp{s} vout{s} vout{s} sg13_lv_pmos w=4u l=2u"
@@ -202,7 +202,7 @@ def read_op(path):
 
 
 AMP_NETS = ("vout", "fb", "en_vin", "ib_ea", "ib_dac", "ib_cmp", "ib_por", "en_off")
-AMP_CELLS = ("xbias.xi.", "xcore.", "xdiv.")
+AMP_CELLS = ("xbias.xi.", "xcore.", "xdiv.xi.")
 
 
 def amp_nodesets(volts):
@@ -228,7 +228,7 @@ def amp_spread_deck(header_mm, netlist, nodesets):
 
 def divider_deck(header_mm, netlist):
     """DIV_COPIES dividers from 1.2 V, each its own mismatch draw: FB / VOUT of each."""
-    body = ["VVOUT vout 0 dc 1.2"] + [f"XDIV_{i} vout fb_{i} 0 divider"
+    body = ["VVOUT vout 0 dc 1.2"] + [f"XDIV_{i} vout fb_{i} 0 divider_wl"
                                       for i in range(DIV_COPIES)]
     control = ["op"]
     for i in range(DIV_COPIES):
@@ -341,9 +341,9 @@ def comparator_deck(header, netlist, copies):
             f"XLEA{s} ib_ea{s} ib_ea{s} vin vin sg13_hv_pmos w=10u l=2u ng=2 m=1",
             f"XLPOR{s} ib_por{s} ib_por{s} vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=1",
             f"XLDAC{s} ib_dac{s} ib_dac{s} 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1",
-            f"XK{s} vdd 0 inp{s} vref 0 en ib_cmp{s} cmp{s} comparator",
+            f"XK{s} vdd 0 inp{s} vref 0 en ib_cmp{s} cmp{s} comparator_wl",
             # INP rising pulls PN below PP: INP = VREF + 100 (PN - PP) closes a negative loop
-            f"EK{s} inp{s} vref xk{s}.pn xk{s}.pp 100"]
+            f"EK{s} inp{s} vref xk{s}.xi.pn xk{s}.xi.pp 100"]
     control = ["options klu", "op"]
     for i in range(copies):
         control += [f"let bal = v(inp_{i}) - v(vref)", f'echo "balance_{i} = $&bal"']

@@ -17,17 +17,16 @@ VTRH  trh_s 0 dc 1.2
 RTRH  trh_s trh 1k
 RTRL  0 trl 1k
 
-* --- dut: bias, core, divider, the comparator as FB's and VREF's next stage; core, divider
-* and comparator as their extractions, bias with its estimated wire loads (wrapper bias_wl,
-* made by make xsch)
+* --- dut: bias, core, divider, the comparator as FB's and VREF's next stage; bias, divider
+* and comparator with their estimated wire loads (wrappers <block>_wl, made by make xsch)
 .include work/xsch/wireloads.spice
 XBIAS vin 0 vref en en_vin ib_ea ib_dac ib_cmp ib_por en_off bias_wl
 * EN_OFF's next stage: the por's hv reset NMOS gate
 XLOFF 0 en_off 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XCORE vin 0 vout fb vref en_vin ib_ea ib_dac trh trl trl trl trl trl trl
 +     trl trh trh trh trh trh trh core
-XDIV  vout fb 0 divider
-XCMP  vout 0 fb vref clk cen ib_cmp cmp comparator
+XDIV  vout fb 0 divider_wl
+XCMP  vout 0 fb vref clk cen ib_cmp cmp comparator_wl
 * the por's input diode on VOUT, the next stage of IB_POR
 XLPOR ib_por ib_por vout vout sg13_lv_pmos w=1u l=2u ng=1 m=1
 * --- load: 100 pF of cmim (10 x 10 pF) and a current that draws once VOUT passes 1 V

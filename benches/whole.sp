@@ -1,18 +1,12 @@
 * whole: kitreg from EN to a calibrated output
 
-* --- solver: kit-cell edges need tight charge control. chgtol 1e-16 with steps
+* --- solver: kit-cell edges need tight charge control; KLU for speed. chgtol 1e-16 with steps
 * of at most 10 ns and the clock's vertices below, with the blocks' wire loads, gave the codes,
 * VOUT and DONE edges of the runs before the loads at tt, ss, ff and tt sample 1 (sample 2 ends
 * one LSB lower with the loads); 1e-15 stopped at ss; a 1 TOhm shunt on every
 * node carried ss past the clock edge that releases the FSM, where it stopped without
 * (failure notes)
-* ngspice's own sparse solver, not KLU, with pivoting at a relative threshold of 1e-2 (default
-* 1e-3): with the divider and the comparator drawn, KLU stopped ('timestep too small') at the
-* por's release in whole_modes (9.74 and 33.09 us) and in whole_dips (3.455 us, a singular
-* matrix named at an internal node of the bias's M2A). In scratch runs to just past each
-* stop, the sparse solver ran past 3.455 us (without this pivoting) and 9.74 us (with it);
-* KLU with it ran past 3.455 and 33.09 us but not 9.74 us (failure notes)
-.options chgtol=1e-16 rshunt=1e12 pivrel=1e-2
+.options chgtol=1e-16 klu rshunt=1e12
 
 * --- include: the top level and the wire-load wrappers of the blocks it places as their
 * schematics (make xsch); signoff supplies the leaf cells and the kit's models

@@ -1,17 +1,11 @@
-* whole_modes: kitreg through a VIN ramp with EN high, then EN low pulses short and long (the
-* VIN droop and brown-out that once followed them are whole_dips, a run of their own)
+* whole_modes: kitreg through a VIN ramp with EN high, then EN low pulses short and long, then
+* a VIN droop within the operating range and a brown-out below it
 
-* --- solver: kit-cell edges need tight charge control. chgtol 1e-16 with steps
+* --- solver: kit-cell edges need tight charge control; KLU for speed. chgtol 1e-16 with steps
 * of at most 10 ns and the clock's vertices below, with the blocks' wire loads, gave the codes,
 * VOUT (within 0.01 mV) and DONE edges of the run before the loads; 1e-15 stopped in the VIN
 * ramp (failure notes)
-* ngspice's own sparse solver, not KLU, with pivoting at a relative threshold of 1e-2 (default
-* 1e-3): with the divider and the comparator drawn, KLU stopped ('timestep too small') at the
-* por's release in whole_modes (9.74 and 33.09 us) and in whole_dips (3.455 us, a singular
-* matrix named at an internal node of the bias's M2A). In scratch runs to just past each
-* stop, the sparse solver ran past 3.455 us (without this pivoting) and 9.74 us (with it);
-* KLU with it ran past 3.455 and 33.09 us but not 9.74 us (failure notes)
-.options chgtol=1e-16 rshunt=1e12 pivrel=1e-2
+.options chgtol=1e-16 klu rshunt=1e12
 
 * --- include: the top level and the wire-load wrappers of the blocks it places as their
 * schematics (make xsch); signoff supplies the leaf cells and the kit's models
@@ -28,18 +22,29 @@
 *   P3  3.5 us low at tramp + 30.5 us, in mid-search (about the second decision): off and
 *       reset again, then a fresh search
 *   P4  0.5 us low at tramp + 43.5 us, in mid-search of that last search: nothing may change
-* the run ends at td, once that last search has ended and VOUT has been read
+* then, once that search has ended (the load at 0.5 mA, the clock running), VIN dips twice:
+*   D   a droop within the operating range: {vdd} to 2.7 V over 1 us, 2 us at 2.7 V, back over
+*       1 us; nothing may change, VOUT back in band 1 us after VIN's return
+*   B   a brown-out, the same way to 2.2 V: the por's VIN check (2.45 to 2.51 V) resets the FSM,
+*       and a fresh search runs after VIN's return
 .param tramp = 10u
 .param ta = {tramp + 0.5u}
 .param td = {ta + 51.5u}
-.param tend = {td}
+.param tb = {td + 6u}
+.param tend = {tb + 19u}
+.param vdroop = 2.7
+.param vbrown = 2.2
 * the same times for the measures
 .csparam ta = {ta}
 .csparam td = {td}
+.csparam tb = {tb}
+.csparam tend = {tend}
 .csparam vinmax = {vdd}
 * steps of at most 10 ns; at each clock edge CLK's vertices (below) set breakpoints 1 ns apart
 .param tstepmax = 10n
-VINS  vin_s 0 dc 0 pwl(0 0 0.5u 0 {ta} {vdd})
+VINS  vin_s 0 dc 0 pwl(0 0 0.5u 0 {ta} {vdd}
++ {td} {vdd} {td + 1u} {vdroop} {td + 3u} {vdroop} {td + 4u} {vdd}
++ {tb} {vdd} {tb + 1u} {vbrown} {tb + 3u} {vbrown} {tb + 4u} {vdd})
 RVIN  vin_s vin 10m
 VREFS vref_s 0 dc 0.6
 RREF  vref_s vref 1k
@@ -179,6 +184,59 @@ echo "en_vout_peak_v = $&en_vout_peak_v"
 echo "en_t_done3_us = $&en_t_done3_us"
 echo "en_p3_code = $&p3_code"
 echo "en_p4_code = $&p4_code"
+* D (droop to 2.7 V): RST_N and DONE stay high and the code stays through it; VOUT's largest
+* excursion from 1.2 V from 1 us after VIN's return to the brown-out, and through the droop
+let dwa = td + 5u
+meas tran d_rstn min v(xdut.rst_n) from=$&td to=$&tb
+meas tran d_done min v(done) from=$&td to=$&tb
+meas tran d_code find code_v at=$&tb
+meas tran d_vmax max v(vout) from=$&dwa to=$&tb
+meas tran d_vmin min v(vout) from=$&dwa to=$&tb
+meas tran d_xmax max v(vout) from=$&td to=$&dwa
+meas tran d_xmin min v(vout) from=$&td to=$&dwa
+let droop_kept = (d_rstn gt 0.6) * (d_done gt 0.6) * (d_code eq code3)
+let droop_vout_dev_mv = 1000*(d_vmax - 1.2)
+if 1.2 - d_vmin > d_vmax - 1.2
+  let droop_vout_dev_mv = 1000*(d_vmin - 1.2)
+end
+let droop_excursion_mv = 1000*(d_xmax - 1.2)
+if 1.2 - d_xmin > d_xmax - 1.2
+  let droop_excursion_mv = 1000*(d_xmin - 1.2)
+end
+let droop_rstn_min_v = d_rstn
+echo "droop_kept = $&droop_kept"
+echo "droop_rstn_min_v = $&droop_rstn_min_v"
+echo "droop_vout_dev_mv = $&droop_vout_dev_mv"
+echo "droop_excursion_mv = $&droop_excursion_mv"
+* B (brown-out to 2.2 V): RST_N falls (the FSM reset), DONE low when VIN is back; then DONE
+* rises again at least 1 us before the last window, VOUT in band there, the code within 1 LSB
+* of the ramp's fresh search
+let bra = tb + 4u
+meas tran b_rstn min v(xdut.rst_n) from=$&tb to=$&bra
+meas tran b_done find v(done) at=$&bra
+meas tran tdone4 when v(done)=0.6 rise=1 from=$&bra
+let w4a = tend - 1.0u
+let w4b = tend - 0.2u
+meas tran vavg4 avg v(vout) from=$&w4a to=$&w4b
+meas tran code4 find code_v at=$&w4b
+meas tran done4 find v(done) at=$&w4b
+meas tran dip_vpeak max v(vout) from=$&td to=$&tend
+let brown_reset = (b_rstn lt 0.1) * (b_done lt 0.6)
+let brown_rstn_min_v = b_rstn
+let brown_done = (done4 gt 0.6) * (tdone4 lt w4a - 1u)
+let brown_t_done_us = 1e6*(tdone4 - bra)
+let brown_vout_err_mv = 1000*(vavg4 - 1.2)
+let brown_code = code4
+let brown_code_dev = abs(code4 - code1)
+let dip_vout_peak_v = dip_vpeak
+echo "brown_reset = $&brown_reset"
+echo "brown_rstn_min_v = $&brown_rstn_min_v"
+echo "brown_done = $&brown_done"
+echo "brown_t_done_us = $&brown_t_done_us"
+echo "brown_vout_err_mv = $&brown_vout_err_mv"
+echo "brown_code = $&brown_code"
+echo "brown_code_dev = $&brown_code_dev"
+echo "dip_vout_peak_v = $&dip_vout_peak_v"
 set wr_singlescale
 set wr_vecnames
 wrdata modes.txt v(vout) v(done) code_v v(en) v(xdut.en_vin) v(xdut.rst_n)

@@ -272,7 +272,7 @@ def test_python_benches_decks_use_the_wrappers():
         inc = lines.index(f".include {ROOT / 'work' / 'xsch' / 'wireloads.spice'}")
         assert lines[inc - 1] == ".include n.spice"
         check_places_wrappers(deck)
-    assert "EK_1 inp_1 vref xk_1.pn xk_1.pp 100" in decks[3]
+    assert "EK_1 inp_1 vref xk_1.xi.pn xk_1.xi.pp 100" in decks[3]
     # a block in its wrapper is reached through XI; a drawn one (core, divider) directly
     drawn = {"xdiv.": "divider", "xbias.": "bias"}
     for p in model_run.AMP_CELLS:

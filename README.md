@@ -250,8 +250,7 @@ print their own and their children's.
 | bench | what it runs | what it prints |
 |---|---|---|
 | `whole` | the whole circuit from a DC start with EN low (VIN = {vdd}, a 100 us settling run); EN rises at 0.5 us, CLK runs at 2 MHz until 18.75 us; 0.5 mA drawn once VOUT passes 1 V; after calibration, clock stopped, the load steps 0.5 to 0.1 mA at 20.5 us and 0.1 to 1 mA at 22 us, 1 us edges; ends at 24.5 us | `vout_before_en_mv` (at 0.45 us), `t_ready_us` (EN to DONE with VOUT in band), `vout_err_mv` (mean over 19.6 to 20.4 us), `iq_ua` (VIN current less the load's, same window), `vout_peak_v`, `code`, `code_second_trial` (5.5 us before DONE), `code_kept` (code and DONE at 24.4 us as at 20.4 us), `ibcmp_peak_v` (IB_CMP after 19.6 us), `vout_done_dev_mv` (VOUT's largest excursion from 1.2 V in the 1 us after DONE, signed) |
-| `whole_modes` | the whole circuit from every supply at 0 V (a 10 us settling run); VIN ramps to {vdd} over `tramp` (10 us; 1 ms in `make ramp`) from 0.5 us with EN high and CLK running throughout; 0.5 mA once VOUT passes 1 V; after the first calibration EN falls four times (times after the ramp's end): 2 us at 13.5 us and 4 us at 16.5 us (after DONE), 3.5 us at 30 us and 0.5 us at 43 us (in mid-search); ends 51.5 us after the ramp, once the last search has ended | `ramp_done`, `ramp_t_done_us`, `ramp_len_us`, `ramp_vout_err_mv` (mean over 12.6 to 13.4 us after the ramp), `ramp_code`, `ramp_vout_peak_v`; `en_short_kept` (the short lows leave EN_VIN, RST_N, DONE and the code as they were), `en_long_reset` (the long lows take EN_VIN and RST_N below 0.1 V together), `en_mid_search` (the mid-search lows begin inside a search), `en_done`, `en_vout_err_mv` (after the short low after DONE and after the last search, the worse), `en_code_dev` (code against the ramp's fresh search, LSB), `en_vout_peak_v` (from the first EN low to the end) |
-| `whole_dips` | the whole circuit from a DC start with EN low (VIN = {vdd}, a 100 us settling run); EN rises at 0.5 us, CLK runs throughout, 0.5 mA once VOUT passes 1 V; the search from EN, then from 22 us VIN dips twice: a droop to 2.7 V (1 us down, 2 us there, 1 us up) and, 6 us later, a brown-out to 2.2 V the same way, followed by the search that the brown-out's reset starts; ends at 47 us | `dips_cal_done` (DONE at least 1.5 us before the window before the dips), `dips_t_done_us`, `dips_cal_vout_err_mv`, `dips_cal_code`; `droop_kept` (the search done, then RST_N, DONE and the code through the droop), `droop_rstn_min_v`, `droop_vout_dev_mv` (VOUT's largest excursion from 1.2 V from 1 us after VIN's return to the brown-out), `droop_excursion_mv` (the same through the droop); `brown_reset` (RST_N below 0.1 V and DONE low when VIN is back), `brown_rstn_min_v`, `brown_done`, `brown_t_done_us` (VIN's return to DONE), `brown_vout_err_mv` (mean over the last 1 to 0.2 us), `brown_code`, `brown_code_dev` (against the search before the dips, LSB), `dip_vout_peak_v` (from the droop to the end) |
+| `whole_modes` | the whole circuit from every supply at 0 V (a 10 us settling run); VIN ramps to {vdd} over `tramp` (10 us; 1 ms in `make ramp`) from 0.5 us with EN high and CLK running throughout; 0.5 mA once VOUT passes 1 V; after the first calibration EN falls four times (times after the ramp's end): 2 us at 13.5 us and 4 us at 16.5 us (after DONE), 3.5 us at 30 us and 0.5 us at 43 us (in mid-search); then, from 51.5 us after the ramp, VIN dips twice with the clock running: a droop to 2.7 V (1 us down, 2 us there, 1 us up) and, 6 us later, a brown-out to 2.2 V the same way, followed by the search that the brown-out's reset starts; ends 76.5 us after the ramp (the dips add 25 us of simulated time) | `ramp_done`, `ramp_t_done_us`, `ramp_len_us`, `ramp_vout_err_mv` (mean over 12.6 to 13.4 us after the ramp), `ramp_code`, `ramp_vout_peak_v`; `en_short_kept` (the short lows leave EN_VIN, RST_N, DONE and the code as they were), `en_long_reset` (the long lows take EN_VIN and RST_N below 0.1 V together), `en_mid_search` (the mid-search lows begin inside a search), `en_done`, `en_vout_err_mv` (after the short low after DONE and after the last search, the worse), `en_code_dev` (code against the ramp's fresh search, LSB), `en_vout_peak_v` (from the first EN low to the droop); `droop_kept` (RST_N, DONE and the code through the droop), `droop_rstn_min_v`, `droop_vout_dev_mv` (VOUT's largest excursion from 1.2 V from 1 us after VIN's return to the brown-out), `droop_excursion_mv` (the same through the droop); `brown_reset` (RST_N below 0.1 V and DONE low when VIN is back), `brown_rstn_min_v`, `brown_done`, `brown_t_done_us` (VIN's return to DONE), `brown_vout_err_mv` (mean over the last 1 to 0.2 us), `brown_code`, `brown_code_dev` (against the ramp's search, LSB), `dip_vout_peak_v` (from the droop to the end) |
 | `cal` (Python) | per mismatch sample: the comparator's offset from `comp.sp` with the sample's models; one DC sweep of bias, core, divider and comparator over every code at 0.5 mA, continued from one operating point at code 64 (a 1 TOhm shunt on every node): down to 0, out of 0 by the MSB's drive in 16 steps, up to 127, the trim inputs at VOUT's level or 0 V through 1 kOhm; the FSM's search replayed on its table, CMP = (FB - VREF > offset); one run at the found code from the sweep's own state: the load to 0.1 and 1 mA, then a DC sweep of temperature; where the sweep fails or leaves VOUT outside 1.0 to 1.4 V, a second try from a start-up transient's state, one operating point a run (`second_try` = 1) | `vout_err_uncal_mv` (code 64), `vout_err_mv`, `code`, `vout_err_light_mv` (0.1 mA), `vout_err_heavy_mv` (1 mA), `vout_err_drift_mv` (code held, the worse end of -20 to 85 C, reached by a DC sweep of temperature in steps of at most 5 C), `comp_offset_mv` |
 | `trim` | a DC sweep of the code 0 to 127 (the trim inputs from sources through 1 kOhm), closed loop at 0.5 mA | `range_mv` (from 64 to the nearer end code, input-referred), `step_max_mv`, `dfb_dcode_sign`, `err_mid_mv` |
 | `comp` | the comparator on VOUT = 1.2 V through 2 Ohm, IB from `bias` on VIN = {vdd}, CMP_CLK from a kit inverter, OUT into a kit flip-flop, INN at VREF through 1 kOhm, INP through 30 kOhm (the divider); a DC sweep finds the preamplifier's balance, then single clocked decisions, each a 0.16 us transient from the operating point (the clock edge at 20 ns), bracket the threshold within 1 mV of the balance (widened up to 8 mV) and bisect it to 0.0625 mV | `offset_mv` (above 0: INP must sit above INN for OUT to rise), `balance_mv` |

@@ -713,16 +713,21 @@ source that saturates above about 0.15 V and turns off at 0 V, as the bias's NMO
 Run: scratch decks in a copy of the bench's run folder.
 
 ## 2026-12-27 whole_modes, whole_dips: 'timestep too small' at the por's release with blocks drawn
-Symptom: with the divider's extraction in place of its schematic, `whole_modes` (now without
-the VIN dips) stopped at 33.09 us (the por's release after the long EN low) and the new
+Symptom: with the divider's extraction in place of its schematic, `whole_modes` (split for CI's
+time into the ramp with the EN pulses, 62 us, and `whole_dips`, a calibration from EN then the
+VIN dips, 47 us) stopped at 33.09 us (the por's release after the long EN low) and
 `whole_dips` at 3.455 us (the release after EN; 'singular matrix' at the internal source node
-of the bias's M2A); `whole` at tt ran through with the same codes and VOUT as before (code 63,
+of the bias's M2A); `whole` at tt (KLU, the divider drawn) ran through with the same codes and VOUT as before (code 63,
 -0.279 mV). chgtol 1e-17, itl4 50 and 200, maxord 2 all stopped at 3.455 us. With pivrel 1e-2
 (KLU) both ran past; with the comparator's extraction as well, `whole_modes` then stopped at
 9.74 us (the release at the end of the VIN ramp), also with pivrel 1e-1. Without KLU
 (ngspice's sparse solver), with pivrel 1e-2, it ran past 9.74 us (405 s to 12 us); steps of at
 most 2 ns and trtol 1, both with KLU, also ran past (463 and 578 s to 12 us). Cause: not found; every stop is
-at the snap of the por's Schmitt trigger as RST_N begins to rise. Fix: the three whole decks
-on the sparse solver with pivrel 1e-2. Runs: scratch copies of the runs' decks cut at 6, 12
-and 36 us (one core each), then `signoff sim signoff/kitreg.toml whole_modes whole_dips whole
---corner tt`.
+at the snap of the por's Schmitt trigger as RST_N begins to rise. Then `whole` itself, on the
+sparse solver with pivrel 1e-2 and the divider and comparator drawn, stopped at tt at 3.450
+us, the same release. Fix: none found; the regulator's benches went back to the blocks'
+schematics with their wire loads and to the decks and solver of the last clean-clone CI run
+(ff70086: whole_modes one run with the dips, KLU, no pivrel), and the four blocks stay drawn
+and checked in their own configurations, not put back (signoff/pending: putback). Runs:
+scratch copies of the runs' decks cut at 6, 12 and 36 us (one core each), then `signoff sim
+signoff/kitreg.toml whole_modes whole_dips whole --corner tt`.
