@@ -279,6 +279,28 @@ it is the Yosys netlist typed out as kit-cell transistors.
   The setup figure is what remains of the comparator's 200 ns budget (CMP is constrained to
   settle 50 ns before the sampling edge); the logic itself takes under 1 ns.
 
+## Layout
+
+Every analog block is drawn: the core (error amplifier, trim DAC, pass device and Cc) and,
+each in a Magic script of its own from the kit's device generators, the bias, the power-on
+reset, the divider and the comparator. Each block passes the kit's DRC deck and LVS against
+its schematic, and is checked alone on the capacitance extracted from its layout (CI). The
+regulator's rows above still simulate bias, power-on reset, divider and comparator as their
+schematics with estimated wire loads: their extractions are not yet put back (What is not
+characterised).
+
+| block | area (um2) | drawn as | own row on its extraction, tt / ss / ff |
+|---|---|---|---|
+| bias | 15742 | the beta multiplier's 1:8 pair common-centroid in one row; R and the nine R_u units in one interleaved rppd row with a dummy at each end | start-up from a 10 us VIN ramp, current after / operating point: AREA_BIAS_ROW |
+| power-on reset | 7881.7 | each comparator's pair in one column on a shared tail; each rhigh divider's two legs as equal units interleaved in a row of their own about a common centroid | VOUT rising threshold, alone with sources for the bias: AREA_POR_ROW V (0.95 to 1.05) |
+| divider | 5318.5 | the 12 rppd units in one row, legs interleaved U L L U U L L U U L L U with a dummy at each end, FB at the centre; the 16 um cmim beside | FB's phase against VOUT at 2 MHz, FB loaded by 0.45 pF: AREA_DIV_ROW degrees (at most 5) |
+| comparator | 4083.6 | input pair ABBA with dummies, loads, CM resistors and tail common-centroid; the StrongARM mirror-symmetric about the pair's axis | offset with nominal devices, bias current from a source: AREA_CMP_ROW mV (at most 0.25) |
+
+The four blocks side by side (`doc/blocks_layout.png`, from the built GDS by `make png`; left
+to right bias, power-on reset, divider, comparator), and the core (`doc/core_layout.png`):
+
+![drawn blocks](blocks_layout.png)
+
 ## What is not characterised
 
 - The 1 ms VIN ramp with EN high (`make ramp`) has not been run to its end; the 10 us ramp
@@ -291,8 +313,14 @@ it is the Yosys netlist typed out as kit-cell transistors.
 - EN pulses are characterised at tt only (`whole_modes`); the EN filter's time is measured
   at tt, ss and ff (`por`).
 - VIN dips are characterised at tt only (`whole_modes`).
-- The FSM is not placed with the core: only the core is drawn. The full macro with its LEF
-  is later work, as the specification plans.
+- Bias, power-on reset, divider and comparator are drawn and checked alone, but the rows of
+  the electrical characteristics simulate them as schematics with estimated wire loads: with
+  the divider's and the comparator's extractions in place, ngspice stopped the whole-circuit
+  runs at the power-on reset's release; the reset's extraction with the bias releases at
+  1.057 V at ss (own row 1.05); the bias's extraction finger by finger found a dead operating
+  point (failure notes).
+- The FSM is not placed with the core, and there is no macro with its LEF yet, as the
+  specification plans.
 - While VOUT rises through about 0.6 V, 1.1 us after EN, DONE rose to 0.33 V for about 70 ns
   at tt (the FSM's registers held in reset as their supply comes up; below the 0.6 V
   threshold; figure "Start-up", `make plots`); logic that samples DONE asynchronously should
