@@ -30,5 +30,7 @@ let fb_phase_2mhz_deg = ph
 let fb_mag_2mhz = mag
 echo "fb_phase_2mhz_deg = $&fb_phase_2mhz_deg"
 echo "fb_mag_2mhz = $&fb_mag_2mhz"
+rusage totalcputime
+shell python3 $ROOT/tools/cpu_seconds.py
 .endc
 .end

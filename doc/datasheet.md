@@ -291,10 +291,11 @@ characterised).
 
 | block | area (um2) | drawn as | own row on its extraction, tt / ss / ff |
 |---|---|---|---|
-| bias | 15742 | the beta multiplier's 1:8 pair common-centroid in one row; R and the nine R_u units in one interleaved rppd row with a dummy at each end | start-up from a 10 us VIN ramp, current after / operating point: AREA_BIAS_ROW |
-| power-on reset | 7881.7 | each comparator's pair in one column on a shared tail; each rhigh divider's two legs as equal units interleaved in a row of their own about a common centroid | VOUT rising threshold, alone with sources for the bias: AREA_POR_ROW V (0.95 to 1.05) |
-| divider | 5318.5 | the 12 rppd units in one row, legs interleaved U L L U U L L U U L L U with a dummy at each end, FB at the centre; the 16 um cmim beside | FB's phase against VOUT at 2 MHz, FB loaded by 0.45 pF: AREA_DIV_ROW degrees (at most 5) |
-| comparator | 4083.6 | input pair ABBA with dummies, loads, CM resistors and tail common-centroid; the StrongARM mirror-symmetric about the pair's axis | offset with nominal devices, bias current from a source: AREA_CMP_ROW mV (at most 0.25) |
+| core | 65777 | error amplifier, trim DAC, pass device and Cc (five 28.2 um cmim units) | open-loop gain at 1 mA, and every row of the regulator above |
+| bias | 15742 | the beta multiplier's 1:8 pair common-centroid in one row; R and the nine R_u units in one interleaved rppd row with a dummy at each end | start-up from a 10 us VIN ramp, current after / operating point: 1.000 / 1.000 / 1.000 (0.95 to 1.05) |
+| power-on reset | 7881.7 | each comparator's pair in one column on a shared tail; each rhigh divider's two legs as equal units interleaved in a row of their own about a common centroid | VOUT rising threshold, alone with sources for the bias: 1.027 / 1.033 / 1.013 V (0.95 to 1.05) |
+| divider | 5318.5 | the 12 rppd units in one row, legs interleaved U L L U U L L U U L L U with a dummy at each end, FB at the centre; the 16 um cmim beside | FB's phase against VOUT at 2 MHz, FB loaded by 0.45 pF: -3.65 / -3.07 / -4.11 degrees (at most 5) |
+| comparator | 4083.6 | input pair ABBA with dummies, loads, CM resistors and tail common-centroid; the StrongARM mirror-symmetric about the pair's axis | offset with nominal devices, bias current from a source: -0.066 / -0.082 / -0.066 mV (at most 0.25) |
 
 The four blocks side by side (`doc/blocks_layout.png`, from the built GDS by `make png`; left
 to right bias, power-on reset, divider, comparator), and the core (`doc/core_layout.png`):
