@@ -34,20 +34,26 @@ the trial bit.
 ## Results
 
 The rows below are the `spec/table.md` files of `signoff run` on `signoff/kitreg.toml` and
-`signoff/core.toml`, from `.ci/run` on a clean clone of commit 9bfa5a9 (2026-12-27, an empty
-HOME, the project's specification beside it, held to two cores with `taskset -c 0,1`): exit
-0, SIGNOFF PASS for both, every row of the specification met at its corners and faults 1 to
-4 caught (1 by `phase_margin`, -13.7 degrees; 2 by `lub`, 3 pieces; 3 by `yield`, 0%; 4 by
-`fsm_bench`, 174 failures). The Netlists column says what each row simulated: the core
-(error amplifier, trim DAC, pass device, Cc) as the capacitance extracted from its drawn
-layout, every other block as its xschem netlist and the FSM as kit-cell transistors. Every
-bench places bias, por, divider and comparator with their estimated wire loads (2 fF a net
-and 0.5 fF a device terminal, `tools/wireloads.py`), the whole-circuit runs included. The
-model's rows take their parameters from block runs at the same
+`signoff/core.toml`, from `.ci/run` on a clean clone of commit 8c71c45 (2026-12-27, an empty
+HOME, the project's specification beside it, on 8 cores, 1:08:20 in all): SIGNOFF PASS on every
+configuration (the four drawn blocks' included, table below), every row of the
+specification met at its corners and faults 1 to 4 caught (1 by `phase_margin`, -13.7
+degrees; 2 by `lub`, 3 pieces; 3 by `yield`, 0%; 4 by `fsm_bench`, 174 failures). Every
+figure of the regulator's and the core's rows is the same as in the two-core clean-clone run
+of 9bfa5a9 before it: the regulator's benches and cells did not change. The Netlists column
+says what each row simulated: the core (error amplifier, trim DAC, pass device, Cc) as the
+capacitance extracted from its drawn layout, every other block as its xschem netlist and the
+FSM as kit-cell transistors. Bias, por, divider and comparator are drawn too, but each is
+checked on its extraction only in its own configuration (second table); the regulator's
+benches still place them as their schematics with estimated wire loads (2 fF a net and 0.5
+fF a device terminal, `tools/wireloads.py`), the whole-circuit runs included (What is
+open). The model's rows take their parameters from block runs at the same
 corner; the FSM's rows are its RTL in Icarus and its run through the kit's stock OpenROAD
 flow. signoff words the status of any row that simulates a schematic block "on the
 schematic"; the column replaces that wording here. The datasheet in `doc/` gives the same
-figures as a user's guide, with the typical curves.
+figures as a user's guide, with the typical curves. That run then stopped at CI's table of
+each bench's CPU seconds (the divider's bench printed none; mended in c626e90) and exited 2;
+the CPU table and times below are still those of the two-core run of 9bfa5a9.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
@@ -113,6 +119,20 @@ figures as a user's guide, with the typical curves.
 | open-loop gain of the core from the amplifier's input to VOUT at 1 mA, bias currents from 20 MOhm mirrors (loop gain at least 74 dB through the divider) (`core_gain`) | at least 80 | 115.82 | dB | ff | 115.82 | 125.32 | met | extracted core |
 | pieces of N+ outside an n-well farther than 20 um from a substrate tie (LU.b as the specification words it) (`lub`) | at most 0 | 0 |  | tt | 0 | 0 | met | layout (drawn core) |
 | spaces beside wide lines below the kit's wide-line rules (Metal1 to Metal5, TopMetal2) (`wide_space`) | at most 0 | 0 |  | tt | 0 | 0 | met | layout (drawn core) |
+
+The drawn blocks' own configurations in the same CI, each on its own extraction alone (the
+block's area is signoff's `area_um2`; the core's 65777 um2):
+
+| configuration | area (um2) | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
+|---|---|---|---|---|---|---|---|---|---|---|
+| bias | 15742 | bias branch current 10 us after a 10 us supply ramp, over its operating-point value (`bias_startup`) | at least 0.95, at most 1.05 | 1.0001 |  | ss | 1 | 1.0001 | met | extracted bias alone |
+| por | 7881.7 | VOUT at which the power-on reset releases (R4), sources in place of the bias (`por_rise`) | at least 0.95, at most 1.05 | 1.0327 | V | ss | 1.0126 | 1.0327 | met | extracted por alone |
+| divider | 5318.5 | phase of FB against VOUT at 2 MHz, FB loaded by 0.45 pF (R12) (`fb_phase`) | at least -5, at most 5 | -4.1148 | deg | ff | -4.1148 | -3.0691 | met | extracted divider alone |
+| comparator | 4083.6 | input offset of the extracted comparator with nominal devices (`comp_offset_nominal`) | at least -0.25, at most 0.25 | -0.082 | mV | ss | -0.082 | -0.066 | met | extracted comparator alone |
+
+Each of the four also met `lub` (0 pieces) and `wide_space` (0) on its GDS, and passed DRC and
+LVS against its schematic without the wire loads. The layouts side by side are
+`doc/blocks_layout.png`.
 
 The whole-circuit runs of the same CI (the corners nominal; two fixed-seed mismatch samples
 at tt; `cpu_s` is the run's own CPU seconds):

@@ -331,16 +331,15 @@ to right bias, power-on reset, divider, comparator), and the core (`doc/core_lay
 
 ## Runs cited
 
-- **CI**: `.ci/run` on a clean clone of commit 9bfa5a9 with the specification beside it and
-  an empty HOME, held to two cores (`taskset -c 0,1`), 2026-12-27: exit 0; SIGNOFF PASS on
-  `signoff/kitreg.toml` and `signoff/core.toml`; faults 1 to 4 caught; `make -C work check`
-  7280 s. The figures are from its `spec/table.md` and `spec/values.csv` files and its run
-  logs. Against the run before (e83a946) the whole-circuit decks place the blocks with their
-  estimated wire loads: the codes, VOUT and DONE edges stayed except tt mismatch sample 2
-  (code 60 and +0.781 mV in place of 61 and +1.389 mV); VOUT's excursion after DONE moved
-  from -7.91 to -8.50 mV worst and the peak through the VIN dips from 1.215 to 1.220 V. The
-  block benches gave the same figures, the por's within 0.2 mV and 0.2 ns (the comparator
-  and the por at a looser charge tolerance; failure notes).
+- **CI**: `.ci/run` on a clean clone of commit 8c71c45 with the specification beside it and
+  an empty HOME, on 8 cores, 2026-12-27: SIGNOFF PASS on `signoff/kitreg.toml`,
+  `signoff/core.toml` and the four drawn blocks' configurations (`bias`, `por`, `divider`,
+  `comparator`); faults 1 to 4 caught; then `make -C work check` stopped at its table of each bench's CPU
+  seconds (the divider's bench printed none; mended in c626e90), so the run exited 2 after
+  1:08:20. The figures are from
+  its `spec/table.md` and `spec/values.csv` files and its run logs. The regulator's benches
+  and cells are those of the two-core clean-clone run of 9bfa5a9, and every figure of its
+  rows came out the same.
 - **make plots**: `make -C work plots` on commit c22259f (`signoff sim` of loop, psrr,
   load_step, model and whole at tt into `build/plots`, then `tools/plots.py`), before the
   block benches took the wire loads: the plots show loop 87.8 / 92.9 degrees and PSRR 51.9 dB
