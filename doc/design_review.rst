@@ -103,8 +103,11 @@ netlists; "extracted" a run on the drawn core's extraction.
        drops the ea's input capacitance
      - medium
      - the loop bench's probe at FB keeps FB's loads on both sides; a cmim across the
-       divider's upper leg
-     - ``loop`` (rows ``phase_margin``, ``gain_margin``)
+       divider's upper leg; the drawn divider's legs interleaved in one row with the cmim
+       beside it
+     - ``loop`` (rows ``phase_margin``, ``gain_margin``); ``divider_fb`` on the extracted
+       divider alone, FB loaded by 0.45 pF (row ``fb_phase`` of ``signoff/divider.toml``:
+       -3.07 to -4.11 degrees at 2 MHz, at most 5), every CI run
    * - R13
      - VOUT kicked to 1.317 V at tt (1.334 V at ff) above the lv rating when the comparator
        switched on, and dipped 27 mV when it switched off
@@ -153,7 +156,9 @@ netlists; "extracted" a run on the drawn core's extraction.
        the layout; fault 3 goes into the divider, which the model simulates
      - ``signoff run`` faults of both configurations: fault 1 caught by ``phase_margin``
        (-12.8 degrees), fault 3 (a seventh rppd unit in the divider, ``make xsch``) by
-       ``yield`` (0% at every corner), in CI
+       ``yield`` (0% at every corner), in CI. The divider is drawn but its extraction is not
+       yet what the model simulates, so fault 3 still patches its schematic alone; its layout
+       half waits for the put-back (pending list: ``fault3_layout``, ``putback``)
    * - R19
      - the FSM bench's one-step tolerance cannot see a skipped LSB decision
      - medium
