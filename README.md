@@ -34,8 +34,8 @@ the trial bit.
 ## Results
 
 The rows below are the `spec/table.md` files of `signoff run` on `signoff/kitreg.toml` and
-`signoff/core.toml`, from `.ci/run` on a clean clone of commit 8c71c45 (2026-12-27, an empty
-HOME, the project's specification beside it, on 8 cores, 1:08:20 in all): SIGNOFF PASS on every
+`signoff/core.toml`, from `.ci/run` on a clean clone of commit c626e90 (2026-12-27, an empty
+HOME, the project's specification beside it, on 8 cores): exit 0, SIGNOFF PASS on every
 configuration (the four drawn blocks' included, table below), every row of the
 specification met at its corners and faults 1 to 4 caught (1 by `phase_margin`, -13.7
 degrees; 2 by `lub`, 3 pieces; 3 by `yield`, 0%; 4 by `fsm_bench`, 174 failures). Every
@@ -51,9 +51,7 @@ open). The model's rows take their parameters from block runs at the same
 corner; the FSM's rows are its RTL in Icarus and its run through the kit's stock OpenROAD
 flow. signoff words the status of any row that simulates a schematic block "on the
 schematic"; the column replaces that wording here. The datasheet in `doc/` gives the same
-figures as a user's guide, with the typical curves. That run then stopped at CI's table of
-each bench's CPU seconds (the divider's bench printed none; mended in c626e90) and exited 2;
-the CPU table and times below are still those of the two-core run of 9bfa5a9.
+figures as a user's guide, with the typical curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
@@ -135,22 +133,22 @@ LVS against its schematic without the wire loads. The layouts side by side are
 `doc/blocks_layout.png`.
 
 The whole-circuit runs of the same CI (the corners nominal; two fixed-seed mismatch samples
-at tt; `cpu_s` is the run's own CPU seconds):
+at tt; `cpu_s` is the run's own CPU seconds, on 8 cores):
 
 | run | t_ready_us | vout_err_mv | iq_ua | vout_peak_v | vout_before_en_mv | code | code_second_trial | code_kept | ibcmp_peak_v | vout_done_dev_mv | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 14.50 | -0.279 | 84.0 | 1.205 | 0.019 | 63 | 32 | 1 | 9.5e-06 | -6.06 | 942 |
-| ss | 16.00 | -0.326 | 65.1 | 1.204 | 0.105 | 63 | 32 | 1 | 4.8e-06 | -4.75 | 931 |
-| ff | 14.00 | -0.389 | 108.3 | 1.207 | 0.569 | 62 | 32 | 1 | 0.00041 | -8.50 | 933 |
-| tt sample 1 | 14.50 | +1.257 | 84.6 | 1.220 | 0.019 | 68 | 96 | 1 | 8.9e-06 | -4.74 | 908 |
-| tt sample 2 | 14.50 | +0.781 | 86.1 | 1.208 | 0.018 | 60 | 32 | 1 | 9.2e-06 | -5.12 | 1033 |
+| tt | 14.50 | -0.279 | 84.0 | 1.205 | 0.019 | 63 | 32 | 1 | 9.5e-06 | -6.06 | 766 |
+| ss | 16.00 | -0.326 | 65.1 | 1.204 | 0.105 | 63 | 32 | 1 | 4.8e-06 | -4.75 | 777 |
+| ff | 14.00 | -0.389 | 108.3 | 1.207 | 0.569 | 62 | 32 | 1 | 0.00041 | -8.50 | 744 |
+| tt sample 1 | 14.50 | +1.257 | 84.6 | 1.220 | 0.019 | 68 | 96 | 1 | 8.9e-06 | -4.74 | 770 |
+| tt sample 2 | 14.50 | +0.781 | 86.1 | 1.208 | 0.018 | 60 | 32 | 1 | 9.2e-06 | -5.12 | 763 |
 
 The search decides bits both ways in the whole circuit: at nominal devices it clears bit 6
 and keeps bits 5 to 0 (63 at tt); sample 1 keeps bit 6 and ends at 68, sample 2 clears it
 and ends at 60 (61 in the runs before the blocks' wire loads: the loads move its search by one
 LSB; failure notes). `iq` is a row at the typical corner alone, as the specification states it;
 the 108.3 uA at ff (85 C, 3.6 V) is printed and not judged. The VIN ramp with EN high, the
-EN pulses and the VIN dips after it (`whole_modes`, tt, 4059 CPU seconds): DONE 21.0 us
+EN pulses and the VIN dips after it (`whole_modes`, tt, 3169 CPU seconds): DONE 21.0 us
 after the ramp began, code 63, -0.353 mV; EN low 2 us after DONE and 0.5 us in mid-search
 (during the trial of code 48) changed nothing; EN low 4 us after DONE and 3.5 us in
 mid-search (code 48 again) each turned the regulator off and reset the FSM together, and the
@@ -202,52 +200,55 @@ CORNER=name`, `plots` (the datasheet's curves, about 20 minutes), `ramp`
 The user's guide with the electrical characteristics and the typical curves is the
 datasheet in `doc/`.
 
-CI's cost, from the clean-clone run of commit 9bfa5a9 named under Results, held to two cores
-(`taskset -c 0,1 bash .ci/run`, an empty HOME, on a machine of 8 cores, beside no other run):
-`make -C work check` took 7280 s (121.3 minutes), over the aim of 60 minutes and over CI's
-limit of 120 minutes; `/usr/bin/time` gave `.ci/run` 12,347 s of user and 69 s of system CPU
-time (206.9 CPU-minutes) in 2:01:19 of wall time. On 2 cores a run like this one would not
-land: it stands in the pending list (`ci_time`). CPU seconds a run of each bench, from the
-`cpu_s` line each run's log ends with (the CPU of that run's own process and its children,
-not elapsed time), for the rows' runs:
+CI's cost, from the clean-clone run of commit c626e90 named under Results (`.ci/run`, an empty
+HOME, on a machine of 8 cores, beside no other run): `make -C work check` took 4061 s
+(67.7 minutes); `/usr/bin/time` gave `.ci/run` 10,498 s of user and 63 s of
+system CPU time (176.0 CPU-minutes) in 1:07:41 of wall time. The plan's budget for this
+step is at most 180 CPU-minutes (met) and at most 30 minutes of `make -C work check` on 8
+cores (not met: `whole_modes`, one run of the whole circuit, is 53 CPU-minutes by
+itself). The last run held to two cores is that of 9bfa5a9 (121.3 minutes in `make -C work
+check`, over CI's limit of 120; `ci_time` in the pending list). CPU seconds a run of each
+bench, from the `cpu_s` line each run's log ends with (the CPU of that run's own process and
+its children, not elapsed time), for the rows' runs:
 
 | configuration | bench | runs | CPU s a run (mean) | CPU s a run (longest) | CPU s in all |
 |---|---|---|---|---|---|
-| kitreg | whole | 5 | 949.54 | 1033.26 | 4747.71 |
-| kitreg | whole_modes | 1 | 4058.62 | 4058.62 | 4058.62 |
-| kitreg | cal | 60 | 19.81 | 31.33 | 1188.57 |
-| kitreg | comp | 90 | 8.81 | 13.51 | 792.93 |
-| kitreg | model | 3 | 99.71 | 105.70 | 299.12 |
-| kitreg | por | 3 | 75.67 | 82.74 | 227.02 |
-| kitreg | loop | 6 | 21.67 | 31.53 | 130.03 |
-| kitreg | load_step | 3 | 32.95 | 34.78 | 98.86 |
-| kitreg | fsm_flow | 1 | 70.69 | 70.69 | 70.69 |
-| kitreg | psrr | 3 | 13.95 | 17.97 | 41.84 |
-| kitreg | trim | 3 | 13.11 | 15.54 | 39.34 |
-| kitreg | noise | 3 | 6.48 | 8.19 | 19.45 |
-| core | core_gain | 3 | 5.23 | 5.49 | 15.68 |
-| core | rules | 1 | 10.02 | 10.02 | 10.02 |
-| kitreg | bias_start | 3 | 1.74 | 1.81 | 5.21 |
-| kitreg | vtoi | 3 | 0.39 | 0.43 | 1.18 |
-| kitreg | fsm | 1 | 0.47 | 0.47 | 0.47 |
-| kitreg | fsm_reset | 1 | 0.18 | 0.18 | 0.18 |
-| all | | 193 | | | 11746.92 |
+| kitreg | whole | 5 | 763.89 | 776.56 | 3819.47 |
+| kitreg | whole_modes | 1 | 3168.81 | 3168.81 | 3168.81 |
+| kitreg | cal | 60 | 16.38 | 27.05 | 982.72 |
+| kitreg | comp | 90 | 7.18 | 11.57 | 645.99 |
+| por | por_alone | 3 | 167.10 | 170.34 | 501.30 |
+| kitreg | model | 3 | 82.38 | 89.71 | 247.14 |
+| kitreg | por | 3 | 52.97 | 56.11 | 158.91 |
+| kitreg | loop | 6 | 14.67 | 17.57 | 88.04 |
+| kitreg | load_step | 3 | 26.94 | 28.16 | 80.81 |
+| kitreg | fsm_flow | 1 | 58.73 | 58.73 | 58.73 |
+| kitreg | psrr | 3 | 12.62 | 15.98 | 37.85 |
+| kitreg | trim | 3 | 11.42 | 14.11 | 34.26 |
+| comparator | comp_nominal | 3 | 7.49 | 8.03 | 22.47 |
+| kitreg | noise | 3 | 4.73 | 5.54 | 14.19 |
+| bias | bias_start | 3 | 4.24 | 4.42 | 12.72 |
+| core | core_gain | 3 | 3.46 | 3.79 | 10.38 |
+| core | rules | 1 | 10.33 | 10.33 | 10.33 |
+| kitreg | bias_start | 3 | 1.41 | 1.43 | 4.23 |
+| kitreg | vtoi | 3 | 0.36 | 0.39 | 1.08 |
+| divider | divider_fb | 3 | 0.26 | 0.29 | 0.77 |
+| comparator | rules | 1 | 0.76 | 0.76 | 0.76 |
+| divider | rules | 1 | 0.67 | 0.67 | 0.67 |
+| kitreg | fsm | 1 | 0.36 | 0.36 | 0.36 |
+| bias | rules | 1 | 0.34 | 0.34 | 0.34 |
+| por | rules | 1 | 0.33 | 0.33 | 0.33 |
+| kitreg | fsm_reset | 1 | 0.19 | 0.19 | 0.19 |
+| all | | 209 | | | 9902.85 |
 
-The rows' runs make 195.8 of the 206.9 CPU-minutes; the rest is the fault stages (faults 1,
-3 and 4 rerun their rows in kitreg, 336 s of elapsed time; fault 2 in core, 36 s), the
-core's DRC, LVS and extraction, synthesis and pytest. The six whole-circuit runs are 147 of
-the 196 minutes (`whole_modes` alone 68), every row, corner and sample of them kept. What
-sets the wall time is the order: signoff started the corners' whole runs first and
-`whole_modes` only 48 minutes in, after the calibration and comparator runs, so it ran to
-the end, its last half hour alone on one core; started first, the same work would take
-about 104 minutes (half the CPU). Against the run before (e83a946, two cores, bare blocks in
-the whole decks): the whole runs take 908 to 1033 CPU-s in place of 1153 to 1233 (steps of
-at most 10 ns with the clock's vertices at each edge, and the wire loads; what each of them
-and the machine's spread contribute was not separated), `whole_modes` 4059 in place
-of 3392 (chgtol 1e-16 with the wire loads, where it ran at 1e-15 bare), the comparator's
-decks 19% less at chgtol 1e-15 (in `comp` and in `cal`). The time-out of `whole_modes` was
-120 minutes in this run and is 140 since, twice its 68 minutes here; the whole runs' 60 is
-three times theirs.
+The whole-circuit runs are most of it, every row, corner and sample of them kept; what sets
+the wall time is `whole_modes`, which signoff starts after the locked rows' benches (about 7
+minutes into the regulator's configuration) and which then runs alone to the end. Splitting
+it into two runs that go side by side (the ramp with the EN pulses, and a calibration from
+EN followed by the VIN dips) was drawn and run with the divider put back, where both stopped
+at the por's release (failure notes); it is not in this release. The drawn blocks' own
+configurations take about 5 minutes before the regulator's. The time-out of `whole_modes` is
+140 minutes, the whole runs' 60.
 
 ## Tools
 

@@ -331,12 +331,10 @@ to right bias, power-on reset, divider, comparator), and the core (`doc/core_lay
 
 ## Runs cited
 
-- **CI**: `.ci/run` on a clean clone of commit 8c71c45 with the specification beside it and
-  an empty HOME, on 8 cores, 2026-12-27: SIGNOFF PASS on `signoff/kitreg.toml`,
+- **CI**: `.ci/run` on a clean clone of commit c626e90 with the specification beside it and
+  an empty HOME, on 8 cores, 2026-12-27: exit 0; SIGNOFF PASS on `signoff/kitreg.toml`,
   `signoff/core.toml` and the four drawn blocks' configurations (`bias`, `por`, `divider`,
-  `comparator`); faults 1 to 4 caught; then `make -C work check` stopped at its table of each bench's CPU
-  seconds (the divider's bench printed none; mended in c626e90), so the run exited 2 after
-  1:08:20. The figures are from
+  `comparator`); faults 1 to 4 caught; `make -C work check` 4061 s. The figures are from
   its `spec/table.md` and `spec/values.csv` files and its run logs. The regulator's benches
   and cells are those of the two-core clean-clone run of 9bfa5a9, and every figure of its
   rows came out the same.
