@@ -8,8 +8,9 @@
 * release (por_rise_v, the row) and at the reset (por_fall_v), VIN at the release
 * (por_vin_ok_v). The EN filter's timing belongs to the bias and is por.sp's.
 
-* --- solver: kit-cell edges at RST_N need tight charge control (por.sp: 1e-15); on the
-* extracted por 1e-15 stopped at ss and ff at the Schmitt trigger's snap, 1e-17 ran through
+* --- solver: kit-cell edges at RST_N need tight charge control (por.sp: 1e-15); por.sp with the
+* extracted por and the bias's schematic stopped at 1e-15 at ss and ff at the reset's release
+* and ran through at 1e-17 (failure notes), so this deck takes 1e-17; 1e-15 was not tried here
 .option chgtol=1e-17
 
 * --- part A: force, each through a source impedance
